@@ -1,0 +1,48 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
+PYTHON ?= python3
+
+CELLS := lna efp_quad trim_dac lo_buffer opamp
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+KIT := build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
+
+.PHONY: all netlist kit clean
+
+all: netlist kit
+
+netlist: $(NETLISTS)
+
+kit: $(KIT)
+
+# leaf cells from xschem
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat $(@D)/$*.log; exit 1; }
+
+# kit corners for the block decks in benches/blocks, in the order signoff loads them
+build/kit/tt.spice: CORNER = tt
+build/kit/tt.spice: RESCAP = nom typical__cap_typical
+build/kit/ss.spice: CORNER = ss
+build/kit/ss.spice: RESCAP = high high__cap_high
+build/kit/ff.spice: CORNER = ff
+build/kit/ff.spice: RESCAP = low low__cap_low
+$(KIT): Makefile
+	@mkdir -p $(@D)
+	@set -- $(RESCAP); { \
+	  echo '* kit models at $(CORNER), written by make'; \
+	  echo '.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1'; \
+	  echo '.include $(COMBINED)/continuous/parameters_fet_$(CORNER).spice'; \
+	  echo ".include $(COMBINED)/continuous/parameters_res_$$1.spice"; \
+	  echo ".include $(COMBINED)/continuous/parameters_cap_$$1.spice"; \
+	  for m in global fet bjt diodes resistors capacitors; do echo ".include $(COMBINED)/continuous/models_$$m.spice"; done; \
+	  echo '.include $(COMBINED)/corners/$(CORNER).spice'; \
+	  echo '.include $(COMBINED)/corners/$(CORNER)/specialized_cells.spice'; \
+	  echo ".include $(COMBINED)/rescap/res_$$2.spice"; \
+	  echo ".include $(COMBINED)/rescap/res_$$2__lin.spice"; \
+	} > $@
+
+clean:
+	rm -rf build
