@@ -8,7 +8,7 @@ CELLS := lna efp_quad trim_dac lo_buffer opamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 KIT := build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
 
-.PHONY: all netlist kit clean
+.PHONY: all netlist kit blocks clean
 
 all: netlist kit
 
@@ -43,6 +43,20 @@ $(KIT): Makefile
 	  echo ".include $(COMBINED)/rescap/res_$$2.spice"; \
 	  echo ".include $(COMBINED)/rescap/res_$$2__lin.spice"; \
 	} > $@
+
+# block decks at every corner, each in a run folder of its own
+BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
+blocks: netlist kit
+	@for corner in tt ss ff; do \
+	  case $$corner in tt) temp=27 supply=1.8;; ss) temp=-30 supply=1.7;; ff) temp=85 supply=1.9;; esac; \
+	  for deck in $(BLOCK_DECKS); do \
+	    name=$$(basename $$deck .sp); folder=build/blocks/$$corner/$$name; mkdir -p $$folder; \
+	    sed -e "s#\.\./\.\./#$(CURDIR)/#g" -e "s#build/kit/tt\.spice#build/kit/$$corner.spice#" \
+	        -e "s/^\.temp 27/.temp $$temp/" -e "s/supply=1\.8/supply=$$supply/" $$deck > $$folder/$$name.sp; \
+	    (cd $$folder && ngspice -b $$name.sp > $$name.log 2>&1) || { echo "$$corner $$name failed"; exit 1; }; \
+	    echo "$$corner $$name: build/blocks/$$corner/$$name/$$name.log"; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

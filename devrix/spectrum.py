@@ -9,6 +9,17 @@ class MeasurementError(Exception):
     pass
 
 
+def column_name(header):
+    """v(node) reads as node, and i(source) or source#branch as i_source."""
+    if header.endswith("#branch"):
+        return "i_" + header[:-len("#branch")]
+    if header.startswith("v(") and header.endswith(")"):
+        return header[2:-1]
+    if header.startswith("i(") and header.endswith(")"):
+        return "i_" + header[2:-1]
+    return header
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
     try:
@@ -27,7 +38,7 @@ def read_wrdata(path):
         raise MeasurementError(f"{path} has rows that do not match its {len(header)} columns")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds a value that is not finite")
-    return {name: data[:, column] for column, name in enumerate(header)}
+    return {column_name(name): data[:, column] for column, name in enumerate(header)}
 
 
 def phasor(time, values, frequency, start, window):

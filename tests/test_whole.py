@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from devrix import tones, whole
+from devrix import spectrum, tones, whole
 from tests.test_spectrum import uneven_time
 
 
@@ -88,3 +88,10 @@ def test_missing_column_fails(tmp_path, capsys):
     path.write_text("time flo rf_p\n0 0.958 0\n1e-9 0.958 0\n")
     assert whole.main(["whole", str(path)]) == 1
     assert "no column" in capsys.readouterr().err
+
+
+def test_wrdata_names(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("time v(rf_p) vdd#branch i(vcm)\n0 1 2 3\n1e-9 1 2 3\n")
+    data = spectrum.read_wrdata(path)
+    assert sorted(data) == ["i_vcm", "i_vdd", "rf_p", "time"]

@@ -1,4 +1,4 @@
-lna input match and gain at tt, 1.8 V, 27 C
+lna input match and gain
 .include ../../build/kit/tt.spice
 .include ../../build/xschem/lna.spice
 .include ../../spice/coils.spice

@@ -1,0 +1,40 @@
+devrix desense, wanted tone with and without a -25 dBm cw blocker at 45 MHz below the lo
+
+.include spice/coils.spice
+.include spice/tia.spice
+.include spice/devrix.spice
+
+.param f_lo=958e6
+.param t_lo={1/f_lo}
+.param f_wanted={f_lo+2e6}
+.param f_tx={f_lo-45e6}
+.param emf_blocker=50.3m
+.param blocker=0
+.param emf=4m
+.param edge=40p
+
+.include benches/chain_fixture.spice
+
+* rf port, 2 x 50 ohm at 0 V dc; the blocker emf of 50.3 mV gives -25 dBm available
+vwanted_p src_p t1_p sin(0 {emf/2} {f_wanted})
+vblocker_p t1_p 0 sin(0 {blocker*emf_blocker/2} {f_tx})
+vwanted_n src_n t1_n sin(0 {-emf/2} {f_wanted})
+vblocker_n t1_n 0 sin(0 {-blocker*emf_blocker/2} {f_tx})
+rsrc_p src_p rf_p 50
+rsrc_n src_n rf_n 50
+
+.save v(flo) v(rf_p) v(rf_n) v(src_p) v(src_n) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 10p 2u 0.99u 20p
+wrdata desense_off.dat v(flo) v(rf_p) v(rf_n) v(src_p) v(src_n) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
+alterparam blocker=1
+reset
+tran 10p 2u 0.99u 20p
+wrdata desense_on.dat v(flo) v(rf_p) v(rf_n) v(src_p) v(src_n) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
+.endc
+.end

@@ -1,0 +1,244 @@
+"""DSB noise figure estimate from two .noise runs, joined by the mixer's conversion and folding factors.
+
+ngspice has no periodic noise analysis, so the LNA (loaded by the quad's RF input with one set-A phase
+held on) and the TIA (fed through one path with set B held on) are run apart and joined here.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+BOLTZMANN = 1.380649e-23
+SOURCE_RESISTANCE = 100.0
+CONVERSION = math.sqrt(2) / math.pi     # baseband over RF current of a 25% mixer, each output
+DUTY = 0.25
+BASEBAND = 2e6
+F_LO = 958e6
+HARMONICS = (3, 5, 7)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+class NoiseError(Exception):
+    pass
+
+
+def conversion_fold(order):
+    """Power of the n-th LO harmonic against the first in the differential 25% mixing waveform."""
+    first = math.sin(math.pi / 4)
+    return (math.sin(order * math.pi / 4) / (order * first)) ** 2
+
+
+def embedded_pole(cm, r_series):
+    """The a-node drains into the TIA a quarter of the period, through Rm and set B."""
+    return DUTY / (2 * math.pi * cm * r_series)
+
+
+def combine(lna, tia, temperature):
+    """NF_dsb and chain gain from the two runs.
+
+    lna: onoise (V^2/Hz at the RF nodes, differential) at f_lo + 2 MHz and at each harmonic,
+         rf_gain (RF node over port voltage) and rf_current (current into each RF node over
+         differential port voltage), and port (port over source EMF).
+    tia: onoise (V^2/Hz at the outputs at 2 MHz), transimpedance (differential output over
+         differential input current at 2 MHz), cm and r_series of the held path.
+    """
+    kt4 = 4 * BOLTZMANN * (temperature + 273.15)
+    pole = embedded_pole(tia["cm"], tia["r_series"])
+    filtering = 1 / abs(complex(1, BASEBAND / pole))
+    gain = abs(lna["rf_current"]) * 2 * CONVERSION * filtering * abs(tia["transimpedance"])
+    to_baseband = gain / abs(lna["rf_gain"])
+
+    source = 2 * kt4 * SOURCE_RESISTANCE * (abs(lna["port"]) * abs(lna["rf_gain"]) * to_baseband) ** 2
+    front = 2 * lna["onoise"] * to_baseband ** 2
+    folded = sum(2 * conversion_fold(order) * lna["harmonics"][order] * to_baseband ** 2 for order in HARMONICS)
+    total = front + folded + tia["onoise"]
+    if source <= 0 or total < source:
+        raise NoiseError("output noise below the source's own share")
+    return {
+        "nf_dsb_db": 10 * math.log10(total / source),
+        "nf_lna_db": 10 * math.log10(front / source),
+        "noise_chain_gain_db": 20 * math.log10(gain),
+        "embedded_pole_mhz": pole / 1e6,
+    }
+
+
+LNA_DECK = """devrix noise, lna with coils and tank into the quads' rf input
+.include {header}
+.include {netlist}
+.include {root}/spice/coils.spice
+.param on_gate={{0.5+1.3}} off_gate={{0.5-0.2}}
+vdd vdd 0 {{vdd}}
+ilna vdd ib 100u
+von on 0 {{on_gate}}
+voff off 0 {{off_gate}}
+vcm vcm 0 0.5
+vsrc src_p 0 dc 0 ac 1
+rsrc_p src_p rf_p 50
+rsrc_n 0 rf_n 50
+xlg_p rf_p gate_coil_p coil_gate l=22.6n
+xlg_n rf_n gate_coil_n coil_gate l=22.6n
+xcdc_p gate_coil_p gp sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mf=1 m=1
+xcdc_n gate_coil_n gn sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mf=1 m=1
+xlna gp gn sp sn dp dn ib vdd 0 lna
+xls_p sp 0 coil_degen l=2n
+xls_n sn 0 coil_degen l=2n
+xlt_p vdd dp coil_tank l=21.5n
+xlt_n vdd dn coil_tank l=21.5n
+xcc_p dp rfp sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1 m=1
+xcc_n dn rfn sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1 m=1
+vsense_p rfp rfp_q 0
+vsense_n rfn rfn_q 0
+xquad_i rfp_q rfn_q 0 0 on off on off off off bb_ip bb_in 0 efp_quad
+xquad_q rfp_q rfn_q 0 0 off off off off off off bb_qp bb_qn 0 efp_quad
+vbb_ip bb_ip vcm 0
+vbb_in bb_in vcm 0
+vbb_qp bb_qp vcm 0
+vbb_qn bb_qn vcm 0
+.control
+set num_threads=1
+op
+ac lin 1 {wanted} {wanted}
+let rf_gain = (v(rfp) - v(rfn)) / (v(rf_p) - v(rf_n))
+let rf_current = i(vsense_p) / (v(rf_p) - v(rf_n))
+let port = (v(rf_p) - v(rf_n)) / v(src_p)
+print real(rf_gain) imag(rf_gain) real(rf_current) imag(rf_current) real(port) imag(port)
+{noise_runs}
+.endc
+.end
+"""
+
+TIA_DECK = """devrix noise, tia fed through one quad path with set b held on
+.include {header}
+.include {netlist}
+.include {root}/spice/tia.spice
+.param on_gate={{0.5+1.3}} off_gate={{0.5-0.2}}
+vdd vdd 0 {{vdd}}
+vcm vcm 0 0.5
+von on 0 {{on_gate}}
+voff off 0 {{off_gate}}
+ib vdd ib 20u
+rrf_p rf_p vcm 1k
+rrf_n rf_n vcm 1k
+xquad rf_p rf_n 0 0 off off off off off on in_p in_n 0 efp_quad
+iin in_n in_p dc 0 ac 1
+xtia in_p in_n out_p out_n vcm ib vdd 0 tia
+cl_p out_p 0 2p
+cl_n out_n 0 2p
+rl out_p out_n 20k
+xprobe rf_p rf_n 0 0 off off off off off on probe_p probe_n 0 efp_quad
+vprobe probe_p vcm dc 0 ac 1
+rprobe_n probe_n vcm 1k
+.control
+set num_threads=1
+save all
+tran 10n 10u uic
+let pair_source_v = v(xtia.xamp.cs)[length(v(xtia.xamp.cs)) - 1]
+op
+let settled_error_mv = 1000 * abs(v(xtia.xamp.cs) - tran1.pair_source_v)
+print pair_source_v settled_error_mv
+ac lin 1 {baseband} {baseband}
+let transimpedance = (v(out_p) - v(out_n)) / 1
+print real(transimpedance) imag(transimpedance)
+ac lin 1 100k 100k
+let low = -1 / i(vprobe)
+print real(low) imag(low)
+ac lin 1 500meg 500meg
+let high = -1 / i(vprobe)
+print real(high) imag(high)
+noise v(out_p, out_n) iin lin 2 {baseband} {baseband_next}
+setplot noise1
+print onoise_spectrum[0]
+.endc
+.end
+"""
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def read_printed(text, name):
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
+    if not match:
+        raise NoiseError(f"ngspice printed no {name}")
+    return float(match.group(1))
+
+
+def run_deck(deck, folder, name):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=1800)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise NoiseError(f"ngspice did not finish {name}: {error}") from error
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error|simulation interrupted|aborted", result.stdout + result.stderr,
+                                           re.MULTILINE | re.IGNORECASE):
+        raise NoiseError(f"ngspice failed on {name}, see {name}.log")
+    return result.stdout
+
+
+def noise_block(frequency, index):
+    return (f"noise v(rfp, rfn) vsrc lin 2 {frequency:.6g} {frequency + 1e3:.6g}\n"
+            f"setplot noise{2 * index + 1}\n"
+            f"let onoise_{index} = onoise_spectrum[0]\n"
+            f"print onoise_{index}")
+
+
+def measure(folder, header, netlist):
+    wanted = F_LO + BASEBAND
+    frequencies = [wanted] + [order * F_LO + BASEBAND for order in HARMONICS]
+    runs = "\n".join(noise_block(frequency, index) for index, frequency in enumerate(frequencies))
+    text = run_deck(LNA_DECK.format(header=header, netlist=netlist, root=ROOT, wanted=wanted, noise_runs=runs),
+                    folder, "lna_noise")
+    value = lambda name: read_printed(text, name)
+    lna = {
+        "rf_gain": complex(value("real(rf_gain)"), value("imag(rf_gain)")),
+        "rf_current": complex(value("real(rf_current)"), value("imag(rf_current)")),
+        "port": complex(value("real(port)"), value("imag(port)")),
+        "onoise": value("onoise_0") ** 2,
+        "harmonics": {order: value(f"onoise_{index + 1}") ** 2 for index, order in enumerate(HARMONICS)},
+    }
+
+    text = run_deck(TIA_DECK.format(header=header, netlist=netlist, root=ROOT, baseband=BASEBAND,
+                                    baseband_next=BASEBAND + 1e3), folder, "tia_noise")
+    value = lambda name: read_printed(text, name)
+    low = complex(value("real(low)"), value("imag(low)"))
+    high = complex(value("real(high)"), value("imag(high)"))
+    tia = {
+        "transimpedance": complex(value("real(transimpedance)"), value("imag(transimpedance)")),
+        "onoise": value("onoise_spectrum[0]") ** 2,
+        "cm": -1 / (2 * math.pi * 100e3 * low.imag),
+        "r_series": high.real,
+        "pair_source_v": value("pair_source_v"),
+        "settled_error_mv": value("settled_error_mv"),
+    }
+    return lna, tia
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        print("noise: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit and the cells", file=sys.stderr)
+        return 1
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    try:
+        lna, tia = measure(folder, header, netlist)
+        figures = combine(lna, tia, temperature)
+    except NoiseError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    figures["pair_source_v"] = tia["pair_source_v"]
+    figures["settled_error_mv"] = tia["settled_error_mv"]
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

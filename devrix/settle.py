@@ -1,0 +1,56 @@
+"""Settling time of the TIA output common mode with the LO running, read through a box filter.
+
+The outputs carry LO ripple of about the settling band, so the common mode is averaged over ten LO
+periods before it is compared with its final level.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+from devrix import spectrum
+
+BAND = 0.01
+VCM = 0.5
+NEAR_VCM = 0.05
+FINAL_WINDOW = 0.5e-6
+STEP = 10e-12
+
+
+def settle_time(time, common_mode, f_lo, periods=10):
+    time = np.asarray(time, dtype=float)
+    end = time[-1]
+    final = spectrum.mean(time, common_mode, end - FINAL_WINDOW, FINAL_WINDOW)
+    if abs(final - VCM) >= NEAR_VCM:
+        return end, final
+    grid = np.arange(time[0], end, STEP)
+    samples = np.interp(grid, time, common_mode)
+    width = max(1, int(round(periods / f_lo / STEP)))
+    smooth = np.convolve(samples, np.ones(width) / width, mode="valid")
+    centres = grid[width - 1:]
+    outside = np.nonzero(np.abs(smooth - final) > BAND)[0]
+    if outside.size == 0:
+        return float(centres[0]), final
+    return float(centres[outside[-1]]), final
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
+    try:
+        data = spectrum.read_wrdata(path)
+        for name in ("time", "flo", "out_p", "out_n"):
+            if name not in data:
+                raise spectrum.MeasurementError(f"{path} has no column {name}")
+        common_mode = (data["out_p"] + data["out_n"]) / 2
+        settle, final = settle_time(data["time"], common_mode, data["flo"][0] * 1e9)
+    except spectrum.MeasurementError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        return 1
+    print(f"settle_us = {settle * 1e6:.4f}")
+    print(f"final_offset_mv = {(final - VCM) * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

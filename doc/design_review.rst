@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the
+specification, the locked limits and the plan. Each finding below was worked as a concrete failing case,
+and the plan was changed as stated. No limit was eased. A second reading of the plan added R12 and R13.
+The last column names the bench, row or test that covers the finding in this repository, or says that
+it is not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The 0 V DC of the bench source reaches the LNA gates through the gate coil, so the LNA draws no
+       current and S11 is near -2 dB.
+     - high
+     - A MIM DC block (70 x 70 um, about 9.8 pF) in series at each gate, absorbed into the match.
+     - ``whole`` at tt with a 0 V DC RF source: row ``s11`` and the printed LNA current per side
+       (``lna_current_ma``).
+   * - R2
+     - A standard PMOS input pair at ss, 1.7 V, -30 C leaves 0.18 V to -0.06 V across the TIA tail.
+     - high
+     - ``pfet_01v8_lvt`` input and CMFB sense pairs, L of 1 um or less, n-well tied to the common source.
+     - Project row ``tia_tail_headroom`` on ``tia_loop.tail_margin_v`` (headroom less the tail's
+       saturation voltage and 0.1 V) at every corner, and row ``gain`` at ``ss_1v70_m30c``.
+   * - R3
+     - With no DC path at the TIA inputs but Rf, outputs and inputs near vdd with the pair cut off is a
+       second stable state, and a failed operating point hides it.
+     - high
+     - CMFB on the first-stage loads, a small fixed PMOS current into each first-stage output, and no
+       small-signal bench that trusts an unsettled operating point.
+     - ``tia_startup`` (LO stopped and running, bias before and 1 us after vdd, latched start), and the
+       pair's common-source voltage printed by ``tia_loop``.
+   * - R4
+     - Full-chain transients, trim draws and planted faults add up to more than CI's time on two cores.
+     - high
+     - A CPU table with a cap of 160 CPU minutes, full-chain transients under 5 CPU minutes at ss,
+       faults on short benches.
+     - The CPU times of each bench and of a whole ``signoff run`` pinned to two cores, in the README.
+   * - R5
+     - The rejection budget took tank credit, and with R and C 20% low it fell to 23 to 24 dB.
+     - high
+     - TIA pole near 3.5 MHz, embedded pole near 9 MHz, no tank credit, Rf in ``res_high_po``.
+     - Row ``tx_rejection`` at every corner and both LO frequencies. The recorded model sweep with every
+       R and C at 0.8 of nominal is not covered yet (the model is not built).
+   * - R6
+     - With the Q quad on lo90 and lo270 the other way round, the wanted tone lands in the image bin of
+       I + jQ and the function row fails on a correct chain.
+     - medium
+     - The Q quad takes lo270 on its first phase input and lo90 on its second.
+     - Rows ``function_tt`` and ``function``, and ``tests/test_whole.py`` (fails when Q is negated).
+   * - R7
+     - Second switch set, tank division and Rf's corner were left out of the gain budget, which then
+       gave 29 to 30 dB at ``ff_1v90_85c``.
+     - medium
+     - Book these losses, Rf in ``res_high_po``, tank parallel resistance of at least 1 kohm.
+     - Row ``gain`` at every corner and both LO frequencies. The model's gain terms beside it are not
+       covered yet.
+   * - R8
+     - No frozen mixer state connects an RF node to a TIA, so a ``.noise`` of the chain has no gain.
+     - medium
+     - The noise figure is an estimate from two ``.noise`` runs joined by the conversion and folding
+       factors, as a command bench.
+     - ``noise`` (stretch row ``nf_dsb``), its printed chain gain beside ``whole.gain_db``, and
+       ``tests/test_noise.py``.
+   * - R9
+     - Every switch gate is AC-coupled, so in ``.op``, ``.ac`` and ``.noise`` no bias setting gives a
+       single phase.
+     - medium
+     - One bias return per LO phase and switch set on each quad, joined in the top netlist.
+     - ``tia_loop`` prints both margins for set B held on and held off.
+   * - R10
+     - A trim span set by a bias current times a string resistance shrinks at ``ff_1v90_85c`` while the
+       imbalance grows.
+     - medium
+     - Ladder references from vg by a resistor ratio, span sized for 4 sigma at ``ff_1v90_85c``.
+     - Not covered yet: the trim bench is not built.
+   * - R11
+     - A model compared with a matched schematic at code 64 measures the simulator's floor.
+     - medium
+     - Compare at codes 0 and 127 at tt, with a code-64 run kept to show the floor.
+     - Not covered yet: the model bench is not built.
+   * - R12
+     - The trim bench searches a new code at every corner, but a die is trimmed once. A draw trimmed at
+       27 C whose imbalance grows 10% at 85 C lands near 49 dBm while the bench reports a pass.
+     - high
+     - For each draw, pick the code at 27 C and 1.8 V with the corner's process and seed, and hold it
+       while IIP2 is computed at the corner's supply and temperature.
+     - Not covered yet: the rule is written into the trim bench's pending entry.
+   * - R13
+     - The model's IM2, which alone sets the binding IIP2 row, is compared with the transistors but held
+       to no limit, so a 12 dB model error passes every row.
+     - high
+     - A project row on the magnitude of ``model.im2_error_db`` of at most 3 dB.
+     - Not covered yet: the row comes with the model bench and stands in the pending list.

@@ -1,0 +1,40 @@
+import math
+
+import numpy as np
+import pytest
+
+from devrix import settle
+
+
+def common_mode(time, tau, start=1.8, ripple=0.02, level=0.505, f_lo=958e6):
+    return level + (start - level) * np.exp(-time / tau) + ripple * np.sin(2 * math.pi * f_lo * time)
+
+
+def test_known_exponential_with_lo_ripple():
+    time = np.arange(0, 5.5e-6, 7e-12)
+    tau = 0.4e-6
+    settled, final = settle.settle_time(time, common_mode(time, tau), 958e6)
+    expected = tau * math.log((1.8 - 0.505) / 0.01)
+    assert settled == pytest.approx(expected, abs=0.03e-6)
+    assert final == pytest.approx(0.505, abs=1e-3)
+
+
+def test_slower_settling_gives_longer_time():
+    time = np.arange(0, 5.5e-6, 7e-12)
+    fast, _ = settle.settle_time(time, common_mode(time, 0.2e-6), 958e6)
+    slow, _ = settle.settle_time(time, common_mode(time, 0.6e-6), 958e6)
+    assert slow > 2.5 * fast
+
+
+def test_stuck_output_reports_the_whole_run():
+    time = np.arange(0, 5.5e-6, 7e-12)
+    settled, final = settle.settle_time(time, np.full_like(time, 1.75), 958e6)
+    assert settled == pytest.approx(time[-1])
+    assert final == pytest.approx(1.75)
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    path = tmp_path / "startup.dat"
+    path.write_text("time flo out_p\n0 0.958 0.5\n1e-9 0.958 0.5\n")
+    assert settle.main(["settle", str(path)]) == 1
+    assert "no column out_n" in capsys.readouterr().err
