@@ -8,7 +8,7 @@ CELLS := lna efp_quad trim_dac lo_buffer opamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 KIT := build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
 
-.PHONY: all netlist kit blocks clean
+.PHONY: all setup netlist kit blocks whole test clean
 
 all: netlist kit
 
@@ -57,6 +57,22 @@ blocks: netlist kit
 	    echo "$$corner $$name: build/blocks/$$corner/$$name/$$name.log"; \
 	  done; \
 	done
+
+setup:
+	bash scripts/setup.sh
+
+# main job: the whole chain at typical, both lo frequencies
+whole: setup netlist
+	signoff sim signoff/devrix.toml whole --corner tt_1v80_27c
+
+# unit tests, then every sign-off configuration; SIGNOFF FAIL fails the target
+test: setup netlist
+	$(PYTHON) -m pytest -q tests
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -27,8 +27,21 @@ class NoiseError(Exception):
 
 def conversion_fold(order):
     """Power of the n-th LO harmonic against the first in the differential 25% mixing waveform."""
+    if order % 2 == 0:
+        return 0.0
     first = math.sin(math.pi / 4)
     return (math.sin(order * math.pi / 4) / (order * first)) ** 2
+
+
+def efp_conversion(r_charge, r_series):
+    """Baseband over RF current of one output of an EFP quad.
+
+    Each a-node is charged through set A and Rm and emptied through Rm and set B. The RF node is a
+    baseband ground (at every instant it is joined to some a-node, whose held levels average out), so
+    the held charge also leaks back through set A and only the share r_charge / (r_charge + r_series)
+    reaches the TIA.
+    """
+    return CONVERSION * r_charge / (r_charge + r_series)
 
 
 def embedded_pole(cm, r_series):
@@ -48,7 +61,8 @@ def combine(lna, tia, temperature):
     kt4 = 4 * BOLTZMANN * (temperature + 273.15)
     pole = embedded_pole(tia["cm"], tia["r_series"])
     filtering = 1 / abs(complex(1, BASEBAND / pole))
-    gain = abs(lna["rf_current"]) * 2 * CONVERSION * filtering * abs(tia["transimpedance"])
+    conversion = efp_conversion(tia["r_charge"], tia["r_series"])
+    gain = abs(lna["rf_current"]) * conversion * filtering * abs(tia["transimpedance"])
     to_baseband = gain / abs(lna["rf_gain"])
 
     source = 2 * kt4 * SOURCE_RESISTANCE * (abs(lna["port"]) * abs(lna["rf_gain"]) * to_baseband) ** 2
@@ -62,6 +76,7 @@ def combine(lna, tia, temperature):
         "nf_lna_db": 10 * math.log10(front / source),
         "noise_chain_gain_db": 20 * math.log10(gain),
         "embedded_pole_mhz": pole / 1e6,
+        "conversion_db": 20 * math.log10(conversion),
     }
 
 
@@ -93,19 +108,21 @@ vsense_p rfp rfp_q 0
 vsense_n rfn rfn_q 0
 xquad_i rfp_q rfn_q 0 0 on off on off off off bb_ip bb_in 0 efp_quad
 xquad_q rfp_q rfn_q 0 0 off off off off off off bb_qp bb_qn 0 efp_quad
+rdc_p rfp_q vcm 10k
+rdc_n rfn_q vcm 10k
 vbb_ip bb_ip vcm 0
 vbb_in bb_in vcm 0
 vbb_qp bb_qp vcm 0
 vbb_qn bb_qn vcm 0
 .control
 set num_threads=1
+{noise_runs}
 op
 ac lin 1 {wanted} {wanted}
 let rf_gain = (v(rfp) - v(rfn)) / (v(rf_p) - v(rf_n))
 let rf_current = i(vsense_p) / (v(rf_p) - v(rf_n))
 let port = (v(rf_p) - v(rf_n)) / v(src_p)
 print real(rf_gain) imag(rf_gain) real(rf_current) imag(rf_current) real(port) imag(port)
-{noise_runs}
 .endc
 .end
 """
@@ -131,14 +148,23 @@ rl out_p out_n 20k
 xprobe rf_p rf_n 0 0 off off off off off on probe_p probe_n 0 efp_quad
 vprobe probe_p vcm dc 0 ac 1
 rprobe_n probe_n vcm 1k
+xcharge charge_p charge_n 0 0 on off off off off off charge_bb_p charge_bb_n 0 efp_quad
+vcharge charge_p vcm dc 0 ac 1
+rcharge_n charge_n vcm 1k
+rcharge_bb_p charge_bb_p vcm 1k
+rcharge_bb_n charge_bb_n vcm 1k
 .control
 set num_threads=1
-save all
+noise v(out_p, out_n) iin lin 2 {baseband} {baseband_next}
+setplot noise1
+let tia_onoise = onoise_spectrum[0]
+print tia_onoise
 tran 10n 10u uic
-let pair_source_v = v(xtia.xamp.cs)[length(v(xtia.xamp.cs)) - 1]
+meas tran pair_source_v find v(xtia.xamp.cs) at=10u
+set pair_source = "$&pair_source_v"
 op
-let settled_error_mv = 1000 * abs(v(xtia.xamp.cs) - tran1.pair_source_v)
-print pair_source_v settled_error_mv
+let settled_error_mv = 1000 * abs(v(xtia.xamp.cs) - $pair_source)
+print settled_error_mv
 ac lin 1 {baseband} {baseband}
 let transimpedance = (v(out_p) - v(out_n)) / 1
 print real(transimpedance) imag(transimpedance)
@@ -147,10 +173,8 @@ let low = -1 / i(vprobe)
 print real(low) imag(low)
 ac lin 1 500meg 500meg
 let high = -1 / i(vprobe)
-print real(high) imag(high)
-noise v(out_p, out_n) iin lin 2 {baseband} {baseband_next}
-setplot noise1
-print onoise_spectrum[0]
+let charge = -1 / i(vcharge)
+print real(high) imag(high) real(charge) imag(charge)
 .endc
 .end
 """
@@ -182,7 +206,7 @@ def run_deck(deck, folder, name):
 
 
 def noise_block(frequency, index):
-    return (f"noise v(rfp, rfn) vsrc lin 2 {frequency:.6g} {frequency + 1e3:.6g}\n"
+    return (f"noise v(rfp, rfn) vsrc lin 2 {frequency:.10g} {frequency + 1e3:.10g}\n"
             f"setplot noise{2 * index + 1}\n"
             f"let onoise_{index} = onoise_spectrum[0]\n"
             f"print onoise_{index}")
@@ -210,9 +234,10 @@ def measure(folder, header, netlist):
     high = complex(value("real(high)"), value("imag(high)"))
     tia = {
         "transimpedance": complex(value("real(transimpedance)"), value("imag(transimpedance)")),
-        "onoise": value("onoise_spectrum[0]") ** 2,
+        "onoise": value("tia_onoise") ** 2,
         "cm": -1 / (2 * math.pi * 100e3 * low.imag),
         "r_series": high.real,
+        "r_charge": value("real(charge)"),
         "pair_source_v": value("pair_source_v"),
         "settled_error_mv": value("settled_error_mv"),
     }
