@@ -8,7 +8,7 @@ CELLS := lna efp_quad trim_dac lo_buffer opamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 KIT := build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
 
-.PHONY: all setup netlist kit blocks whole test clean
+.PHONY: all setup netlist kit blocks whole test plots clean
 
 all: netlist kit
 
@@ -73,6 +73,10 @@ test: setup netlist
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# datasheet plots from the tt runs left in build/signoff by signoff sim
+plots:
+	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build

@@ -129,6 +129,9 @@ let phase_margin_off_deg = 180 + phase_off
 let phase_margin_on_deg = 180 + phase_on
 let cm_phase_margin_off_deg = 180 + cm_phase_off
 let cm_phase_margin_on_deg = 180 + cm_phase_on
+set wr_singlescale
+set wr_vecnames
+wrdata tia_loop.dat g_dm_off p_dm_off g_dm_on p_dm_on g_cm_off p_cm_off g_cm_on p_cm_on
 echo "phase_margin_deg = $&phase_margin_off_deg"
 echo "phase_margin_deg = $&phase_margin_on_deg"
 echo "cm_phase_margin_deg = $&cm_phase_margin_off_deg"

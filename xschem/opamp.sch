@@ -468,3 +468,35 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 900 1770 0 1 {name=l93 sig_type=std_logic lab=zero_n}
 C {devices/lab_pin.sym} 900 1830 0 1 {name=l94 sig_type=std_logic lab=outn}
 T {1.1 pf, 100 mhz loop crossover} 960 1780 0 0 0.2 0.2 {}
+C {devices/capa.sym} -400 2200 0 0 {name=CW_outp
+m=1
+value=30f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} -400 2170 0 0 {name=lcw_outpa sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -400 2230 0 0 {name=lcw_outpb sig_type=std_logic lab=vss}
+T {estimated wire load, route to rf and cf} -380 2190 0 0 0.2 0.2 {}
+C {devices/capa.sym} -200 2200 0 0 {name=CW_outn
+m=1
+value=30f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} -200 2170 0 0 {name=lcw_outna sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} -200 2230 0 0 {name=lcw_outnb sig_type=std_logic lab=vss}
+T {estimated wire load, route to rf and cf} -180 2190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2200 0 0 {name=CW_first_p
+m=1
+value=10f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 0 2170 0 0 {name=lcw_first_pa sig_type=std_logic lab=first_p}
+C {devices/lab_pin.sym} 0 2230 0 0 {name=lcw_first_pb sig_type=std_logic lab=vss}
+T {estimated wire load, miller node} 20 2190 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 2200 0 0 {name=CW_first_n
+m=1
+value=10f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 200 2170 0 0 {name=lcw_first_na sig_type=std_logic lab=first_n}
+C {devices/lab_pin.sym} 200 2230 0 0 {name=lcw_first_nb sig_type=std_logic lab=vss}
+T {estimated wire load, miller node} 220 2190 0 0 0.2 0.2 {}

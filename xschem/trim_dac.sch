@@ -1091,3 +1091,19 @@ C {devices/lab_pin.sym} 2100 1170 0 1 {name=l279 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2100 1230 0 1 {name=l280 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l281 sig_type=std_logic lab=vss}
 T {end dummy} 2160 1180 0 0 0.2 0.2 {}
+C {devices/capa.sym} -400 3000 0 0 {name=CW_out
+m=1
+value=50f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} -400 2970 0 0 {name=lcw_outa sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} -400 3030 0 0 {name=lcw_outb sig_type=std_logic lab=vss}
+T {estimated wire load, route to the quad bias resistors} -380 2990 0 0 0.2 0.2 {}
+C {devices/capa.sym} -200 3000 0 0 {name=CW_mid
+m=1
+value=50f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} -200 2970 0 0 {name=lcw_mida sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} -200 3030 0 0 {name=lcw_midb sig_type=std_logic lab=vss}
+T {estimated wire load, route to the quad bias resistors} -180 2990 0 0 0.2 0.2 {}

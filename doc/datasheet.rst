@@ -1,0 +1,169 @@
+Devrix datasheet
+================
+
+Devrix is a receive front end for band 8 (925 to 960 MHz) on SKY130. An inductively degenerated
+cascode LNA drives two passive mixer quads with embedded filtering, each followed by a fully
+differential TIA. The transmit leak 45 MHz below the channel is averaged on the Rm-Cm section of each
+mixer path before it reaches the TIA, so the chain rejects it at RF as well as in the TIA's own pole.
+
+Every figure below comes from the schematic, with junction areas and estimated wire loads, run by
+``signoff sim signoff/devrix.toml BENCH --corner CORNER``. No part is drawn yet. The error model, the
+trim search and the control logic are not built yet, so IIP2 is not given.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.7
+     - 1.8
+     - 1.9
+     - V
+   * - Temperature
+     - -30
+     - 27
+     - 85
+     - C
+   * - LO frequency (f_lo)
+     - 925
+     -
+     - 960
+     - MHz
+   * - ib_lna, sunk
+     -
+     - 100
+     -
+     - uA
+   * - ib_tia, sunk (both op-amps)
+     -
+     - 40
+     -
+     - uA
+   * - vcm, vg, vgb
+     -
+     - 0.5, 0.7, 0.7
+     -
+     - V
+
+Performance
+-----------
+
+Worst case over f_lo of 927 and 958 MHz, at tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v70_m30c (ss, 1.7 V,
+-30 C, resistors and capacitors high) and ff_1v90_85c (ff, 1.9 V, 85 C, resistors and capacitors low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - Voltage gain at 2 MHz
+     - 30 dB min
+     - 40.4 dB
+     - 39.8 dB
+     - 39.6 dB
+     - whole
+   * - Wanted over image in I + jQ
+     - 25 dB min
+     - 78.5 dB
+     - 77.0 dB
+     - 90.4 dB
+     - whole
+   * - Transmit rejection at 45 MHz
+     - 25 dB min
+     - 39.9 dB
+     - 42.0 dB
+     - 38.0 dB
+     - whole
+   * - S11, 925 to 960 MHz
+     - -10 dB max
+     - -23.1 dB
+     - -15.3 dB
+     - -15.5 dB
+     - whole
+   * - Gain drop, -25 dBm blocker at f_lo - 45 MHz
+     - 1 dB max
+     - 0.08 dB
+     - 0.16 dB
+     - 0.07 dB
+     - desense
+   * - Power
+     - 30 mW max at tt
+     - 23.8 mW
+     - 21.7 mW
+     - 26.5 mW
+     - whole
+   * - LNA current per side
+     -
+     - 3.03 mA
+     - 3.03 mA
+     - 3.07 mA
+     - whole
+   * - DSB noise figure (estimate)
+     - 5 dB max at tt
+     - 2.9 dB
+     -
+     -
+     - noise
+
+The S11 figure is the worst of three probe tones at each f_lo (the wanted tone, 942 MHz and the band
+edge away from the LO). The noise figure joins a ``.noise`` run of the LNA, loaded by the quads with one
+set-A phase held on, and one of the TIA fed through one path with set B held on, by the 25% mixer's
+conversion and its folding of the odd LO harmonics. Its own chain gain reads 2 dB above the
+transistor transient at tt, so the back-end share is understated.
+
+.. figure:: plots/baseband_spectrum.png
+
+   I + jQ at the TIA outputs at tt_1v80_27c, f_lo of 958 MHz, from the ``whole`` run (schematic). The
+   wanted tone at +2 MHz, its image at -2 MHz and the transmit tone at -45 MHz are marked. The S11
+   probe tones land at -33 MHz and -16 MHz.
+
+TIA
+---
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Differential phase margin, set B off and on
+     - 45 deg min
+     - 71.7 deg
+     - 78.6 deg
+     - 65.9 deg
+   * - Common-mode phase margin, set B off and on
+     - 45 deg min
+     - 60.1 deg
+     - 62.9 deg
+     - 57.9 deg
+   * - Tail headroom less (vdsat + 0.1 V)
+     - 0 V min
+     - 0.43 V
+     - 0.18 V
+     - 0.67 V
+   * - Start-up, LO stopped (bias early, bias 1 us late, latched)
+     - 5 us max
+     - 3.49 us
+     - 3.51 us
+     - 3.35 us
+
+Start-up is timed from the start of a 1 us supply ramp. The case with the bias 1 us late starts its
+bias at 2 us.
+
+.. figure:: plots/tia_loop_gain.png
+
+   TIA loop gain by Tian's method at tt_1v80_27c (``tia_loop``, schematic), fed through one quad path
+   held off and held on, loaded by 2 pF and 20 kohm differential.

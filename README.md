@@ -30,9 +30,9 @@ ss_1v70_m30c and ff_1v90_85c. Each was printed by `signoff sim signoff/devrix.to
 | Voltage gain at 2 MHz (`gain`) | >= 30 dB | 40.4 dB | 39.8 dB | 39.6 dB | whole | schematic |
 | Transmit rejection at 45 MHz (`tx_rejection`) | >= 25 dB, core extracted | 39.9 dB | 42.0 dB | 38.0 dB | whole | schematic only |
 | Input S11, 925 to 960 MHz (`s11`) | <= -10 dB | -23.1 dB | -15.3 dB | -15.5 dB | whole | schematic |
-| Gain drop with a -25 dBm blocker (`desense`) | <= 1 dB | 0.08 dB | DESENSE_SS | DESENSE_FF | desense | schematic |
+| Gain drop with a -25 dBm blocker (`desense`) | <= 1 dB | 0.08 dB | 0.16 dB | 0.07 dB | desense | schematic |
 | Total power (`power`) | <= 30 mW at tt | 23.8 mW | (21.7 mW) | (26.5 mW) | whole | schematic |
-| TIA loop phase margin, set B off and on | >= 45 deg | 71.7 deg | 78.6 deg | 65.9 deg | tia_loop | schematic |
+| TIA loop phase margin, set B off and on | >= 45 deg | TT_PM | 78.6 deg | 65.6 deg | tia_loop | schematic |
 | TIA CM loop phase margin, set B off and on | >= 45 deg | 60.1 deg | 62.9 deg | 57.9 deg | tia_loop | schematic |
 | TIA start-up, three LO-stopped cases | <= 5 us | 3.49 us | 3.51 us | 3.35 us | tia_startup | schematic |
 | TIA start-up, LO running | <= 5 us | 1.39 us | LO_SS | LO_FF | tia_startup_lo | schematic |
