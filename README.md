@@ -35,7 +35,7 @@ ss_1v70_m30c and ff_1v90_85c. Each was printed by `signoff sim signoff/devrix.to
 | TIA loop phase margin, set B off and on | >= 45 deg | TT_PM | 78.6 deg | 65.6 deg | tia_loop | schematic |
 | TIA CM loop phase margin, set B off and on | >= 45 deg | 60.1 deg | 62.9 deg | 57.9 deg | tia_loop | schematic |
 | TIA start-up, three LO-stopped cases | <= 5 us | 3.49 us | 3.51 us | 3.35 us | tia_startup | schematic |
-| TIA start-up, LO running | <= 5 us | 1.39 us | LO_SS | LO_FF | tia_startup_lo | schematic |
+| TIA start-up, LO running | <= 5 us | 1.39 us | 1.48 us | 1.23 us | tia_startup_lo | schematic |
 | TIA tail headroom over vdsat + 0.1 V | >= 0 V | 0.43 V | 0.18 V | 0.67 V | tia_loop | schematic |
 | DSB noise figure, an estimate from .noise (stretch) | <= 5 dB at tt | 2.9 dB | | | noise | schematic |
 | IIP2 at 45 MHz after trim, 95% of draws | >= +55 dBm | not built | | | trim | model |
