@@ -33,17 +33,6 @@ def conversion_fold(order):
     return (math.sin(order * math.pi / 4) / (order * first)) ** 2
 
 
-def efp_conversion(r_charge, r_series):
-    """Baseband over RF current of one output of an EFP quad.
-
-    Each a-node is charged through set A and Rm and emptied through Rm and set B. The RF node is a
-    baseband ground (at every instant it is joined to some a-node, whose held levels average out), so
-    the held charge also leaks back through set A and only the share r_charge / (r_charge + r_series)
-    reaches the TIA.
-    """
-    return CONVERSION * r_charge / (r_charge + r_series)
-
-
 def embedded_pole(cm, r_series):
     """The a-node drains into the TIA a quarter of the period, through Rm and set B."""
     return DUTY / (2 * math.pi * cm * r_series)
@@ -61,22 +50,20 @@ def combine(lna, tia, temperature):
     kt4 = 4 * BOLTZMANN * (temperature + 273.15)
     pole = embedded_pole(tia["cm"], tia["r_series"])
     filtering = 1 / abs(complex(1, BASEBAND / pole))
-    conversion = efp_conversion(tia["r_charge"], tia["r_series"])
-    gain = abs(lna["rf_current"]) * conversion * filtering * abs(tia["transimpedance"])
+    gain = abs(lna["rf_current"]) * CONVERSION * filtering * abs(tia["transimpedance"])
     to_baseband = gain / abs(lna["rf_gain"])
 
     source = 2 * kt4 * SOURCE_RESISTANCE * (abs(lna["port"]) * abs(lna["rf_gain"]) * to_baseband) ** 2
     front = 2 * lna["onoise"] * to_baseband ** 2
     folded = sum(2 * conversion_fold(order) * lna["harmonics"][order] * to_baseband ** 2 for order in HARMONICS)
     total = front + folded + tia["onoise"]
-    if source <= 0 or total < source:
+    if source <= 0 or total < source * (1 - 1e-9):
         raise NoiseError("output noise below the source's own share")
     return {
         "nf_dsb_db": 10 * math.log10(total / source),
         "nf_lna_db": 10 * math.log10(front / source),
         "noise_chain_gain_db": 20 * math.log10(gain),
         "embedded_pole_mhz": pole / 1e6,
-        "conversion_db": 20 * math.log10(conversion),
     }
 
 
@@ -91,8 +78,9 @@ von on 0 {{on_gate}}
 voff off 0 {{off_gate}}
 vcm vcm 0 0.5
 vsrc src_p 0 dc 0 ac 1
+esrc src_n 0 src_p 0 -1
 rsrc_p src_p rf_p 50
-rsrc_n 0 rf_n 50
+rsrc_n src_n rf_n 50
 xlg_p rf_p gate_coil_p coil_gate l=22.6n
 xlg_n rf_n gate_coil_n coil_gate l=22.6n
 xcdc_p gate_coil_p gp sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mf=1 m=1
@@ -121,7 +109,7 @@ op
 ac lin 1 {wanted} {wanted}
 let rf_gain = (v(rfp) - v(rfn)) / (v(rf_p) - v(rf_n))
 let rf_current = i(vsense_p) / (v(rf_p) - v(rf_n))
-let port = (v(rf_p) - v(rf_n)) / v(src_p)
+let port = (v(rf_p) - v(rf_n)) / (v(src_p) - v(src_n))
 print real(rf_gain) imag(rf_gain) real(rf_current) imag(rf_current) real(port) imag(port)
 .endc
 .end
@@ -148,11 +136,6 @@ rl out_p out_n 20k
 xprobe rf_p rf_n 0 0 off off off off off on probe_p probe_n 0 efp_quad
 vprobe probe_p vcm dc 0 ac 1
 rprobe_n probe_n vcm 1k
-xcharge charge_p charge_n 0 0 on off off off off off charge_bb_p charge_bb_n 0 efp_quad
-vcharge charge_p vcm dc 0 ac 1
-rcharge_n charge_n vcm 1k
-rcharge_bb_p charge_bb_p vcm 1k
-rcharge_bb_n charge_bb_n vcm 1k
 .control
 set num_threads=1
 noise v(out_p, out_n) iin lin 2 {baseband} {baseband_next}
@@ -173,8 +156,7 @@ let low = -1 / i(vprobe)
 print real(low) imag(low)
 ac lin 1 500meg 500meg
 let high = -1 / i(vprobe)
-let charge = -1 / i(vcharge)
-print real(high) imag(high) real(charge) imag(charge)
+print real(high) imag(high)
 .endc
 .end
 """
@@ -237,7 +219,6 @@ def measure(folder, header, netlist):
         "onoise": value("tia_onoise") ** 2,
         "cm": -1 / (2 * math.pi * 100e3 * low.imag),
         "r_series": high.real,
-        "r_charge": value("real(charge)"),
         "pair_source_v": value("pair_source_v"),
         "settled_error_mv": value("settled_error_mv"),
     }

@@ -111,15 +111,15 @@ Worst case over f_lo of 927 and 958 MHz, at tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v
      - whole
    * - DSB noise figure (estimate)
      - 5 dB max at tt
-     - 2.9 dB
-     -
-     -
+     - 2.8 dB
+     - (3.2 dB)
+     - (2.5 dB)
      - noise
 
 The S11 figure is the worst of three probe tones at each f_lo (the wanted tone, 942 MHz and the band
 edge away from the LO). The noise figure joins a ``.noise`` run of the LNA, loaded by the quads with one
 set-A phase held on, and one of the TIA fed through one path with set B held on, by the 25% mixer's
-conversion and its folding of the odd LO harmonics. Its own chain gain reads 2 dB above the
+conversion and its folding of the odd LO harmonics. Its own chain gain reads 2.7 dB above the
 transistor transient at tt, so the back-end share is understated.
 
 .. figure:: plots/baseband_spectrum.png

@@ -12,7 +12,7 @@ def chain(lna_excess=1.0, tia_share=0.0, harmonic=0.0):
     lna = {"rf_gain": 5.0, "rf_current": 0.05, "port": 0.5, "harmonics": {3: harmonic, 5: 0.0, 7: 0.0}}
     source_at_rf = KT4 * noise.SOURCE_RESISTANCE * (0.5 * 5.0) ** 2
     lna["onoise"] = lna_excess * source_at_rf
-    tia = {"transimpedance": 4000.0, "cm": 83e-12, "r_series": 70.0, "r_charge": 60.0}
+    tia = {"transimpedance": 4000.0, "cm": 83e-12, "r_series": 70.0}
     figures = noise.combine(lna, dict(tia, onoise=0.0), 27.0)
     to_baseband = 10 ** (figures["noise_chain_gain_db"] / 20) / 5.0
     tia["onoise"] = tia_share * 2 * source_at_rf * to_baseband ** 2
@@ -44,7 +44,6 @@ def test_mixer_factors():
     assert noise.conversion_fold(3) == pytest.approx(1 / 9)
     assert noise.conversion_fold(5) == pytest.approx(1 / 25)
     assert noise.conversion_fold(2) == pytest.approx(0.0, abs=1e-12)
-    assert noise.efp_conversion(60.0, 60.0) == pytest.approx(math.sqrt(2) / math.pi / 2)
     assert noise.embedded_pole(83e-12, 70.0) == pytest.approx(0.25 / (2 * math.pi * 83e-12 * 70.0))
 
 

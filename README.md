@@ -37,7 +37,7 @@ ss_1v70_m30c and ff_1v90_85c. Each was printed by `signoff sim signoff/devrix.to
 | TIA start-up, three LO-stopped cases | <= 5 us | 3.49 us | 3.51 us | 3.35 us | tia_startup | schematic |
 | TIA start-up, LO running | <= 5 us | 1.39 us | 1.48 us | 1.23 us | tia_startup_lo | schematic |
 | TIA tail headroom over vdsat + 0.1 V | >= 0 V | 0.43 V | 0.18 V | 0.67 V | tia_loop | schematic |
-| DSB noise figure, an estimate from .noise (stretch) | <= 5 dB at tt | 2.9 dB | | | noise | schematic |
+| DSB noise figure, an estimate from .noise (stretch) | <= 5 dB at tt | 2.8 dB | (3.2 dB) | (2.5 dB) | noise | schematic |
 | IIP2 at 45 MHz after trim, 95% of draws | >= +55 dBm | not built | | | trim | model |
 | Model against transistors, rejection | <= 1.5 dB | not built | | | model | model |
 
@@ -45,8 +45,9 @@ The transmit rejection row asks for the core extracted. The core is not drawn ye
 is the schematic's and the row stays open with the layout in `signoff/pending`. The noise figure is an
 estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the
 `noise` bench joins two `.noise` runs by the mixer's conversion and folding factors. Its own chain gain
-reads 42.4 dB at tt against the whole chain's 40.4 dB, so the estimate is optimistic by about the
-difference in its back-end share.
+reads 43.1 dB at tt against the whole chain's 40.4 dB (the model leaves out the charge that the
+second switch set shares back into the RF node), so the back-end share of the estimate is low by
+about 2.7 dB.
 
 ## Set-up and use
 
