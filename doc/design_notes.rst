@@ -80,3 +80,11 @@ Start-up never settled with the LO running
    few mV off vcm because the CMFB senses the inputs, so the LO's charge injection flows through Rf.
    The settling time is now read through a box filter over ten LO periods, against the final level,
    which must itself lie within 50 mV of vcm.
+
+Noise chain gain 15 dB above the transient
+   Two slips in the first cut of the noise bench. The port was driven from one side only, so the
+   current per side into the quads, taken over the differential port voltage, read twice its value,
+   and the baseband current was counted once per output and again for the pair. The port is now
+   driven differentially and each side is counted once. The chain gain then reads 43.1 dB at tt
+   against 40.4 dB from the transient, and the remaining 2.7 dB is the charge that the second switch
+   set shares back into the RF node, which the model leaves out.
