@@ -28,24 +28,11 @@ def figures(quiet, blocked):
     return result
 
 
-def load(path):
-    data = spectrum.read_wrdata(path)
-    for name in COLUMNS:
-        if name not in data:
-            raise spectrum.MeasurementError(f"{path} has no column {name}")
-    return data
-
-
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        rows = figures(load(os.path.join(folder, "desense_off.dat")), load(os.path.join(folder, "desense_on.dat")))
-    except spectrum.MeasurementError as error:
-        print(f"desense: {error}", file=sys.stderr)
-        return 1
-    for name, value in rows:
-        print(f"{name} = {value:.4f}")
-    return 0
+    return spectrum.report("desense", lambda: figures(
+        spectrum.read_columns(os.path.join(folder, "desense_off.dat"), COLUMNS),
+        spectrum.read_columns(os.path.join(folder, "desense_on.dat"), COLUMNS)))
 
 
 if __name__ == "__main__":

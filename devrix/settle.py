@@ -35,21 +35,15 @@ def settle_time(time, common_mode, f_lo, periods=10):
     return float(centres[outside[-1]]), final
 
 
+def figures(data):
+    common_mode = (data["out_p"] + data["out_n"]) / 2
+    settle, final = settle_time(data["time"], common_mode, data["flo"][0] * 1e9)
+    return [("settle_us", settle * 1e6), ("final_offset_mv", (final - VCM) * 1e3)]
+
+
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
-    try:
-        data = spectrum.read_wrdata(path)
-        for name in ("time", "flo", "out_p", "out_n"):
-            if name not in data:
-                raise spectrum.MeasurementError(f"{path} has no column {name}")
-        common_mode = (data["out_p"] + data["out_n"]) / 2
-        settle, final = settle_time(data["time"], common_mode, data["flo"][0] * 1e9)
-    except spectrum.MeasurementError as error:
-        print(f"settle: {error}", file=sys.stderr)
-        return 1
-    print(f"settle_us = {settle * 1e6:.4f}")
-    print(f"final_offset_mv = {(final - VCM) * 1e3:.4f}")
-    return 0
+    return spectrum.report("settle", lambda: figures(spectrum.read_columns(path, ("time", "flo", "out_p", "out_n"))))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 """Tone phasors from ngspice transient data, and the figures built on them."""
 
 import math
+import sys
 
 import numpy as np
 
@@ -39,6 +40,26 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds a value that is not finite")
     return {column_name(name): data[:, column] for column, name in enumerate(header)}
+
+
+def read_columns(path, names):
+    data = read_wrdata(path)
+    for name in names:
+        if name not in data:
+            raise MeasurementError(f"{path} has no column {name}")
+    return data
+
+
+def report(label, compute):
+    """Prints each (name, value) pair that compute returns; a measurement error exits with 1."""
+    try:
+        rows = compute()
+    except MeasurementError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in rows:
+        print(f"{name} = {value:.4f}")
+    return 0
 
 
 def phasor(time, values, frequency, start, window):

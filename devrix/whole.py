@@ -61,21 +61,12 @@ def figures(data):
     return result
 
 
+COLUMNS = ("time", "flo", "rf_p", "rf_n", "src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn", "i_vdd", "vdd")
+
+
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "whole.dat")
-    try:
-        data = spectrum.read_wrdata(path)
-        for name in ("time", "flo", "rf_p", "rf_n", "src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn",
-                     "i_vdd", "vdd"):
-            if name not in data:
-                raise spectrum.MeasurementError(f"{path} has no column {name}")
-        rows = figures(data)
-    except spectrum.MeasurementError as error:
-        print(f"whole: {error}", file=sys.stderr)
-        return 1
-    for name, value in rows:
-        print(f"{name} = {value:.4f}")
-    return 0
+    return spectrum.report("whole", lambda: figures(spectrum.read_columns(path, COLUMNS)))
 
 
 if __name__ == "__main__":
