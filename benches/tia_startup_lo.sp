@@ -1,5 +1,6 @@
-devrix tia start-up with its quad path and the lo running from the start of the supply ramp
+devrix tia start-up in the chain slice, both quads and both tias on the shared rf nodes, lo running
 
+.include spice/coils.spice
 .include spice/tia.spice
 
 .param f_lo=958e6
@@ -13,29 +14,43 @@ vcm vcm_src 0 0.5
 rcm vcm_src vcm 10
 vg vg_src 0 0.7
 rg vg_src vg 10
-ib vramp ib 20u
-
-* lo through 50 ohm, 25% from the bench
-vlo0 lo0_src 0 pulse(0 {vdd} 0 {edge} {edge} {t_lo/4-edge} {t_lo})
-vlo180 lo180_src 0 pulse(0 {vdd} {0.5*t_lo} {edge} {edge} {t_lo/4-edge} {t_lo})
-rlo0 lo0_src lo0 50
-rlo180 lo180_src lo180 50
-
-xbuf_p lo0 gate_p vramp 0 lo_buffer
-xbuf_n lo180 gate_n vramp 0 lo_buffer
-xquad rf_p rf_n gate_p gate_n vg vg vg vg vg vg in_p in_n 0 efp_quad
-xtia in_p in_n out_p out_n vcm ib vramp 0 tia
-
+ib vramp ib 40u
 vflo flo 0 {f_lo/1e9}
 
-* rf nodes through the tank coupling, and the next stage
-rrf_p rf_p 0 100k
-rrf_n rf_n 0 100k
-cl_p out_p 0 2p
-cl_n out_n 0 2p
-rl out_p out_n 20k
+* lo phases through 50 ohm
+vlo0 lo0_src 0 pulse(0 {vdd} {0.00*t_lo} {edge} {edge} {t_lo/4-edge} {t_lo})
+vlo90 lo90_src 0 pulse(0 {vdd} {0.25*t_lo} {edge} {edge} {t_lo/4-edge} {t_lo})
+vlo180 lo180_src 0 pulse(0 {vdd} {0.50*t_lo} {edge} {edge} {t_lo/4-edge} {t_lo})
+vlo270 lo270_src 0 pulse(0 {vdd} {0.75*t_lo} {edge} {edge} {t_lo/4-edge} {t_lo})
+rlo0 lo0_src lo0 50
+rlo90 lo90_src lo90 50
+rlo180 lo180_src lo180 50
+rlo270 lo270_src lo270 50
 
-.save v(out_p) v(out_n) v(flo)
+* lna tank and coupling, as in the top level, with the lna's drains left open
+xlt_p vramp dp coil_tank l=21.5n
+xlt_n vramp dn coil_tank l=21.5n
+xcc_p dp rfp sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1 m=1
+xcc_n dn rfn sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1 m=1
+
+xbuf0 lo0 lo0_gate vramp 0 lo_buffer
+xbuf90 lo90 lo90_gate vramp 0 lo_buffer
+xbuf180 lo180 lo180_gate vramp 0 lo_buffer
+xbuf270 lo270 lo270_gate vramp 0 lo_buffer
+xquad_i rfp rfn lo0_gate lo180_gate vg vg vg vg vg vg in_ip in_in 0 efp_quad
+xquad_q rfp rfn lo270_gate lo90_gate vg vg vg vg vg vg in_qp in_qn 0 efp_quad
+xtia_i in_ip in_in out_ip out_in vcm ib vramp 0 tia
+xtia_q in_qp in_qn out_qp out_qn vcm ib vramp 0 tia
+
+* next stage
+cl_ip out_ip 0 2p
+cl_in out_in 0 2p
+cl_qp out_qp 0 2p
+cl_qn out_qn 0 2p
+rl_i out_ip out_in 20k
+rl_q out_qp out_qn 20k
+
+.save v(out_ip) v(out_in) v(out_qp) v(out_qn) v(flo)
 
 .control
 set num_threads=1
@@ -43,6 +58,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran 1n 5.5u 0 uic
-wrdata startup.dat v(flo) v(out_p) v(out_n)
+wrdata startup.dat v(flo) v(out_ip) v(out_in) v(out_qp) v(out_qn)
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Settling time of the TIA output common mode with the LO running, read through a box filter.
+"""Settling time of the TIA output common modes with the LO running, read through a box filter.
 
 The outputs carry LO ripple of about the settling band, so the common mode is averaged over ten LO
 periods before it is compared with its final level.
@@ -35,15 +35,26 @@ def settle_time(time, common_mode, f_lo, periods=10):
     return float(centres[outside[-1]]), final
 
 
+COLUMNS = ("time", "flo", "out_ip", "out_in", "out_qp", "out_qn")
+
+
 def figures(data):
-    common_mode = (data["out_p"] + data["out_n"]) / 2
-    settle, final = settle_time(data["time"], common_mode, data["flo"][0] * 1e9)
-    return [("settle_us", settle * 1e6), ("final_offset_mv", (final - VCM) * 1e3)]
+    """Settling time of each TIA, and the larger distance of a final level from vcm."""
+    rows = []
+    errors = []
+    for channel in ("i", "q"):
+        common_mode = (data[f"out_{channel}p"] + data[f"out_{channel}n"]) / 2
+        settle, final = settle_time(data["time"], common_mode, data["flo"][0] * 1e9)
+        rows.append(("settle_us", settle * 1e6))
+        rows.append((f"final_offset_{channel}_mv", (final - VCM) * 1e3))
+        errors.append(abs(final - VCM) * 1e3)
+    rows.append(("cm_error_mv", max(errors)))
+    return rows
 
 
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
-    return spectrum.report("settle", lambda: figures(spectrum.read_columns(path, ("time", "flo", "out_p", "out_n"))))
+    return spectrum.report("settle", lambda: figures(spectrum.read_columns(path, COLUMNS)))
 
 
 if __name__ == "__main__":

@@ -76,10 +76,27 @@ Start-up bench over 10 CPU minutes
    project row held to the same 5 us limit, and the other three cases take 5 s.
 
 Start-up never settled with the LO running
-   The outputs carry LO ripple of about the 10 mV settling band, and the output common mode sits a
-   few mV off vcm because the CMFB senses the inputs, so the LO's charge injection flows through Rf.
-   The settling time is now read through a box filter over ten LO periods, against the final level,
-   which must itself lie within 50 mV of vcm.
+   The outputs carry LO ripple of about the 10 mV settling band. The settling time is now read
+   through a box filter over ten LO periods, against the final level, which must itself lie within
+   50 mV of vcm.
+
+I and Q TIAs pulling each other's common mode
+   The first op-amp sensed its inputs for the CMFB. With the LO running, the switches join the I and
+   Q TIA inputs through the shared RF nodes, each CMFB held its own input level, and an offset
+   difference between them was multiplied about 5.5 times at the outputs (one mismatch draw of the
+   chain slice gave 622 and 350 mV). The CMFB now senses the outputs through two sense ports of the
+   op-amp, tied behind the Tian probes in the TIA.
+
+CM phase margin of 46 degrees with output sensing
+   Sensing the outputs directly put the larger output load of the set-B-on state (Cf in series with
+   Cm) inside the CM loop. The sense and reference pairs went to W = 3 um, L = 2 um, which lowers the
+   CM crossover and keeps the area for matching. The worst CM margin is 53 degrees.
+
+Mismatch of the op-amp mirrors overstated
+   The mirrors were drawn as ``mult`` copies, which share one mismatch draw, so a mismatch sample
+   treated an 11-unit load as one small device. Every mirror is now one multi-finger device of the
+   full width. The first-stage loads went from 22 to 23 um to take out a 15 mV systematic offset of
+   the output common mode.
 
 Noise chain gain 15 dB above the transient
    Two slips in the first cut of the noise bench. The port was driven from one side only, so the

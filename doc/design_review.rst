@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who were given only the
 specification, the locked limits and the plan. Each finding below was worked as a concrete failing case,
 and the plan was changed as stated. No limit was eased. A second reading of the plan added R12 and R13.
-The last column names the bench, row or test that covers the finding in this repository, or says that
-it is not covered yet.
+The first cut departed from the plan in six places (CMFB sensing, the start-up benches, the LNA
+cascode bias, the embedded pole, the noise estimate and the whole-chain benches), and those changes
+were reviewed in the same way by a reviewer who had no part in them, which added R14 to R16. The last
+column names the bench, row or test that covers the finding in this repository, or says that it is not
+covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +102,29 @@ it is not covered yet.
      - high
      - A project row on the magnitude of ``model.im2_error_db`` of at most 3 dB.
      - Not covered yet: the row comes with the model bench and stands in the pending list.
+   * - R14
+     - With the CMFB sensing the op-amp inputs, the LO joins the I and Q TIA inputs at DC through the
+       shared RF nodes (about 380 ohm), and each CMFB holds its own input level. An input offset
+       difference of 5 mV moved the outputs by -25 and +30 mV, and one mismatch draw left the outputs
+       at 622 and 350 mV.
+     - high
+     - The CMFB senses the TIA outputs through two sense ports of the op-amp, tied behind the Tian
+       probes so that the in-phase probes still open the CMFB loop. The current between the TIAs is
+       then set by the output offsets over Rf.
+     - Project row ``tia_output_cm`` (output common modes within 50 mV of vcm, three mismatch
+       samples) on ``tia_startup_lo``, and rows ``tia_cm_stability`` and ``tia_startup``.
+   * - R15
+     - The LO-running start-up bench held one quad and one TIA with the RF nodes tied to ground by
+       100 kohm, so it could not show R14.
+     - medium
+     - The bench is the chain slice: both quads, both TIAs and the four LO buffers on the shared RF
+       nodes, reached through the tank coils and coupling capacitors of the top level.
+     - ``tia_startup_lo`` with rows ``tia_startup_lo_running`` and ``tia_output_cm``.
+   * - R16
+     - The noise estimate's own chain gain read 2 dB above the whole-chain transient at tt, against
+       the 1 dB that R8 asks for, so the back-end share of the noise figure is understated.
+     - low
+     - Not fixed yet. The model converts as an ideal 25% mixer with the embedded pole and leaves out
+       the charge that the second switch set shares back into the RF node.
+     - ``noise`` prints ``noise_chain_gain_db``. The miss stands in ``signoff/pending``
+       (``noise_chain_gain``).

@@ -2,9 +2,10 @@
 .param tian_vp=0 tian_vn=0 tian_ip=0 tian_in=0
 
 .subckt tia inp inn outp outn vcm ib vdd vss
-xamp inp inn ampp ampn vcm ib vdd vss opamp
+xamp inp inn ampp ampn outp outn vcm ib vdd vss opamp
 
-* loop break, zero at dc and in every run that leaves the params at 0
+* loop break, zero at dc and in every run that leaves the params at 0; the cmfb senses
+* behind the break, so the in-phase probes open the cmfb loop and the rf loop together
 vtianp ampp outp dc 0 ac {tian_vp}
 itianp vss outp dc 0 ac {tian_ip}
 vtiann ampn outn dc 0 ac {tian_vn}

@@ -33,8 +33,21 @@ def test_stuck_output_reports_the_whole_run():
     assert final == pytest.approx(1.75)
 
 
+def test_each_tia_and_the_worse_offset_in_both_orders():
+    time = np.arange(0, 5.5e-6, 7e-12)
+    slow = common_mode(time, 0.6e-6, level=0.48)
+    fast = common_mode(time, 0.2e-6, level=0.51)
+    for first, second in ((slow, fast), (fast, slow)):
+        data = {"time": time, "flo": np.full_like(time, 0.958),
+                "out_ip": first, "out_in": first, "out_qp": second, "out_qn": second}
+        rows = settle.figures(data)
+        settles = sorted(value for name, value in rows if name == "settle_us")
+        assert settles[1] > 2.5 * settles[0]
+        assert dict(rows)["cm_error_mv"] == pytest.approx(20.0, abs=0.5)
+
+
 def test_missing_column_fails(tmp_path, capsys):
     path = tmp_path / "startup.dat"
-    path.write_text("time flo out_p\n0 0.958 0.5\n1e-9 0.958 0.5\n")
+    path.write_text("time flo out_ip out_in out_qp\n0 0.958 0.5 0.5 0.5\n1e-9 0.958 0.5 0.5 0.5\n")
     assert settle.main(["settle", str(path)]) == 1
-    assert "no column out_n" in capsys.readouterr().err
+    assert "no column out_qn" in capsys.readouterr().err

@@ -8,19 +8,21 @@ C {devices/ipin.sym} -600 -360 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -600 -320 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} -600 -280 0 0 {name=p3 lab=outp}
 C {devices/opin.sym} -600 -240 0 0 {name=p4 lab=outn}
+C {devices/ipin.sym} -700 -280 0 0 {name=p9 lab=sense_p}
+C {devices/ipin.sym} -700 -240 0 0 {name=p10 lab=sense_n}
 C {devices/ipin.sym} -600 -200 0 0 {name=p5 lab=vcm}
 C {devices/iopin.sym} -600 -160 0 0 {name=p6 lab=ib}
 C {devices/iopin.sym} -600 -120 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -600 -80 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNB0
 L=1
-W=2
-nf=1
-mult=2
+W=4
+nf=2
+mult=1
 ad=0.58
-as=0.58
+as=1.16
 pd=4.58
-ps=4.58
+ps=9.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -34,13 +36,13 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {20 ua diode, 10 ua units} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNB1
 L=1
-W=2
-nf=1
-mult=2
+W=4
+nf=2
+mult=1
 ad=0.58
-as=0.58
+as=1.16
 pd=4.58
-ps=4.58
+ps=9.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -54,13 +56,13 @@ C {devices/lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {copies 20 ua} 360 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MPB0
 L=0.5
-W=6
-nf=1
-mult=2
+W=12
+nf=2
+mult=1
 ad=1.74
-as=1.74
+as=3.48
 pd=12.58
-ps=12.58
+ps=25.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -74,13 +76,13 @@ C {devices/lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {pfet unit 10 ua} 660 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MTAIL
 L=0.5
-W=6
-nf=1
-mult=20
-ad=1.74
-as=1.74
-pd=12.58
-ps=12.58
+W=120
+nf=20
+mult=1
+ad=17.4
+as=19.14
+pd=125.8
+ps=138.4
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -134,13 +136,13 @@ C {devices/lab_pin.sym} 620 300 0 1 {name=l24 sig_type=std_logic lab=cs}
 T {lvt, l=1 for gain, moderate inversion} 660 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MLP
 L=1
-W=2
-nf=1
-mult=11
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
+W=23
+nf=11
+mult=1
+ad=3.48
+as=3.48
+pd=27.48
+ps=27.48
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -154,13 +156,13 @@ C {devices/lab_pin.sym} 320 600 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {110 ua, cmfb controlled} 360 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MLN
 L=1
-W=2
-nf=1
-mult=11
-ad=0.58
-as=0.58
-pd=4.58
-ps=4.58
+W=23
+nf=11
+mult=1
+ad=3.48
+as=3.48
+pd=27.48
+ps=27.48
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -214,13 +216,13 @@ C {devices/lab_pin.sym} 1220 300 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {10 ua, breaks high latch} 1260 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MCTAIL
 L=0.5
-W=6
-nf=1
-mult=4
-ad=1.74
-as=1.74
-pd=12.58
-ps=12.58
+W=24
+nf=4
+mult=1
+ad=3.48
+as=5.22
+pd=25.16
+ps=37.74
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -233,14 +235,14 @@ C {devices/lab_pin.sym} 20 870 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {40 ua} 60 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 900 0 0 {name=MCSP
-L=1
-W=5
+L=2
+W=3
 nf=1
 mult=1
-ad=1.45
-as=1.45
-pd=10.58
-ps=10.58
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -248,19 +250,19 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 930 0 1 {name=l45 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 280 900 0 0 {name=l46 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 280 900 0 0 {name=l46 sig_type=std_logic lab=sense_p}
 C {devices/lab_pin.sym} 320 870 0 1 {name=l47 sig_type=std_logic lab=cs_cm}
 C {devices/lab_pin.sym} 320 900 0 1 {name=l48 sig_type=std_logic lab=cs_cm}
-T {senses input cm, l=1 slows cm loop} 360 880 0 0 0.2 0.2 {}
+T {senses output cm, l=2 for offset, w set by cm margin} 360 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 900 0 0 {name=MCSN
-L=1
-W=5
+L=2
+W=3
 nf=1
 mult=1
-ad=1.45
-as=1.45
-pd=10.58
-ps=10.58
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -268,19 +270,19 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 930 0 1 {name=l49 sig_type=std_logic lab=cmfb}
-C {devices/lab_pin.sym} 580 900 0 0 {name=l50 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 580 900 0 0 {name=l50 sig_type=std_logic lab=sense_n}
 C {devices/lab_pin.sym} 620 870 0 1 {name=l51 sig_type=std_logic lab=cs_cm}
 C {devices/lab_pin.sym} 620 900 0 1 {name=l52 sig_type=std_logic lab=cs_cm}
-T {senses input cm, l=1 slows cm loop} 660 880 0 0 0.2 0.2 {}
+T {senses output cm, l=2 for offset, w set by cm margin} 660 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 900 0 0 {name=MCRP
-L=1
-W=5
+L=2
+W=3
 nf=1
 mult=1
-ad=1.45
-as=1.45
-pd=10.58
-ps=10.58
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -293,14 +295,14 @@ C {devices/lab_pin.sym} 920 870 0 1 {name=l55 sig_type=std_logic lab=cs_cm}
 C {devices/lab_pin.sym} 920 900 0 1 {name=l56 sig_type=std_logic lab=cs_cm}
 T {matches sense side} 960 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=MCRN
-L=1
-W=5
+L=2
+W=3
 nf=1
 mult=1
-ad=1.45
-as=1.45
-pd=10.58
-ps=10.58
+ad=0.87
+as=0.87
+pd=6.58
+ps=6.58
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -314,13 +316,13 @@ C {devices/lab_pin.sym} 1220 900 0 1 {name=l60 sig_type=std_logic lab=cs_cm}
 T {matches sense side} 1260 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MCD
 L=1
-W=2
-nf=1
-mult=2
+W=4
+nf=2
+mult=1
 ad=0.58
-as=0.58
+as=1.16
 pd=4.58
-ps=4.58
+ps=9.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -334,13 +336,13 @@ C {devices/lab_pin.sym} 320 1200 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {mirrors into loads} 360 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MCR
 L=1
-W=2
-nf=1
-mult=2
+W=4
+nf=2
+mult=1
 ad=0.58
-as=0.58
+as=1.16
 pd=4.58
-ps=4.58
+ps=9.16
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -394,13 +396,13 @@ C {devices/lab_pin.sym} 320 1500 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {550 ua, wide for gm and low vgs} 360 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1500 0 0 {name=MOLP
 L=0.5
-W=6
-nf=1
-mult=55
-ad=1.74
-as=1.74
-pd=12.58
-ps=12.58
+W=330
+nf=55
+mult=1
+ad=48.72
+as=48.72
+pd=352.2
+ps=352.2
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -414,13 +416,13 @@ C {devices/lab_pin.sym} 620 1500 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {550 ua source} 660 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1500 0 0 {name=MOLN
 L=0.5
-W=6
-nf=1
-mult=55
-ad=1.74
-as=1.74
-pd=12.58
-ps=12.58
+W=330
+nf=55
+mult=1
+ad=48.72
+as=48.72
+pd=352.2
+ps=352.2
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
