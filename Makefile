@@ -44,7 +44,8 @@ $(KIT): Makefile
 	  echo ".include $(COMBINED)/rescap/res_$$2__lin.spice"; \
 	} > $@
 
-# block decks at every corner, each in a run folder of its own
+# block decks at every corner, each in a run folder of its own; the kit's spinit selects the
+# hsa compatibility mode that its models need for nf
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 blocks: netlist kit
 	@for corner in tt ss ff; do \
@@ -53,6 +54,7 @@ blocks: netlist kit
 	    name=$$(basename $$deck .sp); folder=build/blocks/$$corner/$$name; mkdir -p $$folder; \
 	    sed -e "s#\.\./\.\./#$(CURDIR)/#g" -e "s#build/kit/tt\.spice#build/kit/$$corner.spice#" \
 	        -e "s/^\.temp 27/.temp $$temp/" -e "s/supply=1\.8/supply=$$supply/" $$deck > $$folder/$$name.sp; \
+	    cp $(COMBINED)/spinit $$folder/.spiceinit; \
 	    (cd $$folder && ngspice -b $$name.sp > $$name.log 2>&1) || { echo "$$corner $$name failed"; exit 1; }; \
 	    echo "$$corner $$name: build/blocks/$$corner/$$name/$$name.log"; \
 	  done; \

@@ -105,3 +105,10 @@ Noise chain gain 15 dB above the transient
    driven differentially and each side is counted once. The chain gain then reads 43.1 dB at tt
    against 40.4 dB from the transient, and the remaining 2.7 dB is the charge that the second switch
    set shares back into the RF node, which the model leaves out.
+
+Block decks without the kit's compatibility mode
+   The block decks in ``benches/blocks`` first ran without a ``.spiceinit``, so ngspice read ``nf``
+   without the kit's hsa mode, and one multi-finger op-amp device stopped the model check (negative
+   Dsub). ``make blocks`` now copies the kit's spinit into each run folder, as the sign-off runs do.
+   The block figures quoted in these notes for the LNA and the mixer were taken before that change,
+   and the sign-off benches, which always ran in hsa mode, give the figures of record.
