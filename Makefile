@@ -76,7 +76,7 @@ test: setup netlist
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# datasheet plots from the tt runs left in build/signoff by signoff sim
+# datasheet plots from the tt runs of the last signoff run
 plots:
 	$(PYTHON) scripts/plots.py
 

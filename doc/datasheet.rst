@@ -6,8 +6,8 @@ cascode LNA drives two passive mixer quads with embedded filtering, each followe
 differential TIA. The transmit leak 45 MHz below the channel is averaged on the Rm-Cm section of each
 mixer path before it reaches the TIA, so the chain rejects it at RF as well as in the TIA's own pole.
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, run by
-``signoff sim signoff/devrix.toml BENCH --corner CORNER``. No part is drawn yet. The error model, the
+Every figure below comes from the schematic, with junction areas and estimated wire loads, from one
+run of ``signoff run signoff/devrix.toml``. No part is drawn yet. The error model, the
 trim search and the control logic are not built yet, so IIP2 is not given.
 
 Operating conditions
@@ -70,14 +70,14 @@ Worst case over f_lo of 927 and 958 MHz, at tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v
    * - Voltage gain at 2 MHz
      - 30 dB min
      - 40.4 dB
-     - 39.8 dB
+     - 39.9 dB
      - 39.6 dB
      - whole
    * - Wanted over image in I + jQ
      - 25 dB min
-     - 78.5 dB
-     - 77.0 dB
-     - 90.4 dB
+     - 75.4 dB
+     - 68.6 dB
+     - 89.2 dB
      - whole
    * - Transmit rejection at 45 MHz
      - 25 dB min
@@ -94,7 +94,7 @@ Worst case over f_lo of 927 and 958 MHz, at tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v
    * - Gain drop, -25 dBm blocker at f_lo - 45 MHz
      - 1 dB max
      - 0.08 dB
-     - 0.16 dB
+     - 0.14 dB
      - 0.07 dB
      - desense
    * - Power
@@ -105,15 +105,15 @@ Worst case over f_lo of 927 and 958 MHz, at tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v
      - whole
    * - LNA current per side
      -
-     - 3.03 mA
+     - 3.00 mA
      - 3.03 mA
      - 3.07 mA
      - whole
    * - DSB noise figure (estimate)
      - 5 dB max at tt
      - 2.8 dB
-     - (3.2 dB)
-     - (2.5 dB)
+     -
+     -
      - noise
 
 The S11 figure is the worst of three probe tones at each f_lo (the wanted tone, 942 MHz and the band
@@ -141,27 +141,40 @@ TIA
      - ff
    * - Differential phase margin, set B off and on
      - 45 deg min
-     - 71.7 deg
+     - 71.6 deg
      - 78.6 deg
-     - 65.9 deg
+     - 65.8 deg
    * - Common-mode phase margin, set B off and on
      - 45 deg min
-     - 60.1 deg
-     - 62.9 deg
-     - 57.9 deg
+     - 54.4 deg
+     - 53.3 deg
+     - 53.7 deg
    * - Tail headroom less (vdsat + 0.1 V)
      - 0 V min
-     - 0.43 V
+     - 0.42 V
      - 0.18 V
      - 0.67 V
    * - Start-up, LO stopped (bias early, bias 1 us late, latched)
      - 5 us max
-     - 3.49 us
-     - 3.51 us
-     - 3.35 us
+     - 2.18 us
+     - 2.10 us
+     - 2.22 us
+   * - Start-up, LO running, chain slice
+     - 5 us max
+     - 1.16 us
+     - 1.34 us
+     - 0.99 us
+   * - Output common mode from vcm, LO running, 3 mismatch samples
+     - 50 mV max
+     - 40.2 mV
+     -
+     -
 
 Start-up is timed from the start of a 1 us supply ramp. The case with the bias 1 us late starts its
-bias at 2 us.
+bias at 2 us. The CMFB senses the TIA outputs, and the output common mode sits within 10 mV of vcm at
+every corner without mismatch. With the LO running, the switches join the I and Q TIAs through the
+shared RF nodes, and the mismatch samples of the chain slice put an output common mode up to 40 mV
+from vcm.
 
 .. figure:: plots/tia_loop_gain.png
 

@@ -1,7 +1,7 @@
-"""Writes the datasheet plots in doc/plots from the sign-off runs left in build/signoff.
+"""Writes the datasheet plots in doc/plots from the tt runs of the last `signoff run`.
 
-Generated files: doc/plots/baseband_spectrum.png, doc/plots/tia_loop_gain.png. Run `make plots` after
-`signoff sim signoff/devrix.toml whole --corner tt_1v80_27c` and the same for tia_loop.
+Generated files: doc/plots/baseband_spectrum.png and doc/plots/tia_loop_gain.png, by `make plots`
+after `signoff run signoff/devrix.toml`.
 """
 
 import math
@@ -17,7 +17,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from devrix import spectrum, tones  # noqa: E402
 
-RUNS = "build/signoff/devrix.sim.{bench}/spec/{bench}/{folder}"
+RUNS = "build/signoff/devrix/spec/{bench}/{folder}"
 
 
 def baseband_spectrum(out):

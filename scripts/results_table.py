@@ -52,7 +52,8 @@ def table(values_path, configs=CONFIGS):
             if (name, corner) in worst:
                 cells.append(f"{worst[(name, corner)]:.4g} {unit}".strip())
             else:
-                cells.append("" if corner not in spec.get("corners", CORNERS) else "not run")
+                limited = corner not in spec.get("corners", CORNERS) or (spec.get("samples") and corner != CORNERS[0])
+                cells.append("" if limited else "not run")
         lines.append(f"| {spec.get('about', name)} (`{name}`) | {limit.strip()} | " + " | ".join(cells)
                      + f" | {worst[(name, 'netlist')]} |")
     return "\n".join(lines)

@@ -20,34 +20,44 @@ distortion that mismatch leaves.
 
 ## Results
 
-Figures from the schematic (no part is drawn yet), on the sign-off benches, worst case over both LO
-frequencies (927 and 958 MHz) and, where the row holds at every corner, over tt_1v80_27c,
-ss_1v70_m30c and ff_1v90_85c. Each was printed by `signoff sim signoff/devrix.toml BENCH --corner C`.
+Every figure below comes from the schematic (no part is drawn yet), from one run of
+`taskset -c 0,1 signoff run signoff/devrix.toml`, worst case over both LO frequencies (927 and
+958 MHz) at each corner: tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v70_m30c (ss, 1.7 V, -30 C, resistors and
+capacitors high) and ff_1v90_85c (ff, 1.9 V, 85 C, resistors and capacitors low). A blank cell is a
+corner that the row does not hold. The table between the markers is written by
+`python3 scripts/results_table.py build/signoff/devrix/spec/values.csv`.
 
-| Row | Limit | tt | ss_1v70_m30c | ff_1v90_85c | Bench | View |
-|---|---|---|---|---|---|---|
-| Wanted over image in I + jQ (`function`) | >= 25 dB (30 at tt) | 78.5 dB | 77.0 dB | 90.4 dB | whole | schematic |
-| Voltage gain at 2 MHz (`gain`) | >= 30 dB | 40.4 dB | 39.8 dB | 39.6 dB | whole | schematic |
-| Transmit rejection at 45 MHz (`tx_rejection`) | >= 25 dB, core extracted | 39.9 dB | 42.0 dB | 38.0 dB | whole | schematic only |
-| Input S11, 925 to 960 MHz (`s11`) | <= -10 dB | -23.1 dB | -15.3 dB | -15.5 dB | whole | schematic |
-| Gain drop with a -25 dBm blocker (`desense`) | <= 1 dB | 0.08 dB | 0.16 dB | 0.07 dB | desense | schematic |
-| Total power (`power`) | <= 30 mW at tt | 23.8 mW | (21.7 mW) | (26.5 mW) | whole | schematic |
-| TIA loop phase margin, set B off and on | >= 45 deg | TT_PM | 78.6 deg | 65.6 deg | tia_loop | schematic |
-| TIA CM loop phase margin, set B off and on | >= 45 deg | 60.1 deg | 62.9 deg | 57.9 deg | tia_loop | schematic |
-| TIA start-up, three LO-stopped cases | <= 5 us | 3.49 us | 3.51 us | 3.35 us | tia_startup | schematic |
-| TIA start-up, LO running | <= 5 us | 1.39 us | 1.48 us | 1.23 us | tia_startup_lo | schematic |
-| TIA tail headroom over vdsat + 0.1 V | >= 0 V | 0.43 V | 0.18 V | 0.67 V | tia_loop | schematic |
-| DSB noise figure, an estimate from .noise (stretch) | <= 5 dB at tt | 2.8 dB | (3.2 dB) | (2.5 dB) | noise | schematic |
-| IIP2 at 45 MHz after trim, 95% of draws | >= +55 dBm | not built | | | trim | model |
-| Model against transistors, rejection | <= 1.5 dB | not built | | | model | model |
+<!-- results -->
+| Row | Limit | tt_1v80_27c | ss_1v70_m30c | ff_1v90_85c | View |
+|---|---|---|---|---|---|
+| Wanted sideband over its image in I + jQ at 2 MHz, typical (`function_tt`) | at least 30 dB | 75.36 dB |  |  | schematic |
+| Wanted sideband over its image in I + jQ at 2 MHz (`function`) | at least 25 dB | 75.36 dB | 68.64 dB | 89.19 dB | schematic |
+| Transmit rejection at 45 MHz offset relative to gain at 2 MHz, core extracted (`tx_rejection`) | at least 25 dB | 39.92 dB | 41.96 dB | 38.02 dB | schematic |
+| Voltage gain at 2 MHz baseband (`gain`) | at least 30 dB | 40.35 dB | 39.87 dB | 39.6 dB | schematic |
+| Input S11 across 925 to 960 MHz (`s11`) | at most -10 dB | -23.09 dB | -15.34 dB | -15.46 dB | schematic |
+| Gain drop at 2 MHz with a -25 dBm CW blocker at 45 MHz offset (`desense`) | at most 1 dB | 0.081 dB | 0.1426 dB | 0.0688 dB | schematic |
+| Total power at the typical corner (`power`) | at most 30 mW | 23.79 mW |  |  | schematic |
+| TIA differential loop phase margin (`tia_stability`) | at least 45 deg | 71.59 deg | 78.61 deg | 65.75 deg | schematic |
+| TIA common-mode feedback loop phase margin (`tia_cm_stability`) | at least 45 deg | 54.43 deg | 53.34 deg | 53.65 deg | schematic |
+| TIA output common mode settled after a supply ramp (`tia_startup`) | at most 5 us | 2.179 us | 2.099 us | 2.216 us | schematic |
+| DSB noise figure, an estimate from .noise (`nf_dsb`) | at most 5 dB (stretch) | 2.789 dB |  |  | schematic |
+| TIA input pair tail headroom over the tail's saturation voltage plus 0.1 V (`tia_tail_headroom`) | at least 0 V | 0.4229 V | 0.1833 V | 0.6729 V | schematic |
+| TIA output common modes settled after a supply ramp, chain slice with the LO running (`tia_startup_lo_running`) | at most 5 us | 1.157 us | 1.335 us | 0.9909 us | schematic |
+| Larger distance of a TIA output common mode from vcm, chain slice with the LO running, over mismatch (`tia_output_cm`) | at most 50 mV, 3 mismatch samples | 40.22 mV |  |  | schematic |
+<!-- end of results -->
 
-The transmit rejection row asks for the core extracted. The core is not drawn yet, so the figure above
-is the schematic's and the row stays open with the layout in `signoff/pending`. The noise figure is an
-estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so the
-`noise` bench joins two `.noise` runs by the mixer's conversion and folding factors. Its own chain gain
-reads 43.1 dB at tt against the whole chain's 40.4 dB (the model leaves out the charge that the
-second switch set shares back into the RF node), so the back-end share of the estimate is low by
-about 2.7 dB.
+The run ended `SIGNOFF OPEN`: 13 of the 20 items of its spec check passed, and the seven open items (IIP2 after trim, model
+agreement and the five logic rows) belong to parts that are not built yet. They stand in
+`signoff/pending` with the model, the trim bench, the control logic, the drawn core and the planted
+faults. The transmit rejection row asks for the core extracted, so until the core is drawn its figure
+is the schematic's and the drawn core stays open in `signoff/pending`.
+
+The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in
+transient, so the `noise` bench joins two `.noise` runs by the mixer's conversion and folding factors.
+Its own chain gain reads 43.1 dB at tt against the whole chain's 40.4 dB (the model leaves out the
+charge that the second switch set shares back into the RF node), so the back-end share of the
+estimate is low by about 2.7 dB. The LNA draws 3.0 mA per side at tt from a 0 V DC source (`whole`,
+`lna_current_ma`).
 
 ## Set-up and use
 
@@ -97,4 +107,15 @@ with `make blocks`.
 
 ## CPU time
 
-CPU_TABLE
+The run above, pinned to two cores with `taskset -c 0,1`, took 40.2 minutes and 77.6 CPU minutes
+(user time, from `time`). Each ngspice run uses one thread, so the wall time of one run, two at a
+time on two cores, is its CPU time.
+
+| Bench | Runs | CPU minutes each | CPU minutes in all |
+|---|---|---|---|
+| whole (2 us full-chain transient) | 6 | 3.7 to 4.2 (4.2 at ss) | 24.0 |
+| desense (two full-chain transients) | 3 | 7.5 to 8.0 | 23.3 |
+| tia_startup_lo (5.5 us chain slice with the LO running) | 6 | 4.6 to 5.8 | 30.6 |
+| tia_loop, tia_startup, noise | 7 | under 0.1 | 0.3 |
+
+On eight cores the same run takes about 15 minutes, bounded by the longest single run.
