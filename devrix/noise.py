@@ -41,11 +41,14 @@ def embedded_pole(cm, r_series):
 def combine(lna, tia, temperature):
     """NF_dsb and chain gain from the two runs.
 
-    lna: onoise (V^2/Hz at the RF nodes, differential) at f_lo + 2 MHz and at each harmonic,
-         rf_gain (RF node over port voltage) and rf_current (current into each RF node over
-         differential port voltage), and port (port over source EMF).
-    tia: onoise (V^2/Hz at the outputs at 2 MHz), transimpedance (differential output over
-         differential input current at 2 MHz), cm and r_series of the held path.
+    lna: onoise (V^2/Hz at the RF nodes, differential) at f_lo + 2 MHz, harmonics (the same at
+         n f_lo + 2 MHz for each odd n), rf_gain (RF node over port voltage), rf_current (current
+         into one RF node over the differential port voltage) and port (port over source EMF).
+    tia: onoise (V^2/Hz at the outputs at 2 MHz), transimpedance (differential output over the
+         current into one input, the other taking its negative), cm and r_series of the held path.
+
+    The conversion is that of an ideal 25% mixer with the embedded pole. The charge that the second
+    switch set shares back into the RF node is left out, so the chain gain reads high.
     """
     kt4 = 4 * BOLTZMANN * (temperature + 273.15)
     pole = embedded_pole(tia["cm"], tia["r_series"])

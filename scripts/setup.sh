@@ -7,7 +7,7 @@ if ! command -v make >/dev/null; then
   apt-get update -qq
   apt-get install -y -qq make
 fi
-python3 -m pip install -q --no-cache-dir -r "$(dirname "$0")/../requirements.txt"
+python3 -m pip install -q --no-cache-dir --root-user-action=ignore -r "$(dirname "$0")/../requirements.txt"
 
 missing=0
 for tool in ngspice xschem signoff; do

@@ -118,4 +118,5 @@ time on two cores, is its CPU time.
 | tia_startup_lo (5.5 us chain slice with the LO running) | 6 | 4.6 to 5.8 | 30.6 |
 | tia_loop, tia_startup, noise | 7 | under 0.1 | 0.3 |
 
-On eight cores the same run takes about 15 minutes, bounded by the longest single run.
+On eight cores, `.ci/run` on a clean clone (set-up, netlists, unit tests and the same `signoff run`)
+took 13.6 minutes and 81.9 CPU minutes.
