@@ -88,6 +88,7 @@ with `make blocks`.
 | Measurements | `devrix/` (tone phasors, desense, settling, noise combination), tested in `tests/` |
 | Sign-off configuration | `signoff/devrix.toml`, with the locked limits in `signoff/devrix.limits.toml` |
 | Open items | `signoff/pending` |
+| Datasheet | `doc/datasheet.rst`, with plots in `doc/plots` written by `scripts/plots.py` |
 | Design review and notes | `doc/design_review.rst`, `doc/design_notes.rst` |
 
 ## Ports
