@@ -2,6 +2,7 @@ devrix tia start-up in the chain slice, both quads and both tias on the shared r
 
 .include spice/coils.spice
 .include spice/tia.spice
+.include spice/devrix.spice
 
 .param f_lo=958e6
 .param t_lo={1/f_lo}
@@ -27,11 +28,8 @@ rlo90 lo90_src lo90 50
 rlo180 lo180_src lo180 50
 rlo270 lo270_src lo270 50
 
-* lna tank and coupling, as in the top level, with the lna's drains left open
-xlt_p vramp dp coil_tank l=21.5n
-xlt_n vramp dn coil_tank l=21.5n
-xcc_p dp rfp sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1 m=1
-xcc_n dn rfn sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1 m=1
+* lna tank and coupling of the top level, with the lna's drains left open
+xload dp dn rfp rfn vramp lna_load
 
 xbuf0 lo0 lo0_gate vramp 0 lo_buffer
 xbuf90 lo90 lo90_gate vramp 0 lo_buffer

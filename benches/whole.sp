@@ -28,7 +28,7 @@ rsrc_p src_p rf_p 50
 rsrc_n src_n rf_n 50
 
 .save v(flo) v(rf_p) v(rf_n) v(src_p) v(src_n) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(vdd) i(vdd)
-.save @l.xdut.xls_p.l1[i] @l.xdut.xls_n.l1[i]
+.save @l.xdut.xfront.xls_p.l1[i] @l.xdut.xfront.xls_n.l1[i]
 
 .control
 set num_threads=1
@@ -39,8 +39,8 @@ tran 10p 2u 0.99u 20p
 wrdata whole.dat v(flo) v(rf_p) v(rf_n) v(src_p) v(src_n) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(vdd) i(vdd)
 
 * lna current per side, through its degeneration coil
-meas tran lna_p avg @l.xdut.xls_p.l1[i] from=1u to=2u
-meas tran lna_n avg @l.xdut.xls_n.l1[i] from=1u to=2u
+meas tran lna_p avg @l.xdut.xfront.xls_p.l1[i] from=1u to=2u
+meas tran lna_n avg @l.xdut.xfront.xls_n.l1[i] from=1u to=2u
 let lna_current_ma = 1000 * lna_p
 echo "lna_current_ma = $&lna_current_ma"
 let lna_current_ma = 1000 * lna_n

@@ -10,6 +10,8 @@ import re
 import subprocess
 import sys
 
+from devrix import spectrum
+
 BOLTZMANN = 1.380649e-23
 SOURCE_RESISTANCE = 100.0
 CONVERSION = math.sqrt(2) / math.pi     # baseband over RF current of a 25% mixer, each output
@@ -21,7 +23,7 @@ HARMONICS = (3, 5, 7)
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-class NoiseError(Exception):
+class NoiseError(spectrum.MeasurementError):
     pass
 
 
@@ -74,6 +76,7 @@ LNA_DECK = """devrix noise, lna with coils and tank into the quads' rf input
 .include {header}
 .include {netlist}
 .include {root}/spice/coils.spice
+.include {root}/spice/devrix.spice
 .param on_gate={{0.5+1.3}} off_gate={{0.5-0.2}}
 vdd vdd 0 {{vdd}}
 ilna vdd ib 100u
@@ -84,17 +87,8 @@ vsrc src_p 0 dc 0 ac 1
 esrc src_n 0 src_p 0 -1
 rsrc_p src_p rf_p 50
 rsrc_n src_n rf_n 50
-xlg_p rf_p gate_coil_p coil_gate l=22.6n
-xlg_n rf_n gate_coil_n coil_gate l=22.6n
-xcdc_p gate_coil_p gp sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mf=1 m=1
-xcdc_n gate_coil_n gn sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mf=1 m=1
-xlna gp gn sp sn dp dn ib vdd 0 lna
-xls_p sp 0 coil_degen l=2n
-xls_n sn 0 coil_degen l=2n
-xlt_p vdd dp coil_tank l=21.5n
-xlt_n vdd dn coil_tank l=21.5n
-xcc_p dp rfp sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1 m=1
-xcc_n dn rfn sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1 m=1
+xfront rf_p rf_n dp dn ib vdd 0 lna_input
+xload dp dn rfp rfn vdd lna_load
 vsense_p rfp rfp_q 0
 vsense_n rfn rfn_q 0
 xquad_i rfp_q rfn_q 0 0 on off on off off off bb_ip bb_in 0 efp_quad
@@ -236,17 +230,15 @@ def main():
         print("noise: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit and the cells", file=sys.stderr)
         return 1
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
-    try:
+
+    def rows():
         lna, tia = measure(folder, header, netlist)
         figures = combine(lna, tia, temperature)
-    except NoiseError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    figures["pair_source_v"] = tia["pair_source_v"]
-    figures["settled_error_mv"] = tia["settled_error_mv"]
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+        figures["pair_source_v"] = tia["pair_source_v"]
+        figures["settled_error_mv"] = tia["settled_error_mv"]
+        return list(figures.items())
+
+    return spectrum.report("noise", rows)
 
 
 if __name__ == "__main__":

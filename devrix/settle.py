@@ -28,11 +28,11 @@ def settle_time(time, common_mode, f_lo, periods=10):
     samples = np.interp(grid, time, common_mode)
     width = max(1, int(round(periods / f_lo / STEP)))
     smooth = np.convolve(samples, np.ones(width) / width, mode="valid")
-    centres = grid[width - 1:]
+    window_ends = grid[width - 1:]
     outside = np.nonzero(np.abs(smooth - final) > BAND)[0]
     if outside.size == 0:
-        return float(centres[0]), final
-    return float(centres[outside[-1]]), final
+        return float(window_ends[0]), final
+    return float(window_ends[outside[-1]]), final
 
 
 COLUMNS = ("time", "flo", "out_ip", "out_in", "out_qp", "out_qn")

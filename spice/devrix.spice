@@ -1,26 +1,32 @@
 * devrix receive front end
 
+* gate coils, dc blocks and the lna with its degeneration
+.subckt lna_input rf_p rf_n dp dn ib vdd vss
+xlg_p rf_p gate_coil_p coil_gate l=22.6n
+xlg_n rf_n gate_coil_n coil_gate l=22.6n
+xcdc_p gate_coil_p gp sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mf=1 m=1
+xcdc_n gate_coil_n gn sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mf=1 m=1
+xlna gp gn sp sn dp dn ib vdd vss lna
+xls_p sp vss coil_degen l=2n
+xls_n sn vss coil_degen l=2n
+.ends lna_input
+
+* tank and coupling onto the shared rf nodes
+.subckt lna_load dp dn rfp rfn vdd
+xlt_p vdd dp coil_tank l=21.5n
+xlt_n vdd dn coil_tank l=21.5n
+xcc_p dp rfp sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1 m=1
+xcc_n dn rfn sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1 m=1
+.ends lna_load
+
 .subckt devrix rf_p rf_n lo0 lo90 lo180 lo270
 + trim_i6 trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0
 + trim_q6 trim_q5 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
 + bb_ip bb_in bb_qp bb_qn ib_lna ib_tia vcm vg vgb vdd vss
 
-* gate coils and dc blocks
-xlg_p rf_p gate_coil_p coil_gate l=22.6n
-xlg_n rf_n gate_coil_n coil_gate l=22.6n
-xcdc_p gate_coil_p gp sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mf=1 m=1
-xcdc_n gate_coil_n gn sky130_fd_pr__cap_mim_m3_1 w=70 l=70 mf=1 m=1
-
-* lna with degeneration and tank
-xlna gp gn sp sn dp dn ib_lna vdd vss lna
-xls_p sp vss coil_degen l=2n
-xls_n sn vss coil_degen l=2n
-xlt_p vdd dp coil_tank l=21.5n
-xlt_n vdd dn coil_tank l=21.5n
-
-* coupling onto the shared rf nodes
-xcc_p dp rfp sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1 m=1
-xcc_n dn rfn sky130_fd_pr__cap_mim_m3_1 w=50 l=50 mf=1 m=1
+* lna and its load
+xfront rf_p rf_n dp dn ib_lna vdd vss lna_input
+xload dp dn rfp rfn vdd lna_load
 cw_rfp rfp vss 60f
 cw_rfn rfn vss 60f
 
