@@ -66,31 +66,10 @@ rl_latch out_latch_p out_latch_n 20k
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
 tran 1n 6u 0 uic
-let cm_stop = (v(out_stop_p) + v(out_stop_n)) / 2
-let cm_late = (v(out_late_p) + v(out_late_n)) / 2
-let cm_latch = (v(out_latch_p) + v(out_latch_n)) / 2
-meas tran final_stop avg cm_stop from=5.5u to=6u
-meas tran final_late avg cm_late from=5.5u to=6u
-meas tran final_latch avg cm_latch from=5.5u to=6u
-
-* settled: within 10 mV of its own final level, which must lie within 50 mV of vcm
-let error_stop = abs(cm_stop - final_stop)
-let error_late = abs(cm_late - final_late)
-let error_latch = abs(cm_latch - final_latch)
-meas tran t_stop when error_stop=0.01 fall=last
-meas tran t_late when error_late=0.01 fall=last
-meas tran t_latch when error_latch=0.01 fall=last
-let near_stop = abs(final_stop - 0.5) lt 0.05
-let settle_stop_us = near_stop * t_stop * 1e6 + (1 - near_stop) * 6
-let near_late = abs(final_late - 0.5) lt 0.05
-let settle_late_us = near_late * t_late * 1e6 + (1 - near_late) * 6
-let near_latch = abs(final_latch - 0.5) lt 0.05
-let settle_latch_us = near_latch * t_latch * 1e6 + (1 - near_latch) * 6
-let final_offset_mv = 1000 * max(max(abs(final_stop - 0.5), abs(final_late - 0.5)), abs(final_latch - 0.5))
-echo "settle_us = $&settle_stop_us"
-echo "settle_us = $&settle_late_us"
-echo "settle_us = $&settle_latch_us"
-print settle_stop_us settle_late_us settle_latch_us final_offset_mv
+wrdata startup.dat v(out_stop_p) v(out_stop_n) v(out_late_p) v(out_late_n) v(out_latch_p) v(out_latch_n)
 .endc
 .end

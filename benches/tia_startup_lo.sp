@@ -55,7 +55,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 1n 5.5u 0 uic
+tran 1n 2.75u 0 uic
 wrdata startup.dat v(flo) v(out_ip) v(out_in) v(out_qp) v(out_qn)
 .endc
 .end

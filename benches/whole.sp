@@ -35,12 +35,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 10p 2u 0.99u 20p
+tran 10p 1u 0.49u 20p
 wrdata whole.dat v(flo) v(rf_p) v(rf_n) v(src_p) v(src_n) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(vdd) i(vdd)
 
 * lna current per side, through its degeneration coil
-meas tran lna_p avg @l.xdut.xfront.xls_p.l1[i] from=1u to=2u
-meas tran lna_n avg @l.xdut.xfront.xls_n.l1[i] from=1u to=2u
+meas tran lna_p avg @l.xdut.xfront.xls_p.l1[i] from=0.5u to=1u
+meas tran lna_n avg @l.xdut.xfront.xls_n.l1[i] from=0.5u to=1u
 let lna_current_ma = 1000 * lna_p
 echo "lna_current_ma = $&lna_current_ma"
 let lna_current_ma = 1000 * lna_n

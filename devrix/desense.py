@@ -1,25 +1,32 @@
-"""Gain drop at 2 MHz under a -25 dBm blocker at the transmit offset."""
+"""Gain drop at 2 MHz under a -25 dBm blocker at the transmit offset.
+
+One transient holds both cases: the wanted tone alone in the window that ends where the blocker
+starts (ton, in us), and with the blocker in the last window of the run.
+"""
 
 import os
 import sys
 
 from devrix import spectrum, tones, whole
 
-COLUMNS = ("time", "flo", "rf_p", "rf_n", "src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn")
+COLUMNS = ("time", "flo", "ton", "rf_p", "rf_n", "src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn")
 
 
-def wanted_gains(data):
-    f_lo = whole.f_lo_of(data)
-    v_wanted, _ = whole.port_phasors(data, f_lo + tones.WANTED_OFFSET)
-    return {channel: spectrum.db(abs(whole.channel_phasor(data, channel, tones.WANTED_OFFSET)) / abs(v_wanted))
+def wanted_gains(data, start):
+    wanted = whole.f_lo_of(data) + tones.WANTED_OFFSET
+    v_wanted = whole.port_phasors(data, start)[wanted][0]
+    return {channel: spectrum.db(abs(whole.channel_phasors(data, channel, start)[tones.WANTED_OFFSET]) / abs(v_wanted))
             for channel in ("i", "q")}
 
 
-def figures(quiet, blocked):
-    if whole.f_lo_of(quiet) != whole.f_lo_of(blocked):
-        raise spectrum.MeasurementError("the two runs were made at different LO frequencies")
-    gains_quiet = wanted_gains(quiet)
-    gains_blocked = wanted_gains(blocked)
+def figures(data):
+    blocker_start = data["ton"][0] * 1e-6
+    quiet_start = blocker_start - tones.WINDOW
+    blocked_start = whole.window_start(data)
+    if blocked_start < blocker_start + tones.WINDOW:
+        raise spectrum.MeasurementError("the run leaves no settling time between the blocker's start and its window")
+    gains_quiet = wanted_gains(data, quiet_start)
+    gains_blocked = wanted_gains(data, blocked_start)
     result = []
     for channel in ("i", "q"):
         drop = gains_quiet[channel] - gains_blocked[channel]
@@ -29,10 +36,8 @@ def figures(quiet, blocked):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    return spectrum.report("desense", lambda: figures(
-        spectrum.read_columns(os.path.join(folder, "desense_off.dat"), COLUMNS),
-        spectrum.read_columns(os.path.join(folder, "desense_on.dat"), COLUMNS)))
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "desense.dat")
+    return spectrum.report("desense", lambda: figures(spectrum.read_columns(path, COLUMNS)))
 
 
 if __name__ == "__main__":

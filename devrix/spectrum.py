@@ -78,6 +78,33 @@ def phasor(time, values, frequency, start, window):
     return 2.0 * np.mean(resampled * np.exp(-2j * math.pi * frequency * grid))
 
 
+def tone_phasors(time, values, frequencies, start, window):
+    """Complex amplitudes of known tones over [start, start + window), by a least-squares fit.
+
+    The fit holds every frequency given and a slow quadratic drift, which takes up what is left of
+    the DC settling, so the window need not hold whole periods, but it must be at least a period of
+    the closest pair of tones long. Each amplitude follows the convention of phasor.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape:
+        raise MeasurementError("time and values differ in length")
+    frequencies = [float(frequency) for frequency in frequencies]
+    if len(set(frequencies)) != len(frequencies) or any(frequency <= 0 for frequency in frequencies):
+        raise MeasurementError("the tones of a fit must be distinct and above DC")
+    spacing = np.diff(sorted([0.0] + frequencies)).min()
+    if spacing * window < 1.0 - 1e-9:
+        raise MeasurementError(f"tones {spacing:.4g} Hz apart need more than the {window:.4g} s window")
+    grid = _grid(time, start, window, max(frequencies))
+    resampled = np.interp(grid, time, values)
+    angle = 2 * math.pi * np.outer(grid, frequencies)
+    drift = (grid - start) / window - 0.5
+    basis = np.column_stack([np.ones_like(grid), drift, drift ** 2, np.cos(angle), np.sin(angle)])
+    coefficients = np.linalg.lstsq(basis, resampled, rcond=None)[0]
+    count = len(frequencies)
+    return coefficients[3:count + 3] - 1j * coefficients[count + 3:]
+
+
 def mean(time, values, start, window):
     """Time-weighted mean over [start, start + window), whatever the spacing of the samples."""
     grid = _grid(np.asarray(time, dtype=float), start, window, 0.0)

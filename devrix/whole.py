@@ -16,42 +16,49 @@ def f_lo_of(data):
     return tones.round_to_grid(data["flo"][0] * 1e9)
 
 
-def channel_phasor(data, channel, frequency):
-    start = window_start(data)
+def channel_phasors(data, channel, start=None):
+    """Phasors of the differential baseband output at every tone of the plan, by frequency.
+
+    The window is the last of the run unless a start is given.
+    """
+    frequencies = tones.baseband_tones(f_lo_of(data))
+    start = window_start(data) if start is None else start
     differential = data[f"bb_{channel}p"] - data[f"bb_{channel}n"]
-    return spectrum.phasor(data["time"], differential, frequency, start, tones.WINDOW)
+    fit = spectrum.tone_phasors(data["time"], differential, frequencies, start, tones.WINDOW)
+    return dict(zip(frequencies, fit))
 
 
-def port_phasors(data, frequency):
-    start = window_start(data)
+def port_phasors(data, start=None):
+    """Port voltage and the current into the port at every RF tone of the plan, by frequency."""
+    frequencies = tones.rf_tones(f_lo_of(data))
+    start = window_start(data) if start is None else start
     time = data["time"]
     port = data["rf_p"] - data["rf_n"]
     source = data["src_p"] - data["src_n"]
-    v_port = spectrum.phasor(time, port, frequency, start, tones.WINDOW)
-    i_port = spectrum.phasor(time, source - port, frequency, start, tones.WINDOW) / (2 * SOURCE_RESISTANCE)
-    return v_port, i_port
+    v_port = spectrum.tone_phasors(time, port, frequencies, start, tones.WINDOW)
+    i_port = spectrum.tone_phasors(time, source - port, frequencies, start, tones.WINDOW) / (2 * SOURCE_RESISTANCE)
+    return {frequency: (v, i) for frequency, v, i in zip(frequencies, v_port, i_port)}
 
 
 def figures(data):
     f_lo = f_lo_of(data)
-    wanted = f_lo + tones.WANTED_OFFSET
-    blocker = f_lo + tones.TX_OFFSET
-    v_wanted, _ = port_phasors(data, wanted)
-    v_blocker, _ = port_phasors(data, blocker)
+    port = port_phasors(data)
+    v_wanted = port[f_lo + tones.WANTED_OFFSET][0]
+    v_blocker = port[f_lo + tones.TX_OFFSET][0]
+    baseband = {channel: channel_phasors(data, channel) for channel in ("i", "q")}
 
     result = []
-    i_wanted = channel_phasor(data, "i", tones.WANTED_OFFSET)
-    q_wanted = channel_phasor(data, "q", tones.WANTED_OFFSET)
+    i_wanted = baseband["i"][tones.WANTED_OFFSET]
+    q_wanted = baseband["q"][tones.WANTED_OFFSET]
     result.append(("sideband_db", spectrum.sideband_db(i_wanted, q_wanted)))
-    for channel, bb_wanted in (("i", i_wanted), ("q", q_wanted)):
-        gain = spectrum.db(abs(bb_wanted) / abs(v_wanted))
-        bb_blocker = channel_phasor(data, channel, -tones.TX_OFFSET)
-        gain_blocker = spectrum.db(abs(bb_blocker) / abs(v_blocker))
+    for channel in ("i", "q"):
+        gain = spectrum.db(abs(baseband[channel][tones.WANTED_OFFSET]) / abs(v_wanted))
+        gain_blocker = spectrum.db(abs(baseband[channel][-tones.TX_OFFSET]) / abs(v_blocker))
         result.append(("gain_db", gain))
         result.append(("tx_rejection_db", gain - gain_blocker))
         result.append((f"gain_{channel}_db", gain))
     for probe in tones.probe_tones(f_lo):
-        v_port, i_port = port_phasors(data, probe)
+        v_port, i_port = port[probe]
         result.append(("s11_db", spectrum.s11_db(v_port, i_port)))
         result.append((f"s11_{int(probe / 1e6)}mhz_db", spectrum.s11_db(v_port, i_port)))
 

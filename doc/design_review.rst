@@ -6,8 +6,9 @@ specification, the locked limits and the plan. Each finding below was worked as 
 and the plan was changed as stated. No limit was eased. A second reading of the plan added R12 and R13.
 The first cut departed from the plan in six places (CMFB sensing, the start-up benches, the LNA
 cascode bias, the embedded pole, the noise estimate and the whole-chain benches), and those changes
-were reviewed in the same way by a reviewer who had no part in them, which added R14 to R16. The last
-column names the bench, row or test that covers the finding in this repository, or says that it is not
+were reviewed in the same way by a reviewer who had no part in them, which added R14 to R16. When the
+plan gained its mismatch, layout, model, logic and CPU sections, one more reviewer with no part in them
+read them against the as-built design and added R17 to R21. The last column names the bench, row or test that covers the finding in this repository, or says that it is not
 covered yet.
 
 .. list-table::
@@ -128,3 +129,51 @@ covered yet.
        the charge that the second switch set shares back into the RF node.
      - ``noise`` prints ``noise_chain_gain_db``. The miss stands in ``signoff/pending``
        (``noise_chain_gain``).
+   * - R17
+     - The model takes IM2 from DC figures only, so a capacitance asymmetry of the drawn quad never
+       reaches it. 1.7 fF of extra routing on one set-A gate lowers that gate's on-level by about 2 mV
+       (5.7 LSB), the model bench at codes 0 and 127 still agrees within 1 dB, and every trimmed draw
+       reads about 21 dB optimistic.
+     - high
+     - The model bench finds the transistors' null code from the signed IM2 of the code-0 and
+       code-127 transients on the extracted core, the model adds it as a systematic term, and a project
+       row holds the model's null within 1 code of the transistors'.
+     - Not covered yet: the model and its bench are not built. The core is drawn and extracted, so the
+       systematic term can be measured once they are.
+   * - R18
+     - The CPU budget was taken from runs two at a time. Eight side by side, the long transients cost
+       11 (whole), 16 (desense) and 10 (chain slice) CPU minutes, and Magic's extraction of every
+       finger as its own device would double the chain's MOS count, which puts a clean CI run over
+       120 minutes on two cores.
+     - high
+     - Every run is budgeted at its eight-way time, the long transients are halved first, and the
+       extracted chain's cost is measured, with a finger-merged extraction passed to sign-off if it
+       grows by more than 20%.
+     - The README's CPU table (eight runs side by side, and a clean run pinned to two cores) and the
+       side-by-side figures of the halved benches in the design notes.
+   * - R19
+     - The kit's only mismatch on a set-A switch is a threshold shift near 1.3 mV sigma, 3.7 codes for
+       the difference of the two halves, so a row on codes 1 to 126 fails only at 17 sigma, and a span
+       sized for 5.6 mV sigma costs about 12 dB of trimmed IIP2 if the switch term is all there is.
+     - medium
+     - The match bench prints the signed switch imbalance, and its row holds mean plus and minus
+       3 sigma within the span. The model then defines the full null (switch, load and systematic
+       terms), prints its sigma at every corner, and the span is resized to 4 sigma of it if that is
+       narrower.
+     - Row ``match_imbalance`` at 20 samples and every corner. The full null, the resize and the
+       trimmed IIP2 before and after it are not covered yet (the model and the trim bench are not
+       built).
+   * - R20
+     - The LO buffers' first stage (nfet 0.8/0.15 um) has a threshold sigma near 26 mV, and forty
+       seeded runs gave an I/Q error of 1.19 degrees sigma, up to 3.4 degrees.
+     - medium
+     - The first two stages are sized for matching, and the image rejection that the I/Q errors imply
+       is held to at least 30 dB for every draw.
+     - Row ``lo_image_rejection`` on ``lo_phase`` at 20 samples and every corner.
+   * - R21
+     - A DNL row at -0.5 LSB fails on about 38% of seed sets, and a negative DNL (a finer step) costs
+       the trim nothing while a wide step near code 64 does.
+     - low
+     - The worst DNL is held between -1 LSB and +0.5 LSB, with the ladder unit sized for margin.
+     - Row ``match_dnl`` on ``match`` at 20 samples and every corner, and the ladder's own row in
+       ``signoff/core.toml``.

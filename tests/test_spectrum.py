@@ -64,3 +64,26 @@ def test_read_wrdata_missing_and_garbled(tmp_path):
     empty.write_text("")
     with pytest.raises(spectrum.MeasurementError):
         spectrum.read_wrdata(empty)
+
+
+def test_tone_fit_without_whole_periods_and_with_drift():
+    time = uneven_time(0.0, 0.52e-6)
+    values = (0.3 * np.cos(2 * math.pi * 2e6 * time + 0.5) + 0.1 * np.cos(2 * math.pi * 45e6 * time - 1.0)
+              + 0.05 + 0.02 * np.exp(-time / 0.3e-6) + 0.01 * np.cos(2 * math.pi * 927e6 * time))
+    tones = spectrum.tone_phasors(time, values, [2e6, 45e6, 16e6, 927e6], 0.01e-6, 0.5e-6)
+    assert abs(tones[0]) == pytest.approx(0.3, abs=2e-4)
+    assert np.angle(tones[0]) == pytest.approx(0.5, abs=1e-3)
+    assert abs(tones[1]) == pytest.approx(0.1, abs=2e-4)
+    assert np.angle(tones[1]) == pytest.approx(-1.0, abs=2e-3)
+    assert abs(tones[2]) < 2e-4
+    assert abs(tones[3]) == pytest.approx(0.01, abs=2e-4)
+
+
+def test_tone_fit_refuses_close_tones_and_short_data():
+    time = uneven_time(0.0, 0.52e-6)
+    with pytest.raises(spectrum.MeasurementError, match="window"):
+        spectrum.tone_phasors(time, np.zeros_like(time), [2e6, 3e6], 0.0, 0.5e-6)
+    with pytest.raises(spectrum.MeasurementError, match="distinct"):
+        spectrum.tone_phasors(time, np.zeros_like(time), [2e6, 2e6], 0.0, 0.5e-6)
+    with pytest.raises(spectrum.MeasurementError, match="window"):
+        spectrum.tone_phasors(time, np.zeros_like(time), [2e6], 0.1e-6, 0.5e-6)

@@ -7,10 +7,10 @@ from devrix import spectrum, tones, whole
 from tests.test_spectrum import uneven_time
 
 
-def synthetic_run(f_lo, gain_i=60.0, gain_q=60.0, rejection=30.0, zin=None, flip_q=False):
+def synthetic_run(f_lo, gain_i=60.0, gain_q=60.0, rejection=30.0, zin=None, flip_q=False, start=None, stop=1.3e-6):
     """Port and baseband waveforms of a chain with known gains, as the whole deck writes them."""
-    stop = 1.3e-6
-    time = uneven_time(stop - tones.WINDOW - 0.01e-6, stop)
+    start = stop - tones.WINDOW - 0.01e-6 if start is None else start
+    time = uneven_time(start, stop)
     zin = zin or {}
     emf = 2e-3
     port = np.zeros_like(time)
