@@ -375,27 +375,27 @@ C {devices/lab_pin.sym} -20 550 0 0 {name=l107 sig_type=std_logic lab=bitb0}
 C {devices/lab_pin.sym} 20 580 0 1 {name=l108 sig_type=std_logic lab=leg0}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l109 sig_type=std_logic lab=vss}
 T {to vl, same as high side} 60 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 800 0 0 {name=RL0a
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 800 0 0 {name=RL0a
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l110 sig_type=std_logic lab=leg0}
 C {devices/lab_pin.sym} 0 830 0 1 {name=l111 sig_type=std_logic lab=legmid0}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {2r leg, first unit} 60 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 950 0 0 {name=RL0b
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 950 0 0 {name=RL0b
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 920 0 1 {name=l113 sig_type=std_logic lab=legmid0}
 C {devices/lab_pin.sym} 0 980 0 1 {name=l114 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} -20 950 0 0 {name=l115 sig_type=std_logic lab=vss}
 T {2r leg, second unit} 60 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 150 1200 0 0 {name=RS0
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 150 1200 0 0 {name=RS0
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 150 1170 0 1 {name=l116 sig_type=std_logic lab=n0}
@@ -482,27 +482,27 @@ C {devices/lab_pin.sym} 280 550 0 0 {name=l132 sig_type=std_logic lab=bitb1}
 C {devices/lab_pin.sym} 320 580 0 1 {name=l133 sig_type=std_logic lab=leg1}
 C {devices/lab_pin.sym} 320 550 0 1 {name=l134 sig_type=std_logic lab=vss}
 T {to vl, same as high side} 360 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 800 0 0 {name=RL1a
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 800 0 0 {name=RL1a
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 770 0 1 {name=l135 sig_type=std_logic lab=leg1}
 C {devices/lab_pin.sym} 300 830 0 1 {name=l136 sig_type=std_logic lab=legmid1}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l137 sig_type=std_logic lab=vss}
 T {2r leg, first unit} 360 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 950 0 0 {name=RL1b
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 950 0 0 {name=RL1b
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 300 920 0 1 {name=l138 sig_type=std_logic lab=legmid1}
 C {devices/lab_pin.sym} 300 980 0 1 {name=l139 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 280 950 0 0 {name=l140 sig_type=std_logic lab=vss}
 T {2r leg, second unit} 360 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 450 1200 0 0 {name=RS1
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 450 1200 0 0 {name=RS1
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 450 1170 0 1 {name=l141 sig_type=std_logic lab=n1}
@@ -589,27 +589,27 @@ C {devices/lab_pin.sym} 580 550 0 0 {name=l157 sig_type=std_logic lab=bitb2}
 C {devices/lab_pin.sym} 620 580 0 1 {name=l158 sig_type=std_logic lab=leg2}
 C {devices/lab_pin.sym} 620 550 0 1 {name=l159 sig_type=std_logic lab=vss}
 T {to vl, same as high side} 660 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 800 0 0 {name=RL2a
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 800 0 0 {name=RL2a
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 770 0 1 {name=l160 sig_type=std_logic lab=leg2}
 C {devices/lab_pin.sym} 600 830 0 1 {name=l161 sig_type=std_logic lab=legmid2}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l162 sig_type=std_logic lab=vss}
 T {2r leg, first unit} 660 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 950 0 0 {name=RL2b
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 950 0 0 {name=RL2b
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 600 920 0 1 {name=l163 sig_type=std_logic lab=legmid2}
 C {devices/lab_pin.sym} 600 980 0 1 {name=l164 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 580 950 0 0 {name=l165 sig_type=std_logic lab=vss}
 T {2r leg, second unit} 660 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 750 1200 0 0 {name=RS2
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 750 1200 0 0 {name=RS2
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 750 1170 0 1 {name=l166 sig_type=std_logic lab=n2}
@@ -696,27 +696,27 @@ C {devices/lab_pin.sym} 880 550 0 0 {name=l182 sig_type=std_logic lab=bitb3}
 C {devices/lab_pin.sym} 920 580 0 1 {name=l183 sig_type=std_logic lab=leg3}
 C {devices/lab_pin.sym} 920 550 0 1 {name=l184 sig_type=std_logic lab=vss}
 T {to vl, same as high side} 960 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 800 0 0 {name=RL3a
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 900 800 0 0 {name=RL3a
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 900 770 0 1 {name=l185 sig_type=std_logic lab=leg3}
 C {devices/lab_pin.sym} 900 830 0 1 {name=l186 sig_type=std_logic lab=legmid3}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l187 sig_type=std_logic lab=vss}
 T {2r leg, first unit} 960 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 950 0 0 {name=RL3b
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 900 950 0 0 {name=RL3b
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 900 920 0 1 {name=l188 sig_type=std_logic lab=legmid3}
 C {devices/lab_pin.sym} 900 980 0 1 {name=l189 sig_type=std_logic lab=n3}
 C {devices/lab_pin.sym} 880 950 0 0 {name=l190 sig_type=std_logic lab=vss}
 T {2r leg, second unit} 960 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1050 1200 0 0 {name=RS3
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 1050 1200 0 0 {name=RS3
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1050 1170 0 1 {name=l191 sig_type=std_logic lab=n3}
@@ -803,27 +803,27 @@ C {devices/lab_pin.sym} 1180 550 0 0 {name=l207 sig_type=std_logic lab=bitb4}
 C {devices/lab_pin.sym} 1220 580 0 1 {name=l208 sig_type=std_logic lab=leg4}
 C {devices/lab_pin.sym} 1220 550 0 1 {name=l209 sig_type=std_logic lab=vss}
 T {to vl, same as high side} 1260 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 800 0 0 {name=RL4a
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 800 0 0 {name=RL4a
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 770 0 1 {name=l210 sig_type=std_logic lab=leg4}
 C {devices/lab_pin.sym} 1200 830 0 1 {name=l211 sig_type=std_logic lab=legmid4}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l212 sig_type=std_logic lab=vss}
 T {2r leg, first unit} 1260 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 950 0 0 {name=RL4b
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 950 0 0 {name=RL4b
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1200 920 0 1 {name=l213 sig_type=std_logic lab=legmid4}
 C {devices/lab_pin.sym} 1200 980 0 1 {name=l214 sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 1180 950 0 0 {name=l215 sig_type=std_logic lab=vss}
 T {2r leg, second unit} 1260 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1350 1200 0 0 {name=RS4
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 1350 1200 0 0 {name=RS4
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1350 1170 0 1 {name=l216 sig_type=std_logic lab=n4}
@@ -910,27 +910,27 @@ C {devices/lab_pin.sym} 1480 550 0 0 {name=l232 sig_type=std_logic lab=bitb5}
 C {devices/lab_pin.sym} 1520 580 0 1 {name=l233 sig_type=std_logic lab=leg5}
 C {devices/lab_pin.sym} 1520 550 0 1 {name=l234 sig_type=std_logic lab=vss}
 T {to vl, same as high side} 1560 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 800 0 0 {name=RL5a
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 1500 800 0 0 {name=RL5a
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1500 770 0 1 {name=l235 sig_type=std_logic lab=leg5}
 C {devices/lab_pin.sym} 1500 830 0 1 {name=l236 sig_type=std_logic lab=legmid5}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l237 sig_type=std_logic lab=vss}
 T {2r leg, first unit} 1560 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 950 0 0 {name=RL5b
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 1500 950 0 0 {name=RL5b
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1500 920 0 1 {name=l238 sig_type=std_logic lab=legmid5}
 C {devices/lab_pin.sym} 1500 980 0 1 {name=l239 sig_type=std_logic lab=n5}
 C {devices/lab_pin.sym} 1480 950 0 0 {name=l240 sig_type=std_logic lab=vss}
 T {2r leg, second unit} 1560 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1650 1200 0 0 {name=RS5
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 1650 1200 0 0 {name=RS5
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1650 1170 0 1 {name=l241 sig_type=std_logic lab=n5}
@@ -1017,18 +1017,18 @@ C {devices/lab_pin.sym} 1780 550 0 0 {name=l257 sig_type=std_logic lab=bitb6}
 C {devices/lab_pin.sym} 1820 580 0 1 {name=l258 sig_type=std_logic lab=leg6}
 C {devices/lab_pin.sym} 1820 550 0 1 {name=l259 sig_type=std_logic lab=vss}
 T {to vl, same as high side} 1860 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 800 0 0 {name=RL6a
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 1800 800 0 0 {name=RL6a
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1800 770 0 1 {name=l260 sig_type=std_logic lab=leg6}
 C {devices/lab_pin.sym} 1800 830 0 1 {name=l261 sig_type=std_logic lab=legmid6}
 C {devices/lab_pin.sym} 1780 800 0 0 {name=l262 sig_type=std_logic lab=vss}
 T {2r leg, first unit} 1860 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 950 0 0 {name=RL6b
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 1800 950 0 0 {name=RL6b
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1800 920 0 1 {name=l263 sig_type=std_logic lab=legmid6}
@@ -1055,55 +1055,58 @@ C {devices/lab_pin.sym} 2080 400 0 0 {name=l267 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2120 430 0 1 {name=l268 sig_type=std_logic lab=term}
 C {devices/lab_pin.sym} 2120 400 0 1 {name=l269 sig_type=std_logic lab=vss}
 T {matches leg switches} 2160 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 800 0 0 {name=RTa
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 2100 800 0 0 {name=RTa
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2100 770 0 1 {name=l270 sig_type=std_logic lab=term}
 C {devices/lab_pin.sym} 2100 830 0 1 {name=l271 sig_type=std_logic lab=termmid}
 C {devices/lab_pin.sym} 2080 800 0 0 {name=l272 sig_type=std_logic lab=vss}
 T {2r termination} 2160 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 950 0 0 {name=RTb
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 2100 950 0 0 {name=RTb
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2100 920 0 1 {name=l273 sig_type=std_logic lab=termmid}
 C {devices/lab_pin.sym} 2100 980 0 1 {name=l274 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 2080 950 0 0 {name=l275 sig_type=std_logic lab=vss}
 T {2r termination} 2160 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -300 1200 0 0 {name=RDL
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} -300 1200 0 0 {name=RDL
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -300 1170 0 1 {name=l276 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -300 1230 0 1 {name=l277 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -320 1200 0 0 {name=l278 sig_type=std_logic lab=vss}
 T {end dummy} -240 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 1200 0 0 {name=RDR
-L=100
-model=res_high_po_0p35
+C {sky130_fd_pr/res_high_po_0p69.sym} 2100 1200 0 0 {name=RDR
+L=425.6
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2100 1170 0 1 {name=l279 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2100 1230 0 1 {name=l280 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l281 sig_type=std_logic lab=vss}
 T {end dummy} 2160 1180 0 0 0.2 0.2 {}
-C {devices/capa.sym} -400 3000 0 0 {name=CW_out
-m=1
-value=50f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} -400 2970 0 0 {name=lcw_outa sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} -400 3030 0 0 {name=lcw_outb sig_type=std_logic lab=vss}
-T {estimated wire load, route to the quad bias resistors} -380 2990 0 0 0.2 0.2 {}
-C {devices/capa.sym} -200 3000 0 0 {name=CW_mid
-m=1
-value=50f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} -200 2970 0 0 {name=lcw_mida sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} -200 3030 0 0 {name=lcw_midb sig_type=std_logic lab=vss}
-T {estimated wire load, route to the quad bias resistors} -180 2990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2250 0 0 0 {name=RCDL
+L=8.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2250 -30 0 1 {name=l282 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2250 30 0 1 {name=l283 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2230 0 0 0 {name=l284 sig_type=std_logic lab=vss}
+T {end dummy of the string row} 2310 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 3900 0 0 0 {name=RCDR
+L=8.5
+model=res_high_po_5p73
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3900 -30 0 1 {name=l285 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3900 30 0 1 {name=l286 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3880 0 0 0 {name=l287 sig_type=std_logic lab=vss}
+T {end dummy of the string row} 3960 -20 0 0 0.2 0.2 {}
+T {ladder unit 0.69 x 425.6 um, 201 kohm: the string behind vh and vl is 1.1 kohm, so its load stays near 0.1 LSB, and the area gives 0.07 LSB sigma at the code 63 to 64 step} -300 1400 0 0 0.2 0.2 {}
