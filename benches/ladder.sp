@@ -1,6 +1,7 @@
 devrix trim ladder alone, out minus mid at every code
 
 .param reference=0.7
+.csparam supply={vdd}
 
 * supply, reference and bits through 1 kohm
 vdd vdd 0 {vdd}
@@ -24,7 +25,7 @@ rb6 bit6 b6 1k
 * out and mid see only the quad's gate bias resistors, which draw no dc current
 xdac b0 b1 b2 b3 b4 b5 b6 vg out mid vdd 0 trim_dac
 
-.save v(out) v(mid) v(vdd)
+.save v(out) v(mid)
 
 .control
 set num_threads=1
@@ -32,11 +33,6 @@ set wr_singlescale
 set wr_vecnames
 let code = vector(128)
 let diff = vector(128)
-
-op
-setplot const
-let supply = op1.v(vdd)
-destroy all
 
 * one operating point a code
 let index = 0

@@ -1,0 +1,143 @@
+import numpy as np
+import pytest
+
+from devrix import match, spectrum
+from tests.test_ladder import CODES, transfer_with_steps
+
+BETA = 0.05
+GATES = (1.4, 1.7)
+INJECT = 50e-6
+
+
+def on_resistance(gate, anode, current, threshold):
+    """Set-A resistance of a switch whose conductance is BETA (gate - channel - threshold)."""
+    resistance = 20.0
+    for _ in range(60):
+        middle = anode + current * resistance / 2
+        resistance = 1 / (BETA * (gate - middle - threshold))
+    return resistance
+
+
+def switch_data(thresholds, set_b=None, offsets=(0.0, 0.0), shuffle=False):
+    """switches.dat of the match deck for switches with the given thresholds (V) and set-B resistances (ohm)."""
+    set_b = set_b or {}
+    points = [(phase, gate, sign) for phase in (0, 1) for gate in GATES for sign in (1, -1)] + [(2, 0.0, 0)]
+    columns = {name: [] for name in match.SWITCH_COLUMNS}
+    for phase, gate, sign in points:
+        row = {name: 0.5 for name in match.SWITCH_COLUMNS}
+        row.update(phase=phase, gate=gate, sign=sign)
+        for quad, (offset_p, offset_n) in zip(match.QUADS, (offsets, offsets[::-1])):
+            row[f"out_{quad}p"], row[f"out_{quad}n"] = 0.5 + offset_p / 2, 0.5 - offset_p / 2
+            for side in "pn":
+                row[f"i_vf_{quad}{side}"] = 0.0
+            for name, (rf, baseband, gate_a, gate_b, on_phase) in match.SWITCHES.items():
+                row[gate_a] = gate if phase == on_phase else 0.0
+                if phase != on_phase:
+                    continue
+                current = INJECT * sign * (1 if rf == "p" else -1)
+                resistance_b = set_b.get((quad, name), 25.0)
+                anode = row[f"bb_{quad}{baseband}"] + current * resistance_b
+                resistance_a = on_resistance(gate, anode, current, thresholds[(quad, name)])
+                row[f"xquad_{quad}.anode_{name}"] = anode
+                row[f"rf_{quad}{rf}"] = anode + current * resistance_a
+                row[f"i_vf_{quad}{rf}"] = -current
+        for name in columns:
+            columns[name].append(row[name])
+    order = np.random.default_rng(3).permutation(len(points)) if shuffle else np.arange(len(points))
+    return {name: np.array(values)[order] for name, values in columns.items()}
+
+
+def path_data(rm=None):
+    """rm.dat of the match deck: a-node voltage and feed current of every path, one ac point per phase."""
+    rm = rm or {}
+    columns = {name: np.zeros(2) for name in match.PATH_COLUMNS}
+    columns["phase"] = np.array([0.0, 1.0])
+    for quad in match.QUADS:
+        for name, (rf, _, _, _, phase) in match.SWITCHES.items():
+            current = 1e-3 * (1 - 0.2j) * (1 if rf == "p" else -1)
+            anode = current * (rm.get((quad, name), 45.0) - 19.0j)
+            columns[f"anode_{quad}_{name}_re"][phase] = anode.real
+            columns[f"anode_{quad}_{name}_im"][phase] = anode.imag
+            columns[f"feed_{quad}{rf}_re"][phase] = -current.real
+            columns[f"feed_{quad}{rf}_im"][phase] = -current.imag
+    return columns
+
+
+def ladder_data(lsb=0.35e-3):
+    return {"code": CODES.astype(float), "diff_i": transfer_with_steps(lsb=lsb), "diff_q": transfer_with_steps(lsb=2 * lsb)}
+
+
+def thresholds_with(changes):
+    values = {(quad, name): 0.7 for quad in match.QUADS for name in match.SWITCHES}
+    values.update(changes)
+    return values
+
+
+def as_dict(rows):
+    grouped = {}
+    for name, value in rows:
+        grouped.setdefault(name, []).append(value)
+    return {name: values[0] if len(values) == 1 else values for name, values in grouped.items()}
+
+
+def test_known_imbalance_and_thresholds():
+    thresholds = thresholds_with({("i", "pp"): 0.703, ("i", "np"): 0.701, ("i", "nn"): 0.698, ("q", "pn"): 0.704})
+    figures = as_dict(match.figures(switch_data(thresholds), path_data(), ladder_data()))
+    assert figures["vt_i_pp_mv"] == pytest.approx(703.0, abs=1e-3)
+    assert figures["vt_i_nn_mv"] == pytest.approx(698.0, abs=1e-3)
+    assert figures["imbalance_i_mv"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["imbalance_i_codes"] == pytest.approx(3.0 / 0.35, abs=1e-2)
+    assert figures["imbalance_q_mv"] == pytest.approx(-2.0, abs=1e-3)
+    assert figures["imbalance_q_codes"] == pytest.approx(-2.0 / 0.7, abs=1e-2)
+
+
+def test_swapped_halves_change_sign():
+    high_p = as_dict(match.figures(switch_data(thresholds_with({("i", "np"): 0.704})), path_data(), ladder_data()))
+    high_n = as_dict(match.figures(switch_data(thresholds_with({("i", "pn"): 0.704})), path_data(), ladder_data()))
+    assert high_p["imbalance_i_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert high_n["imbalance_i_mv"] == pytest.approx(-2.0, abs=1e-3)
+
+
+def test_rows_in_any_order():
+    thresholds = thresholds_with({("q", "nn"): 0.695})
+    ordered = as_dict(match.figures(switch_data(thresholds), path_data(), ladder_data()))
+    shuffled = as_dict(match.figures(switch_data(thresholds, shuffle=True), path_data(), ladder_data()))
+    assert shuffled["imbalance_q_mv"] == pytest.approx(ordered["imbalance_q_mv"], abs=1e-9)
+    assert ordered["imbalance_q_mv"] == pytest.approx(2.5, abs=1e-3)
+
+
+def test_path_resistances_and_offsets():
+    figures = as_dict(match.figures(
+        switch_data(thresholds_with({}), set_b={("i", "np"): 31.0}, offsets=(2e-3, -1e-3)),
+        path_data({("q", "pn"): 48.0}), ladder_data()))
+    assert figures["ron_b_i_np_ohm"] == pytest.approx(31.0, rel=1e-6)
+    assert figures["ron_b_i_pp_ohm"] == pytest.approx(25.0, rel=1e-6)
+    both_signs = [on_resistance(GATES[1], 0.5 + current * 25, current, 0.7) for current in (INJECT, -INJECT)]
+    assert figures["ron_a_i_pp_ohm"] == pytest.approx(np.mean(both_signs), rel=1e-9)
+    assert both_signs[0] != pytest.approx(both_signs[1], rel=1e-3)
+    assert figures["rm_q_pn_ohm"] == pytest.approx(48.0, rel=1e-9)
+    assert figures["rm_i_pn_ohm"] == pytest.approx(45.0, rel=1e-9)
+    assert figures["tia_offset_i_mv"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["tia_offset_q_mv"] == pytest.approx(-1.0, abs=1e-9)
+    assert figures["span_q_mv"] == pytest.approx(2 * figures["span_i_mv"], rel=1e-9)
+    assert len(figures["dnl_lsb"]) == 4
+
+
+def test_missing_point_fails():
+    data = switch_data(thresholds_with({}))
+    keep = ~((data["phase"] == 1) & (data["gate"] == GATES[1]) & (data["sign"] == -1))
+    with pytest.raises(spectrum.MeasurementError, match="two points at two gate levels"):
+        match.figures({name: values[keep] for name, values in data.items()}, path_data(), ladder_data())
+
+
+def test_switch_that_never_turns_on_fails():
+    data = switch_data(thresholds_with({}))
+    data["i_vf_ip"][:] = 0.0
+    with pytest.raises(spectrum.MeasurementError, match="no current"):
+        match.figures(data, path_data(), ladder_data())
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    (tmp_path / "switches.dat").write_text("phase gate\n0 1.4\n")
+    assert match.main(["match", str(tmp_path)]) == 1
+    assert "no column" in capsys.readouterr().err
