@@ -8,7 +8,7 @@ CELLS := lna efp_quad trim_dac lo_buffer opamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 KIT := build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
 
-.PHONY: all setup netlist kit blocks whole test plots clean
+.PHONY: all setup netlist kit layout blocks whole test plots clean
 
 all: netlist kit
 
@@ -21,6 +21,11 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat $(@D)/$*.log; exit 1; }
+
+# drawn core, written into build/layout
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/core.tcl > build/layout/core.log 2>&1
 
 # kit corners for the block decks in benches/blocks, in the order signoff loads them
 build/kit/tt.spice: CORNER = tt
@@ -68,7 +73,7 @@ whole: setup netlist
 	signoff sim signoff/devrix.toml whole --corner tt_1v80_27c
 
 # unit tests, then every sign-off configuration; SIGNOFF FAIL fails the target
-test: setup netlist
+test: setup netlist layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
