@@ -68,9 +68,9 @@ proc draw_trim_dac {} {
     load trim_dac_placed -silent
 
     # string: one row of 33 units, dummies at both ends, turned clockwise so that it stands
-    # beside the ladder; unit j is centred at y = 422.415 - 6.21 j, the pads of its first
-    # end on the right (x 48.385 to 50.43), the others on the left (x 37.89 to 39.935),
-    # and its guard ring at x 37.18 to 37.35 and 50.97 to 51.14, up to y 425.93
+    # beside the ladder; unit j is centred at y = 422.415 - 6.21 j with pads on the right
+    # (x 48.385 to 50.43) and on the left (x 37.89 to 39.935), and its guard ring runs at
+    # x 37.18 to 37.35 and 50.97 to 51.14, up to y 425.93
     place trim_dac_string 44.16 323.055 90
 
     # ladder: one row of 24 units at x = 1.545 + 1.17 i, dummies at both ends
@@ -132,7 +132,7 @@ proc draw_trim_dac {} {
         via1 $x $y
     }
 
-    # switch row: MT, then ML and MH of each leg
+    # switch gates and guard rings; the switch cell has no lower gate contact
     set low [expr {$row - 3.13}]
     set gate [expr {$row + 2.505}]
     set jog {term 439.6 0 438.8 1 437.2 2 435.6 3 436.4 4 434.8 5 434.0 6 438.0}
@@ -148,11 +148,12 @@ proc draw_trim_dac {} {
         }
         via1 $x $y
     }
-    foreach {name y} {vh 441.0 vl 442.0} {
-        hwire metal2 0.2 52.5 $y 0.4
-    }
+    # rails under the switch row: vh, vl, vss
+    hwire metal2 0.2 52.5 441.0 0.4
+    hwire metal2 0.2 52.5 442.0 0.4
     hwire metal2 -1.3 52.5 443.0 0.4
 
+    # MT from vl to the termination
     hwire metal1 0.5 1.895 $row 0.23
     vwire metal1 0.5 $row 442.0 0.3
     via1 0.5 442.0
