@@ -45,11 +45,12 @@ let diff_code126_mv = diff[126] * 1000
 let diff_code127_mv = diff[127] * 1000
 let span_mv = (diff[127] - diff[0]) * 128 / 127 * 1000
 let lsb_mv = lsb * 1000
-let dnl_worst_lsb = vecmax(abs(dnl))
+let dnl_min_lsb = vecmin(dnl)
+let dnl_max_lsb = vecmax(dnl)
 let step_min_uv = vecmin(step) * 1e6
 let ladder_ua = vecmax(abs(i(vref))) * 1e6
 let mid_v = v(mid)[0]
 print diff_code0_mv diff_code1_mv diff_code63_mv diff_code64_mv diff_code65_mv diff_code126_mv diff_code127_mv
-print span_mv lsb_mv dnl_worst_lsb step_min_uv ladder_ua mid_v
+print span_mv lsb_mv dnl_min_lsb dnl_max_lsb step_min_uv ladder_ua mid_v
 .endc
 .end
