@@ -23,10 +23,10 @@ L=0.15
 W=84
 nf=12
 mult=1
-ad=12.18
-as=14.21
-pd=87.48
-ps=102.06
+ad=16.24
+as=16.24
+pd=116.64
+ps=116.64
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -57,13 +57,13 @@ C {devices/lab_pin.sym} -180 400 0 0 {name=l9 sig_type=std_logic lab=vss}
 T {bias, 35 ns with coupling cap} -100 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MB_pp
 L=0.15
-W=50
-nf=10
+W=50.04
+nf=12
 mult=1
-ad=7.25
-as=8.7
-pd=52.9
-ps=63.48
+ad=9.67
+as=9.67
+pd=71.36
+ps=71.36
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -130,18 +130,18 @@ C {devices/lab_pin.sym} 650 200 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {one of four, rm 45 ohm} 730 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=CM1_pp
 model=cap_mim_m3_1
-W=30
-L=30
-MF=23
+W=29.4
+L=29.4
+MF=24
 spiceprefix=X}
 C {devices/lab_pin.sym} 300 470 0 1 {name=l31 sig_type=std_logic lab=cm_pp}
 C {devices/lab_pin.sym} 300 530 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {cm, met3 to met4 half of stack} 360 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 620 500 0 0 {name=CM2_pp
 model=cap_mim_m3_2
-W=30
-L=30
-MF=23
+W=29.4
+L=29.4
+MF=24
 spiceprefix=X}
 C {devices/lab_pin.sym} 620 470 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 530 0 1 {name=l34 sig_type=std_logic lab=cm_pp}
@@ -152,10 +152,10 @@ L=0.15
 W=84
 nf=12
 mult=1
-ad=12.18
-as=14.21
-pd=87.48
-ps=102.06
+ad=16.24
+as=16.24
+pd=116.64
+ps=116.64
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -186,13 +186,13 @@ C {devices/lab_pin.sym} -180 1300 0 0 {name=l43 sig_type=std_logic lab=vss}
 T {bias, 35 ns with coupling cap} -100 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=MB_np
 L=0.15
-W=50
-nf=10
+W=50.04
+nf=12
 mult=1
-ad=7.25
-as=8.7
-pd=52.9
-ps=63.48
+ad=9.67
+as=9.67
+pd=71.36
+ps=71.36
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -259,18 +259,18 @@ C {devices/lab_pin.sym} 650 1100 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {one of four, rm 45 ohm} 730 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1400 0 0 {name=CM1_np
 model=cap_mim_m3_1
-W=30
-L=30
-MF=23
+W=29.4
+L=29.4
+MF=24
 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1370 0 1 {name=l65 sig_type=std_logic lab=cm_np}
 C {devices/lab_pin.sym} 300 1430 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {cm, met3 to met4 half of stack} 360 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 620 1400 0 0 {name=CM2_np
 model=cap_mim_m3_2
-W=30
-L=30
-MF=23
+W=29.4
+L=29.4
+MF=24
 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1370 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 1430 0 1 {name=l68 sig_type=std_logic lab=cm_np}
@@ -281,10 +281,10 @@ L=0.15
 W=84
 nf=12
 mult=1
-ad=12.18
-as=14.21
-pd=87.48
-ps=102.06
+ad=16.24
+as=16.24
+pd=116.64
+ps=116.64
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -315,13 +315,13 @@ C {devices/lab_pin.sym} -180 2200 0 0 {name=l77 sig_type=std_logic lab=vss}
 T {bias, 35 ns with coupling cap} -100 2180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MB_pn
 L=0.15
-W=50
-nf=10
+W=50.04
+nf=12
 mult=1
-ad=7.25
-as=8.7
-pd=52.9
-ps=63.48
+ad=9.67
+as=9.67
+pd=71.36
+ps=71.36
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -388,18 +388,18 @@ C {devices/lab_pin.sym} 650 2000 0 0 {name=l98 sig_type=std_logic lab=vss}
 T {one of four, rm 45 ohm} 730 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2300 0 0 {name=CM1_pn
 model=cap_mim_m3_1
-W=30
-L=30
-MF=23
+W=29.4
+L=29.4
+MF=24
 spiceprefix=X}
 C {devices/lab_pin.sym} 300 2270 0 1 {name=l99 sig_type=std_logic lab=cm_pn}
 C {devices/lab_pin.sym} 300 2330 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {cm, met3 to met4 half of stack} 360 2280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 620 2300 0 0 {name=CM2_pn
 model=cap_mim_m3_2
-W=30
-L=30
-MF=23
+W=29.4
+L=29.4
+MF=24
 spiceprefix=X}
 C {devices/lab_pin.sym} 620 2270 0 1 {name=l101 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 2330 0 1 {name=l102 sig_type=std_logic lab=cm_pn}
@@ -410,10 +410,10 @@ L=0.15
 W=84
 nf=12
 mult=1
-ad=12.18
-as=14.21
-pd=87.48
-ps=102.06
+ad=16.24
+as=16.24
+pd=116.64
+ps=116.64
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -444,13 +444,13 @@ C {devices/lab_pin.sym} -180 3100 0 0 {name=l111 sig_type=std_logic lab=vss}
 T {bias, 35 ns with coupling cap} -100 3080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 2700 0 0 {name=MB_nn
 L=0.15
-W=50
-nf=10
+W=50.04
+nf=12
 mult=1
-ad=7.25
-as=8.7
-pd=52.9
-ps=63.48
+ad=9.67
+as=9.67
+pd=71.36
+ps=71.36
 nrd=0
 nrs=0
 sa=0 sb=0 sd=0
@@ -517,35 +517,19 @@ C {devices/lab_pin.sym} 650 2900 0 0 {name=l132 sig_type=std_logic lab=vss}
 T {one of four, rm 45 ohm} 730 2880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 3200 0 0 {name=CM1_nn
 model=cap_mim_m3_1
-W=30
-L=30
-MF=23
+W=29.4
+L=29.4
+MF=24
 spiceprefix=X}
 C {devices/lab_pin.sym} 300 3170 0 1 {name=l133 sig_type=std_logic lab=cm_nn}
 C {devices/lab_pin.sym} 300 3230 0 1 {name=l134 sig_type=std_logic lab=vss}
 T {cm, met3 to met4 half of stack} 360 3180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 620 3200 0 0 {name=CM2_nn
 model=cap_mim_m3_2
-W=30
-L=30
-MF=23
+W=29.4
+L=29.4
+MF=24
 spiceprefix=X}
 C {devices/lab_pin.sym} 620 3170 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 3230 0 1 {name=l136 sig_type=std_logic lab=cm_nn}
 T {cm, met4 to met5 half, 83 pf in all} 680 3180 0 0 0.2 0.2 {}
-C {devices/capa.sym} -400 700 0 0 {name=CW_rfp
-m=1
-value=20f
-footprint=1206
-device="estimated wire load"}
-C {devices/lab_pin.sym} -400 670 0 1 {name=l137 sig_type=std_logic lab=rfp}
-C {devices/lab_pin.sym} -400 730 0 1 {name=l138 sig_type=std_logic lab=vss}
-T {estimated wire load} -340 680 0 0 0.2 0.2 {}
-C {devices/capa.sym} -400 900 0 0 {name=CW_rfn
-m=1
-value=20f
-footprint=1206
-device="estimated wire load"}
-C {devices/lab_pin.sym} -400 870 0 1 {name=l139 sig_type=std_logic lab=rfn}
-C {devices/lab_pin.sym} -400 930 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {estimated wire load} -340 880 0 0 0.2 0.2 {}
