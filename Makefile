@@ -3,12 +3,13 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS := lna efp_quad trim_dac lo_buffer opamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 KIT := build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
 
-.PHONY: all setup netlist kit blocks whole test plots clean
+.PHONY: all setup netlist kit layout blocks whole test plots clean
 
 all: netlist kit
 
@@ -44,6 +45,15 @@ $(KIT): Makefile
 	  echo ".include $(COMBINED)/rescap/res_$$2__lin.spice"; \
 	} > $@
 
+# drawn core; magic reads a cell from disk before it makes a new one, so the old views go first
+layout: build/layout/efp_quad.gds
+
+build/layout/efp_quad.gds: layout/core.tcl
+	rm -rf build/layout
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout.log 2>&1
+	@test -s $@ || { cat build/layout.log; exit 1; }
+
 # block decks at every corner, each in a run folder of its own; the kit's spinit selects the
 # hsa compatibility mode that its models need for nf
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
@@ -68,7 +78,7 @@ whole: setup netlist
 	signoff sim signoff/devrix.toml whole --corner tt_1v80_27c
 
 # unit tests, then every sign-off configuration; SIGNOFF FAIL fails the target
-test: setup netlist
+test: setup netlist layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
