@@ -46,6 +46,16 @@ proc place {cell x y {orient ""}} {
     }
 }
 
+# metal that lands on a bus of the caller's bus table runs on past the far end of the bus's
+# group, so that every member of a group crosses the same buses in full
+proc land {layer x width from net via_size} {
+    upvar bus bus group group
+    lassign [dict get $group $net] low high
+    set end [expr {$from > $high ? $low - 1.5 : $high + 1.5}]
+    rect $layer [expr {$x - $width / 2.0}] $from [expr {$x + $width / 2.0}] $end
+    via [expr {$layer eq "m2" ? "via2" : "via3"}] $x [dict get $bus $net] $via_size $via_size
+}
+
 proc write_cell {name} {
     load $name
     save $name
@@ -126,21 +136,38 @@ proc draw_efp_quad {} {
     cellname create $cell
     load $cell
 
-    # horizontal buses on metal3, reached by metal2 from below and metal4 from above
+    # horizontal buses on metal3, reached by metal2 from below and metal4 from above; vss shields
+    # bound each group, so that mirror pairs (pp and nn, np and pn) see the same neighbours
     set bus [dict create]
-    foreach {net y reach} {
-        bias_b_lop 210.0 73.0   bias_b_lon 213.0 73.0
-        cm_nn 226.0 48.5        cm_pn 229.0 48.5        cm_np 232.0 48.5        cm_pp 235.0 48.5
-        anode_nn 248.5 48.5     anode_pn 251.5 48.5     anode_np 254.5 48.5     anode_pp 257.5 48.5
-        bbp 272.5 48.5          bbn 275.5 48.5          rfp 278.5 48.5          rfn 281.5 48.5
-        gate_b_pp 284.5 73.0    gate_b_np 287.5 73.0    gate_b_pn 290.5 73.0    gate_b_nn 293.5 73.0
-        gate_a_pp 296.5 73.0    gate_a_np 299.5 73.0    gate_a_pn 302.5 73.0    gate_a_nn 305.5 73.0
-        lop 308.5 73.0          lon 311.5 73.0
+    set group [dict create]
+    set shields {}
+    foreach {y reach nets} {
+        210.0 80.0 {bias_b_lop bias_b_lon}
+        226.0 48.5 {cm_nn cm_pn cm_np cm_pp}
+        247.5 51.25 {vss anode_np anode_pp anode_nn anode_pn vss}
+        277.5 51.25 {vss bbp bbn vss rfp rfn}
+        295.5 80.0 {vss gate_b_np gate_b_pp gate_b_nn gate_b_pn vss gate_a_np gate_a_pp gate_a_nn gate_a_pn vss lop lon}
     } {
-        dict set bus $net $y
-        rect m3 -$reach [expr {$y - 1.0}] $reach [expr {$y + 1.0}]
-        if {![string match cm_* $net]} {
-            label $net c m3
+        set run {}
+        foreach net [concat $nets end] {
+            if {$net eq "vss" || $net eq "end"} {
+                foreach member $run {
+                    dict set group $member [list [dict get $bus [lindex $run 0]] [dict get $bus [lindex $run end]]]
+                }
+                set run {}
+                if {$net eq "end"} {
+                    break
+                }
+                lappend shields $y
+            } else {
+                dict set bus $net $y
+                lappend run $net
+            }
+            rect m3 -$reach [expr {$y - 1.0}] $reach [expr {$y + 1.0}]
+            if {![string match cm_* $net]} {
+                label $net c m3
+            }
+            set y [expr {$y + 3.0}]
         }
     }
 
@@ -148,7 +175,7 @@ proc draw_efp_quad {} {
     # image of the left with pp and nn, np and pn exchanged; each switch's four groups share one
     # centroid on the axis
     set paths {pp np nn pn nn pn pp np pn nn np pp np pp pn nn}
-    set band 265.0
+    set band 270.0
     tap_ring -49.2 [expr {$band - 5.2}] 49.2 [expr {$band + 5.2}]
     for {set slot 0} {$slot < 34} {incr slot} {
         set x [expr {-46.2 + 2.8 * $slot}]
@@ -177,19 +204,12 @@ proc draw_efp_quad {} {
         foreach stripe {0 1 2 3} {
             set sx [expr {$x + $side * ($stripe - 1.5) * 0.48}]
             if {$stripe % 2} {
-                set from [expr {$band + $half - 0.3}]
-                set to [dict get $bus $upper]
+                land m2 $sx 0.26 [expr {$band + $half - 0.3}] $upper 0.28
             } else {
-                set from [expr {$band - $half + 0.3}]
-                set to [dict get $bus anode_$path]
+                land m2 $sx 0.26 [expr {$band - $half + 0.3}] anode_$path 0.28
             }
-            rect m2 [expr {$sx - 0.13}] $from [expr {$sx + 0.13}] $to
-            via via2 $sx $to 0.28 0.28
         }
-        set gx [expr {$x - 1.285 * $side}]
-        set to [dict get $bus gate_${kind}_$path]
-        rect m2 [expr {$gx - 0.13}] [expr {$band + $half + 0.275}] [expr {$gx + 0.13}] $to
-        via via2 $gx $to 0.28 0.28
+        land m2 [expr {$x - 1.285 * $side}] 0.26 [expr {$band + $half + 0.275}] gate_${kind}_$path 0.28
     }
 
     # rm: one row of sixteen units in the same order, a-node above and cm below
@@ -198,41 +218,29 @@ proc draw_efp_quad {} {
     for {set unit 0} {$unit < 16} {incr unit} {
         set x [expr {-46.575 + 6.21 * $unit}]
         set path [lindex $paths $unit]
-        set top [expr {$rm_row + 1.95}]
-        stack $x $top 1.0 1.2
-        rect m4 [expr {$x - 0.5}] $top [expr {$x + 0.5}] [dict get $bus anode_$path]
-        via via3 $x [dict get $bus anode_$path] 0.8 0.8
-        set bottom [expr {$rm_row - 1.95}]
-        via via1 $x $bottom 1.0 1.2
-        rect m2 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] [dict get $bus cm_$path]
-        via via2 $x [dict get $bus cm_$path] 0.8 0.8
-    }
-    foreach {path feed} {pp -8.25 np -2.75 pn 2.75 nn 8.25} {
-        via via3 $feed [dict get $bus cm_$path] 2.0 1.2
+        stack $x [expr {$rm_row + 1.95}] 1.0 1.2
+        land m4 $x 1.0 [expr {$rm_row + 1.95}] anode_$path 0.8
+        via via1 $x [expr {$rm_row - 1.95}] 1.0 1.2
+        land m2 $x 1.0 [expr {$rm_row - 1.95}] cm_$path 0.8
     }
 
     # gate bias resistors, a block of four on each side with the gate end on top
-    set resistor_row 256.0
+    set resistor_row 284.0
     foreach {side orient names} {-1 "" {pp_a np_a pp_b np_b} 1 h {nn_a pn_a nn_b pn_b}} {
-        set centre [expr {70.0 * $side}]
+        set centre [expr {78.0 * $side}]
         place ${cell}_rbias $centre $resistor_row $orient
         foreach name $names offset {-1.245 -0.415 0.415 1.245} {
             lassign [split $name _] path kind
             set x [expr {$centre - $side * $offset}]
-            set top [expr {$resistor_row + 41.0}]
-            via via1 $x $top 0.26 1.5
-            set to [dict get $bus gate_${kind}_$path]
-            rect m2 [expr {$x - 0.13}] $top [expr {$x + 0.13}] $to
-            via via2 $x $to 0.28 0.28
+            via via1 $x [expr {$resistor_row + 41.0}] 0.26 1.5
+            land m2 $x 0.26 [expr {$resistor_row + 41.0}] gate_${kind}_$path 0.28
             set bottom [expr {$resistor_row - 41.0}]
             via via1 $x $bottom 0.26 1.5
             if {$kind eq "a"} {
                 set port [dict get {pp bias_p_lop np bias_p_lon nn bias_n_lop pn bias_n_lon} $path]
                 pin $port m2 [expr {$x - 0.13}] [expr {$bottom - 0.5}] [expr {$x + 0.13}] [expr {$bottom + 0.5}]
             } else {
-                set to [dict get $bus [dict get {pp bias_b_lon nn bias_b_lon np bias_b_lop pn bias_b_lop} $path]]
-                rect m2 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $to
-                via via2 $x $to 0.28 0.28
+                land m2 $x 0.26 $bottom [dict get {pp bias_b_lon nn bias_b_lon np bias_b_lop pn bias_b_lop} $path] 0.28
             }
         }
 
@@ -247,7 +255,7 @@ proc draw_efp_quad {} {
 
     # gate coupling caps in a row above the buses, metal4 down to the gate bus and, from the side
     # contact of the lower plate, to the lo bus
-    set cap_row 321.0
+    set cap_row 341.0
     foreach {name x lo} {a_pp -14 lop a_np -32 lon b_pp -50 lon b_np -66 lop \
                           a_nn 14 lop a_pn 32 lon b_nn 50 lon b_pn 66 lop} {
         lassign [split $name _] kind path
@@ -256,21 +264,17 @@ proc draw_efp_quad {} {
         set plate_bottom [expr {$cap_row - ($kind eq "a" ? 6.555 : 5.655)}]
         set strip [expr {$x + $side * ($kind eq "a" ? 7.42 : 6.52)}]
         set strip_bottom [expr {$cap_row - ($kind eq "a" ? 6.89 : 5.99)}]
-        set gate [dict get $bus gate_${kind}_$path]
-        rect m4 [expr {$x - 3.0 * $side - 0.5}] $plate_bottom [expr {$x - 3.0 * $side + 0.5}] $gate
-        via via3 [expr {$x - 3.0 * $side}] $gate 0.6 0.6
-        rect m4 [expr {$strip - 0.24}] $strip_bottom [expr {$strip + 0.24}] [dict get $bus $lo]
-        via via3 $strip [dict get $bus $lo] 0.4 0.4
+        land m4 [expr {$x - 3.0 * $side}] 1.0 $plate_bottom gate_${kind}_$path 0.6
+        land m4 $strip 0.48 $strip_bottom $lo 0.4
     }
 
     # rf nodes come in on the axis
     foreach {net x} {rfp -2.0 rfn 2.0} {
-        rect m4 [expr {$x - 1.0}] [dict get $bus $net] [expr {$x + 1.0}] 329.0
-        via via3 $x [dict get $bus $net] 1.6 1.6
-        pin $net m4 [expr {$x - 1.0}] 327.0 [expr {$x + 1.0}] 329.0
+        land m4 $x 2.0 349.0 $net 1.6
+        pin $net m4 [expr {$x - 1.0}] 347.0 [expr {$x + 1.0}] 349.0
     }
 
-    # vss: both tap rings down to the sheet
+    # vss: tap rings and shields to the sheet
     foreach side {-1 1} {
         set drop [expr {51.0 * $side}]
         rect m1 [expr {48.86 * $side}] [expr {$band - 0.25}] [expr {51.25 * $side}] [expr {$band + 0.25}]
@@ -279,8 +283,10 @@ proc draw_efp_quad {} {
         rect m1 [expr {49.92 * $side}] [expr {$rm_row - 0.25}] [expr {51.25 * $side}] [expr {$rm_row + 0.25}]
         via via1 $drop $band 0.5 0.5
         via via1 $drop $rm_row 0.5 0.5
-        rect m2 [expr {$drop - 0.25}] 206.5 [expr {$drop + 0.25}] $band
-        via via2 $drop 206.5 0.5 0.5
+        rect m2 [expr {$drop - 0.25}] 206.5 [expr {$drop + 0.25}] [lindex $shields end]
+        foreach y [concat 206.5 $shields] {
+            via via2 $drop $y 0.5 0.5
+        }
     }
 
     # cm field: four arrays of 4 x 6 stacked units, pp and nn on top, np and pn below, the right
@@ -320,7 +326,7 @@ proc draw_efp_quad {} {
         # inner bus of the array and its feed up the centre channel
         set feed [expr {$side * ([lsearch {pp np pn nn} $path] % 3 == 0 ? 8.25 : 2.75)}]
         rect m4 [expr {$side * 149.79}] [expr {$half * 3.0}] [expr {$feed - $side * 2.0}] [expr {$half * 5.4}]
-        rect m4 [expr {$feed - 2.0}] [expr {$half * 3.0}] [expr {$feed + 2.0}] [dict get $bus cm_$path]
+        land m4 $feed 4.0 [expr {$half * 3.0}] cm_$path 1.2
     }
 
     # vss: metal3 sheet under the field, metal5 bus round it, tied at the edges
