@@ -21,7 +21,7 @@ vlon lon_src 0 pulse(0 {vdd} {t_lo/2} {edge} {edge} {t_lo/4-edge} {t_lo})
 rlop lop_src lop 50
 rlon lon_src lon 50
 
-* rf source, 2 x 50 ohm returned to vcm, where the lna's coupling capacitor leaves the rf nodes
+* rf source, 2 x 50 ohm around vcm, the dc level of the rf nodes behind the lna's coupling capacitor
 vwanted_p src_p tx_p sin(0 {emf/2} {f_wanted})
 vtx_p tx_p vcm sin(0 {emf/2} {f_tx})
 vwanted_n src_n tx_n sin(0 {-emf/2} {f_wanted})
@@ -44,7 +44,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 10p 1.5u 0.49u 40p
+tran 10p 1.3u 0.29u 40p
 wrdata quad_filter.dat v(flo) v(src_p) v(src_n) i(vload_p) i(vload_n)
 rusage time
 .endc
