@@ -3,6 +3,7 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS := lna efp_quad trim_dac lo_buffer opamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -21,11 +22,6 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat $(@D)/$*.log; exit 1; }
-
-# drawn core, written into build/layout
-layout:
-	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/core.tcl > build/layout/core.log 2>&1
 
 # kit corners for the block decks in benches/blocks, in the order signoff loads them
 build/kit/tt.spice: CORNER = tt
@@ -48,6 +44,16 @@ $(KIT): Makefile
 	  echo ".include $(COMBINED)/rescap/res_$$2.spice"; \
 	  echo ".include $(COMBINED)/rescap/res_$$2__lin.spice"; \
 	} > $@
+
+# drawn core; magic reads a cell from disk before it makes a new one, so the old views go first
+LAYOUTS := build/layout/efp_quad.gds build/layout/trim_dac.gds
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.tcl
+	rm -rf build/layout
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout.log 2>&1
+	@for gds in $(LAYOUTS); do test -s $$gds || { cat build/layout.log; exit 1; }; done
 
 # block decks at every corner, each in a run folder of its own; the kit's spinit selects the
 # hsa compatibility mode that its models need for nf
