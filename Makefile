@@ -9,7 +9,7 @@ CELLS := lna efp_quad trim_dac lo_buffer opamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 KIT := build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
 
-.PHONY: all setup netlist kit layout blocks whole test plots clean
+.PHONY: all setup netlist kit layout merged blocks whole whole_mismatch test plots clean
 
 all: netlist kit
 
@@ -55,6 +55,15 @@ $(LAYOUTS) &: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout.log 2>&1
 	@for gds in $(LAYOUTS); do test -s $$gds || { cat build/layout.log; exit 1; }; done
 
+# finger-merged extraction of the quad, which the whole-chain benches simulate; signoff checks
+# that it matches the schematic and keeps Magic's wiring capacitance
+merged: build/merged/efp_quad.spice
+
+build/merged/efp_quad.spice: $(LAYOUTS) build/xschem/efp_quad.spice scripts/merge_fingers.py
+	signoff extract signoff/core.toml efp_quad > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/merge_fingers.py build/extracted/efp_quad.spice $@
+
 # block decks at every corner, each in a run folder of its own; the kit's spinit selects the
 # hsa compatibility mode that its models need for nf
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
@@ -75,11 +84,16 @@ setup:
 	bash scripts/setup.sh
 
 # main job: the whole chain at typical, both lo frequencies
-whole: setup netlist
+whole: setup netlist layout merged
 	signoff sim signoff/devrix.toml whole --corner tt_1v80_27c
 
+# recorded run, not in CI: the whole chain at tt for three seeded mismatch draws, against the
+# short mismatch benches
+whole_mismatch: setup netlist layout merged
+	signoff sim signoff/devrix.toml whole --corner tt_1v80_27c --samples 3
+
 # unit tests, then every sign-off configuration; SIGNOFF FAIL fails the target
-test: setup netlist layout
+test: setup netlist layout merged
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

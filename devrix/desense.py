@@ -1,7 +1,8 @@
 """Gain drop at 2 MHz under a -25 dBm blocker at the transmit offset.
 
 One transient holds both cases: the wanted tone alone in the window that ends where the blocker
-starts (ton, in us), and with the blocker in the last window of the run.
+starts (ton, in us), and with the blocker in the last window of the run, which must begin at least
+0.3 us after the blocker, about six time constants of the TIA and of the switches' gate coupling.
 """
 
 import os
@@ -9,6 +10,7 @@ import sys
 
 from devrix import spectrum, tones, whole
 
+BLOCKER_SETTLING = 0.3e-6
 COLUMNS = ("time", "flo", "ton", "rf_p", "rf_n", "src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn")
 
 
@@ -23,7 +25,7 @@ def figures(data):
     blocker_start = data["ton"][0] * 1e-6
     quiet_start = blocker_start - tones.WINDOW
     blocked_start = whole.window_start(data)
-    if blocked_start < blocker_start + tones.WINDOW:
+    if blocked_start < blocker_start + BLOCKER_SETTLING - 1e-12:
         raise spectrum.MeasurementError("the run leaves no settling time between the blocker's start and its window")
     gains_quiet = wanted_gains(data, quiet_start)
     gains_blocked = wanted_gains(data, blocked_start)

@@ -63,6 +63,10 @@ def figures(data):
         result.append((f"s11_{int(probe / 1e6)}mhz_db", spectrum.s11_db(v_port, i_port)))
 
     start = window_start(data)
+    for channel in ("i", "q"):
+        differential = data[f"bb_{channel}p"] - data[f"bb_{channel}n"]
+        offset = spectrum.mean(data["time"], differential, start, tones.WINDOW)
+        result.append((f"dc_offset_{channel}_mv", 1e3 * offset))
     supply_power = -data["i_vdd"] * data["vdd"]
     result.append(("power_mw", 1e3 * spectrum.mean(data["time"], supply_power, start, tones.WINDOW)))
     return result

@@ -53,6 +53,7 @@ def test_known_chain():
     assert sorted(figures["gain_db"]) == pytest.approx(sorted([20 * math.log10(60.0), 20 * math.log10(50.0)]), abs=0.05)
     assert figures["tx_rejection_db"] == pytest.approx([30.0, 30.0], abs=0.1)
     assert figures["power_mw"][0] == pytest.approx(22.5, abs=0.01)
+    assert figures["dc_offset_i_mv"][0] == pytest.approx(0.0, abs=0.05)
     assert figures["sideband_db"][0] == pytest.approx(20 * math.log10(110.0 / 10.0), abs=0.05)
 
 
@@ -95,3 +96,14 @@ def test_wrdata_names(tmp_path):
     path.write_text("time v(rf_p) vdd#branch i(vcm)\n0 1 2 3\n1e-9 1 2 3\n")
     data = spectrum.read_wrdata(path)
     assert sorted(data) == ["i_vcm", "i_vdd", "rf_p", "time"]
+
+
+def test_dc_offset_of_each_channel_in_both_orders():
+    for first, second in ((3e-3, -1e-3), (-1e-3, 3e-3)):
+        data = synthetic_run(958e6)
+        data["bb_ip"] = data["bb_ip"] + first / 2
+        data["bb_in"] = data["bb_in"] - first / 2
+        data["bb_qp"] = data["bb_qp"] + second
+        figures = as_dict(whole.figures(data))
+        assert figures["dc_offset_i_mv"][0] == pytest.approx(1e3 * first, abs=0.05)
+        assert figures["dc_offset_q_mv"][0] == pytest.approx(1e3 * second, abs=0.05)
