@@ -115,15 +115,16 @@ def figures(data):
     # each phase on its own
     rows = []
     timings = []
-    edges = []
+    rise = []
+    fall = []
     phasors = []
     for name, net in PHASES:
         values = data[net]
         rises, falls, low, high = pulses(time, values, start, stop)
         timings.append((rises, falls))
         rows.append((f"duty_{name}_pct", 100.0 * float(np.mean(falls - rises)) / period))
-        edges.append(edge_times(time, values, low, high, True, start, stop))
-        edges.append(edge_times(time, values, low, high, False, start, stop))
+        rise.append(edge_times(time, values, low, high, True, start, stop))
+        fall.append(edge_times(time, values, low, high, False, start, stop))
         phasors.append(spectrum.phasor(time, values, f_lo, start, window))
     duties = [value / 100.0 for _, value in rows]
 
@@ -139,7 +140,8 @@ def figures(data):
         overlap = float(np.mean(falls[keep] - next_rises[after[keep]]))
         rows.append((f"overlap_{name}_{next_name}_ps", overlap * 1e12))
 
-    rows.append(("edge_ps", max(edges) * 1e12))
+    rows.append(("rise_ps", max(rise) * 1e12))
+    rows.append(("fall_ps", max(fall) * 1e12))
     gain = gain_error(duties)
     phase = quadrature_error(phasors)
     rows.append(("quadrature_error_deg", phase))

@@ -10,18 +10,19 @@ PERIOD = 1 / F_LO
 START = 30e-9
 
 
-def gate(time, delay, duty=0.25, edge=40e-12, low=0.32, high=1.84):
+def gate(time, delay, duty=0.25, rise=40e-12, fall=40e-12, low=0.32, high=1.84):
     """Trapezoid pulse train crossing mid-swing at delay + n T (rising) and duty T later (falling)."""
     position = np.mod(time - delay + PERIOD / 2, PERIOD) - PERIOD / 2
-    corners = [-PERIOD / 2, -edge / 2, edge / 2, duty * PERIOD - edge / 2, duty * PERIOD + edge / 2, PERIOD / 2]
+    corners = [-PERIOD / 2, -rise / 2, rise / 2, duty * PERIOD - fall / 2, duty * PERIOD + fall / 2, PERIOD / 2]
     return np.interp(position, corners, [low, low, high, high, low, low])
 
 
-def phases(delays=(0, 0, 0, 0), duties=(0.25, 0.25, 0.25, 0.25), edges=(40e-12,) * 4, periods=20):
+def phases(delays=(0, 0, 0, 0), duties=(0.25, 0.25, 0.25, 0.25), rises=(40e-12,) * 4, falls=(40e-12,) * 4,
+           periods=20):
     time = START + np.arange(0, periods * PERIOD, 1e-12)
     data = {"time": time, "flo": np.full_like(time, F_LO / 1e9)}
     for index, (_, net) in enumerate(lo_phase.PHASES):
-        data[net] = gate(time, index * PERIOD / 4 + delays[index], duties[index], edges[index])
+        data[net] = gate(time, index * PERIOD / 4 + delays[index], duties[index], rises[index], falls[index])
     return data
 
 
@@ -30,7 +31,8 @@ def test_ideal_phases():
     for name in ("lo0", "lo90", "lo180", "lo270"):
         assert rows[f"duty_{name}_pct"] == pytest.approx(25.0, abs=0.01)
     assert rows["overlap_lo0_lo90_ps"] == pytest.approx(0.0, abs=0.1)
-    assert rows["edge_ps"] == pytest.approx(32.0, abs=0.5)
+    assert rows["rise_ps"] == pytest.approx(32.0, abs=0.5)
+    assert rows["fall_ps"] == pytest.approx(32.0, abs=0.5)
     assert rows["quadrature_error_deg"] == pytest.approx(0.0, abs=0.01)
     assert rows["gain_error_pct"] == pytest.approx(0.0, abs=0.01)
     assert rows["image_rejection_db"] > 60
@@ -62,10 +64,17 @@ def test_gain_error_from_duties_in_both_paths():
     assert wider_i["gain_error_pct"] == pytest.approx(100 * (1 / (1 + expected) - 1), abs=0.01)
 
 
-def test_slowest_edge_in_either_order():
-    for edges in ((50e-12, 40e-12, 40e-12, 40e-12), (40e-12, 40e-12, 40e-12, 50e-12)):
-        rows = dict(lo_phase.figures(phases(edges=edges)))
-        assert rows["edge_ps"] == pytest.approx(40.0, abs=0.5)
+def test_slowest_rise_and_fall_in_either_order():
+    slow_first = (60e-12, 40e-12, 40e-12, 40e-12)
+    slow_last = (40e-12, 40e-12, 40e-12, 60e-12)
+    fast = (30e-12,) * 4
+    for slow in (slow_first, slow_last):
+        rows = dict(lo_phase.figures(phases(rises=slow, falls=fast)))
+        assert rows["rise_ps"] == pytest.approx(48.0, abs=0.5)
+        assert rows["fall_ps"] == pytest.approx(24.0, abs=0.5)
+        rows = dict(lo_phase.figures(phases(rises=fast, falls=slow)))
+        assert rows["rise_ps"] == pytest.approx(24.0, abs=0.5)
+        assert rows["fall_ps"] == pytest.approx(48.0, abs=0.5)
 
 
 def test_image_rejection_formula():
