@@ -7,8 +7,9 @@ PYTHON ?= python3
 CELLS := lna efp_quad trim_dac lo_buffer opamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 KIT := build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
+CROSSED_KIT := build/kit/ss_rclow.spice build/kit/ff_rchigh.spice build/kit/sf.spice build/kit/fs.spice
 
-.PHONY: all setup netlist kit blocks whole test plots clean
+.PHONY: all setup netlist kit blocks crossed whole test plots clean
 
 all: netlist kit
 
@@ -29,7 +30,15 @@ build/kit/ss.spice: CORNER = ss
 build/kit/ss.spice: RESCAP = high high__cap_high
 build/kit/ff.spice: CORNER = ff
 build/kit/ff.spice: RESCAP = low low__cap_low
-$(KIT): Makefile
+build/kit/ss_rclow.spice: CORNER = ss
+build/kit/ss_rclow.spice: RESCAP = low low__cap_low
+build/kit/ff_rchigh.spice: CORNER = ff
+build/kit/ff_rchigh.spice: RESCAP = high high__cap_high
+build/kit/sf.spice: CORNER = sf
+build/kit/sf.spice: RESCAP = nom typical__cap_typical
+build/kit/fs.spice: CORNER = fs
+build/kit/fs.spice: RESCAP = nom typical__cap_typical
+$(KIT) $(CROSSED_KIT): Makefile
 	@mkdir -p $(@D)
 	@set -- $(RESCAP); { \
 	  echo '* kit models at $(CORNER), written by make'; \
@@ -59,6 +68,30 @@ blocks: netlist kit
 	    echo "$$corner $$name: build/blocks/$$corner/$$name/$$name.log"; \
 	  done; \
 	done
+
+# each block's shortest bench once at the six crossed corners, outside CI
+# block decks get a kit file per corner, and the signoff benches run through signoff/crossed.toml
+CROSSED := ss_1v70_m30c_rclow:ss_rclow:-30:1.7 ff_1v70_85c:ff:85:1.7 ff_1v90_85c_rchigh:ff_rchigh:85:1.9 \
+           ss_1v70_85c:ss:85:1.7 sf_1v80_27c:sf:27:1.8 fs_1v80_27c:fs:27:1.8
+CROSSED_DECKS := lna_ac efp_quad_tran trim_dac_dc
+CROSSED_BENCHES := tia_loop tia_startup lo_phase
+crossed: netlist $(CROSSED_KIT) build/kit/ss.spice build/kit/ff.spice
+	@status=0; for entry in $(CROSSED); do \
+	  set -- $$(echo $$entry | tr : ' '); corner=$$1; kit=$$2; temp=$$3; supply=$$4; \
+	  for name in $(CROSSED_DECKS); do \
+	    folder=build/crossed/$$corner/$$name; mkdir -p $$folder; \
+	    sed -e "s#\.\./\.\./#$(CURDIR)/#g" -e "s#build/kit/tt\.spice#build/kit/$$kit.spice#" \
+	        -e "s/^\.temp 27/.temp $$temp/" -e "s/supply=1\.8/supply=$$supply/" benches/blocks/$$name.sp > $$folder/$$name.sp; \
+	    cp $(COMBINED)/spinit $$folder/.spiceinit; \
+	    (cd $$folder && ngspice -b $$name.sp > $$name.log 2>&1) || { echo "$$corner $$name failed"; status=1; }; \
+	    echo "$$corner $$name: $$folder/$$name.log"; \
+	  done; \
+	  for bench in $(CROSSED_BENCHES); do \
+	    log=build/crossed/$$corner/$$bench.log; \
+	    signoff sim signoff/crossed.toml $$bench --corner $$corner > $$log 2>&1 || { echo "$$corner $$bench failed"; status=1; }; \
+	    grep "^$$bench $$corner" $$log || { echo "$$corner $$bench printed no figures"; status=1; }; \
+	  done; \
+	done; exit $$status
 
 setup:
 	bash scripts/setup.sh
