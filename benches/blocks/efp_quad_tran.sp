@@ -116,10 +116,11 @@ meas tran t_up when v(xqi.gate_a_pp)=$&gate_mid rise=100
 meas tran t_down when v(xqi.gate_a_pp)=$&gate_mid fall=1 from=$&t_up
 meas tran t_next when v(xqi.gate_a_pp)=$&gate_mid rise=101
 meas tran rise_ps trig v(xqi.gate_a_pp) val=$&gate_10 rise=100 targ v(xqi.gate_a_pp) val=$&gate_90 rise=100
-meas tran fall_ps trig v(xqi.gate_a_pp) val=$&gate_90 fall=100 targ v(xqi.gate_a_pp) val=$&gate_10 fall=100
+meas tran t_fall_start when v(xqi.gate_a_pp)=$&gate_90 fall=100
+meas tran t_fall_end when v(xqi.gate_a_pp)=$&gate_10 fall=1 from=$&t_fall_start
 let duty_pct = 100*(t_down - t_up)/(t_next - t_up)
 let rise_ps = rise_ps*1e12
-let fall_ps = fall_ps*1e12
+let fall_ps = (t_fall_end - t_fall_start)*1e12
 let gate_swing = gate_high - gate_low
 let gate_b = v(xqi.gate_b_pp)
 let gate_b_swing = vecmax(gate_b) - vecmin(gate_b)
