@@ -45,6 +45,18 @@ Duty from 22.4% to 26.0%
    The duty is very sensitive to the skew of the odd stages. Only the first stage's P/N ratio is used
    to trim it (2.4 gives 25.04% at tt).
 
+I/Q error and duty spread of the first buffer sizes
+   With the first stage at nfet 0.8/0.15 um, ``lo_phase`` read an I/Q error of 0.41 degree sigma at
+   tt, and the image rejection fell to 33.7 dB in 20 draws at ss, where the duty spread over 23.3% to
+   25.7% and the slowest gate edge took 68 ps. Most of the image came from the gain error that the
+   duty spread implies, not from quadrature. The first stage went to four times its area (n 3.2/0.15,
+   p 9.6/0.15 um) and the second to about 2.5 times (n 8, p 18 um), because four times there unbalanced
+   the taper and gave 26.4% duty at ss. The last two stages were enlarged (n 14 and 34, p 42 and
+   126 um) for edges under 60 ps at ss. The worst image rejection is now 48.1 dB (ss) and the buffers
+   draw 9.2 mW at tt in place of 7.8 mW. The I/Q error of 1.19 degrees sigma quoted in the design
+   review did not reproduce on this bench, which reads the phase between the fundamentals of the
+   differential I and Q gate drives.
+
 TIA and trim DAC
 ----------------
 
@@ -66,6 +78,51 @@ Outputs stuck at 0.02 V
 DAC step of 2 LSB from code 0 to code 1
    The ladder's code-dependent conductance loaded the reference chain. The ladder unit was raised to
    about 107 kohm and the chain stiffened, which brought the worst DNL to 0.22 LSB.
+
+DNL of -0.16 to +0.22 LSB with no mismatch
+   The string's 1.1 kohm behind vh and vl is loaded by the ladder by a different amount at each code.
+   Doubling the ladder unit resistance halved that error, while wider switches did not help. The unit
+   is now ``res_high_po_0p69`` 425.6 um long (201 kohm, 8.4 times the old area), which also averages
+   its mismatch. With no mismatch the DNL runs -0.08 to +0.11 LSB, and over 20 draws at every corner
+   it stays between -0.19 and +0.12 LSB in ``match``. Span and LSB are unchanged (45.1 mV, 0.352 mV).
+
+Operating points of the match bench falling back to gmin stepping
+   Under mismatch every operating point of the TIAs in ``match`` fell back to gmin stepping, and a run
+   took up to ten times longer. Nodesets on the op-amp's inner nets fix it. They are plain numbers,
+   because ngspice ignored an expression such as ``{vdd-0.6}`` in a ``.nodeset``.
+
+Drawn core
+----------
+
+Generators that draw at the origin
+   Magic's ``sky130::*_draw`` procedures draw at the origin whatever the box holds. ``layout/core.tcl``
+   draws each device once into a cell of its own and places that cell.
+
+Stacked MIM units shorting cm to metal5
+   The generators' side contacts of the 29.4 um Cm units either sat under the upper plate or put cm
+   on metal5 beside the vss plate. They are erased from both unit cells, and cm is taken from the
+   metal4 plate between the two capacitors.
+
+Set B in ten fingers
+   Ten fingers of set B can't be split into four common-centroid groups of equal size. Set B is now
+   twelve fingers of 4.17 um (W = 50.04 um), and Cm 24 units of 29.4 um per plate (84.0 pF per
+   a-node) to tile the arrays, with every other value kept.
+
+Mirror pairs with unequal wiring
+   In the first placement the paths pp and nn, and np and pn, which conduct together, crossed
+   different buses. Every bus group now sits between vss shields and every connection runs across
+   its whole group, so that each mirror pair's wiring capacitance agrees within 0.1 fF (gate_a_pp
+   99.62 fF, gate_a_nn 99.63 fF, rfp and rfn 131.7 fF).
+
+Whole chain several times slower on the extracted quad
+   Magic extracts each finger and each MIM unit as a device of its own, 100 transistors and 200
+   capacitors for one quad against 8 and 8 in the schematic. The quad's own block bench ran 6 to 9
+   times slower than on the schematic, and the first LO frequency of ``whole`` at tt had not finished
+   after 16 minutes, against 9 for the schematic, when it was stopped. ``scripts/merge_fingers.py``
+   merges the fingers and units of each device (``make merged``), and sign-off simulates that netlist,
+   which signoff checks against the schematic and Magic's capacitance. ``whole`` at tt then took
+   1152 CPU seconds for both LO frequencies against 1068 on the schematic (+8%), three runs side by
+   side on three cores.
 
 Whole chain and benches
 -----------------------
@@ -112,3 +169,41 @@ Block decks without the kit's compatibility mode
    Dsub). ``make blocks`` now copies the kit's spinit into each run folder, as the sign-off runs do.
    The block figures quoted in these notes for the LNA and the mixer were taken before that change,
    and the sign-off benches, which always ran in hsa mode, give the figures of record.
+
+Long transients at 11 to 16 CPU minutes
+   Eight side by side, one ``whole`` run (2 us, with a 1 us window after 0.99 us) cost 11 CPU
+   minutes, ``desense`` (two such transients) 16 and the LO-running chain slice (5.5 us) 10. The
+   tone phasors are now a least-squares fit of every tone of the plan with a quadratic drift term,
+   which needs no whole periods, over a 0.5 us window after 0.5 us of settling. ``desense`` runs one
+   transient with the blocker switched on at 1 us and read after 0.3 us of settling, and the chain
+   slice runs 2.75 us. A 40 ps step limit in place of 20 ps saved only 4% and moved S11 by 0.3 dB,
+   so it was kept at 20 ps. The runs below were made in pairs, the old and the new deck at once on
+   two cores with the rest of the machine loaded, at tt on the schematic quad.
+
+   =========================  ======================  ======================
+   Figure at tt               Old deck                New deck
+   =========================  ======================  ======================
+   whole, CPU seconds         762                     334
+   gain (958 MHz)             40.347, 40.348 dB       40.341, 40.359 dB
+   tx_rejection               39.922, 39.928 dB       39.882, 39.899 dB
+   s11 (925, 942, 960 MHz)    -26.55, -30.39, -23.43  -26.54, -30.38, -23.42
+   power                      23.786 mW               23.792 mW
+   sideband                   80.05 dB                59.63 dB
+   desense, CPU seconds       1635                    861 (2.0 us), 1.8 us not paired
+   desense                    0.081 dB                0.084, 0.090 dB
+   chain slice, CPU seconds   999                     453
+   settle_us                  1.150, 1.157            1.012, 1.012
+   cm_error_mv                2.605                   4.484
+   =========================  ======================  ======================
+
+   Every figure of ``whole`` and ``desense`` stays within 0.05 dB (0.03% for power) but the
+   sideband ratio. On a matched schematic that ratio only measures what is left of the I channel's
+   DC settling in the window (about 5 mV at 0.5 us, with a time constant near 170 ns), so it moved
+   from one floor to another far above the 25 dB row. The chain slice's two figures moved by more
+   than 2%, because its common mode keeps a slow tail (about 1 us, 2 mV between 2.5 and 5.25 us) and
+   the rule measures against the run's own final level. The shorter run reads the output common mode
+   earlier, which is the harder case for ``tia_output_cm``, and it can show settling up to 2.25 us
+   against the 5 us row, so a slower start-up fails the bench. Simulator options did not serve here:
+   reltol of 2e-3 at the full length kept both figures within 0.3% but saved only about a quarter
+   (734 CPU seconds in a run that was not paired), and gear integration had not finished when that
+   run had, so it was stopped.
