@@ -160,7 +160,9 @@ covered yet.
        3 sigma within the span. The model then defines the full null (switch, load and systematic
        terms), prints its sigma at every corner, and the span is resized to 4 sigma of it if that is
        narrower.
-     - Row ``match_imbalance`` at 20 samples and every corner. The full null, the resize and the
+     - Rows ``switch_imbalance_i`` and ``switch_imbalance_q`` on ``match`` at 20 samples and every
+       corner (mean plus and minus 3 sigma at most 13.5 codes from code 64 at tt on the extracted
+       quad). The full null, the resize and the
        trimmed IIP2 before and after it are not covered yet (the model and the trim bench are not
        built).
    * - R20
@@ -169,11 +171,13 @@ covered yet.
      - medium
      - The first two stages are sized for matching, and the image rejection that the I/Q errors imply
        is held to at least 30 dB for every draw.
-     - Row ``lo_image_rejection`` on ``lo_phase`` at 20 samples and every corner.
+     - Row ``lo_image_rejection`` on ``lo_phase`` at 20 samples and every corner. On that bench the
+       old buffers gave 0.41 degree sigma at tt and 33.7 dB of image rejection in the worst draw at
+       ss, mostly from duty spread, and the resized buffers 0.11 degree and 48.1 dB.
    * - R21
      - A DNL row at -0.5 LSB fails on about 38% of seed sets, and a negative DNL (a finer step) costs
        the trim nothing while a wide step near code 64 does.
      - low
      - The worst DNL is held between -1 LSB and +0.5 LSB, with the ladder unit sized for margin.
-     - Row ``match_dnl`` on ``match`` at 20 samples and every corner, and the ladder's own row in
-       ``signoff/core.toml``.
+     - Row ``trim_dnl`` on ``match`` at 20 samples and every corner, and the drawn ladder's own row
+       ``ladder_dnl`` in ``signoff/core.toml``.

@@ -1,63 +1,124 @@
-"""Prints the README's table of results from the values.csv of a signoff run.
+"""Prints the README's table of results from the folders of signoff runs.
 
 The table between the results markers of README.md is written by this script:
-python3 scripts/results_table.py build/signoff/devrix/spec/values.csv
+python3 scripts/results_table.py build/signoff/devrix build/signoff/core
+Each folder's configuration is signoff/NAME.toml, with what it includes.
 """
 
 import csv
+import json
+import os
 import re
 import sys
 import tomllib
 
 CORNERS = ("tt_1v80_27c", "ss_1v70_m30c", "ff_1v90_85c")
-CONFIGS = ("signoff/devrix.limits.toml", "signoff/devrix.toml")
 
 
-def rows_of(configs):
+def load_config(path):
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    if "include" in config:
+        included = load_config(config["include"])
+        for key in ("spec", "bench", "cell"):
+            config[key] = included.get(key, []) + config.get(key, [])
+    return config
+
+
+def includes_of(path, seen=None):
+    """A deck's text with the text of every project file that it includes."""
+    seen = seen or set()
+    if path in seen or not os.path.exists(path):
+        return ""
+    seen.add(path)
+    with open(path) as handle:
+        text = handle.read()
+    for included in re.findall(r"^\.include\s+(\S+)", text, flags=re.MULTILINE | re.IGNORECASE):
+        text += includes_of(included, seen)
+    return text
+
+
+def drawn_benches(config):
+    """Names of the benches that simulate a cell drawn and extracted in this configuration."""
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    benches = set()
+    for bench in config.get("bench", []):
+        cells = bench.get("cell", [])
+        cells = set([cells] if isinstance(cells, str) else cells)
+        if "deck" in bench:
+            instances = re.findall(r"^x\S*\s.*?(\S+)\s*$", includes_of(bench["deck"]), flags=re.MULTILINE | re.IGNORECASE)
+            cells |= {name.lower() for name in instances}
+        if cells & (drawn | {"devrix"}):
+            benches.add(bench["name"])
+    return benches
+
+
+def view(record, spec, drawn):
+    if record["netlist"] == "layout":
+        return "extracted"
+    return "extracted core" if spec["figure"].split(".")[0] in drawn else "schematic"
+
+
+def collect(folder):
+    name = os.path.basename(os.path.normpath(folder))
+    config = load_config(f"signoff/{name}.toml")
+    specs = {spec["name"]: spec for spec in config.get("spec", [])}
+    drawn = drawn_benches(config)
     rows = {}
-    for path in configs:
-        with open(path, "rb") as handle:
-            for spec in tomllib.load(handle).get("spec", []):
-                rows[spec["name"]] = spec
-    return rows
-
-
-def table(values_path, configs=CONFIGS):
-    specs = rows_of(configs)
-    worst = {}
-    with open(values_path) as handle:
+    with open(os.path.join(folder, "spec", "values.csv")) as handle:
         for record in csv.DictReader(handle):
-            corner = re.sub(r" .*", "", record["where"])
-            sampled = "sample" in record["where"]
             spec = specs[record["row"]]
+            corner = re.sub(r"[ ,].*", "", record["where"])
             value = float(record["value"])
-            key = (record["row"], corner)
-            pick = min if "min" in spec else max
-            worst[key] = pick(worst.get(key, value), value)
-            worst[(record["row"], "sampled")] = sampled or worst.get((record["row"], "sampled"), False)
-            worst[(record["row"], "unit")] = record["unit"]
-            worst[(record["row"], "netlist")] = record["netlist"]
+            row = rows.setdefault(record["row"], {"spec": spec, "unit": record["unit"], "values": {},
+                                                  "view": view(record, spec, drawn)})
+            row["values"].setdefault(corner, []).append(value)
+    with open(os.path.join(folder, "report.json")) as handle:
+        figures = json.load(handle)["figures"]
+    areas = {key.split(".")[0]: value for key, value in figures.items() if key.endswith(".area_um2")}
+    return rows, areas
+
+
+def cell(spec, unit, values):
+    """The worst value against the row's limit, or the range where the row has both limits."""
+    if "min" in spec and "max" in spec:
+        return f"{min(values):.4g} to {max(values):.4g} {unit}".strip()
+    worst = min(values) if "min" in spec else max(values)
+    return f"{worst:.4g} {unit}".strip()
+
+
+def table(folders):
     lines = ["| Row | Limit | tt_1v80_27c | ss_1v70_m30c | ff_1v90_85c | View |", "|---|---|---|---|---|---|"]
-    for name, spec in specs.items():
-        if not any((name, corner) in worst for corner in CORNERS):
-            continue
-        unit = worst[(name, "unit")]
-        limit = f"at least {spec['min']} {unit}" if "min" in spec else f"at most {spec['max']} {unit}"
-        if spec.get("stretch"):
-            limit += " (stretch)"
-        if spec.get("samples"):
-            limit += f", {spec['samples']} mismatch samples"
-        cells = []
-        for corner in CORNERS:
-            if (name, corner) in worst:
-                cells.append(f"{worst[(name, corner)]:.4g} {unit}".strip())
-            else:
-                limited = corner not in spec.get("corners", CORNERS) or (spec.get("samples") and corner != CORNERS[0])
-                cells.append("" if limited else "not run")
-        lines.append(f"| {spec.get('about', name)} (`{name}`) | {limit.strip()} | " + " | ".join(cells)
-                     + f" | {worst[(name, 'netlist')]} |")
+    areas = {}
+    for folder in folders:
+        rows, cell_areas = collect(folder)
+        areas.update(cell_areas)
+        for name, row in rows.items():
+            spec, unit = row["spec"], row["unit"]
+            bounds = []
+            if "min" in spec:
+                bounds.append(f"at least {spec['min']} {unit}".strip())
+            if "max" in spec:
+                bounds.append(f"at most {spec['max']} {unit}".strip())
+            limit = ", ".join(bounds) or "printed"
+            if spec.get("stretch"):
+                limit += " (stretch)"
+            if spec.get("samples"):
+                limit += f", {spec['samples']} mismatch samples"
+            cells = []
+            for corner in CORNERS:
+                if corner in row["values"]:
+                    cells.append(cell(spec, unit, row["values"][corner]))
+                else:
+                    sampled_at_tt = spec.get("samples") and "corners" not in spec and corner != CORNERS[0]
+                    limited = corner not in spec.get("corners", CORNERS) or sampled_at_tt
+                    cells.append("" if limited else "not run")
+            lines.append(f"| {spec.get('about', name)} (`{name}`) | {limit} | " + " | ".join(cells)
+                         + f" | {row['view']} |")
+    for name, area in sorted(areas.items()):
+        lines.append(f"| Area of the drawn {name} | | {area / 1e6:.4f} mm2 | | | layout |")
     return "\n".join(lines)
 
 
 if __name__ == "__main__":
-    print(table(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/devrix/spec/values.csv"))
+    print(table(sys.argv[1:] or ["build/signoff/devrix", "build/signoff/core"]))
