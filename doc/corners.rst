@@ -57,8 +57,10 @@ The block decks in ``benches/blocks`` (``lna_ac``, ``efp_quad_tran``, ``trim_dac
 ``make blocks`` runs them, with a kit file of their own corner written into ``build/kit``. The
 benches ``tia_loop``, ``tia_startup`` and ``lo_phase`` run through ``signoff/crossed.toml``, which holds
 the same six corners, as ``signoff sim signoff/crossed.toml BENCH --corner CORNER``. Logs are written
-to ``build/crossed/CORNER``. Every figure is from the schematic without mismatch. The whole receive
-chain is not run at these corners.
+to ``build/crossed/CORNER``. Every figure below is from the schematic without mismatch, recorded
+before the quad and the ladder were drawn. Since then ``signoff/crossed.toml`` simulates the drawn
+core from its extraction, as the locked configuration does, and CI judges its rows on that. The whole
+receive chain is not run at these corners.
 
 One run of the target took 17.3 CPU minutes with the machine shared by other work.
 
@@ -218,8 +220,9 @@ high R and C, ss hot, sf, fs). Limits are the specification's, and budgets are t
 
 Every block works at every crossed corner and every figure holds its limit. The quad's rejection is
 that of the quad alone into ideal virtual grounds, and the TIA's own pole adds to it in the chain.
-The deck ``efp_quad_tran`` also prints gate edges, but its ``fall_ps`` reads the wrong edge at four of
-these corners, so the edges above are taken from ``lo_phase``.
+The deck ``efp_quad_tran`` also prints gate edges, but when this record was made its ``fall_ps`` read
+the wrong edge at four of these corners, so the edges above are taken from ``lo_phase``. The deck now
+measures the fall after its own start.
 
 Cases near their limit
 ----------------------
