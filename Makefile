@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 KIT := build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
 CROSSED_KIT := build/kit/ss_rclow.spice build/kit/ff_rchigh.spice build/kit/sf.spice build/kit/fs.spice
 
-.PHONY: all setup netlist kit layout merged blocks crossed whole whole_mismatch test plots clean
+.PHONY: all setup netlist kit layout merged blocks crossed whole whole_mismatch test plots layout_plot clean
 
 all: netlist kit
 
@@ -137,6 +137,10 @@ test: setup netlist layout merged
 # datasheet plots from the tt runs of the last signoff run
 plots:
 	$(PYTHON) scripts/plots.py
+
+# picture of the drawn core
+layout_plot: $(LAYOUTS)
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -r scripts/layout_plot.py > build/layout_plot.log 2>&1
 
 clean:
 	rm -rf build
