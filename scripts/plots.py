@@ -29,7 +29,9 @@ def baseband_spectrum(out):
     grid = start + tones.WINDOW * np.arange(points) / points
     signal = (np.interp(grid, time, data["bb_ip"] - data["bb_in"])
               + 1j * np.interp(grid, time, data["bb_qp"] - data["bb_qn"]))
-    bins = np.fft.fftshift(np.fft.fft(signal)) / points
+    # the tones hold no whole periods in the window, so a Hann taper keeps their skirts low
+    taper = np.hanning(points)
+    bins = np.fft.fftshift(np.fft.fft(signal * taper)) / taper.sum()
     frequency = np.fft.fftshift(np.fft.fftfreq(points, tones.WINDOW / points)) / 1e6
     keep = np.abs(frequency) <= 60
     level = 20 * np.log10(np.maximum(np.abs(bins[keep]), 1e-9))
