@@ -207,3 +207,33 @@ Long transients at 11 to 16 CPU minutes
    reltol of 2e-3 at the full length kept both figures within 0.3% but saved only about a quarter
    (734 CPU seconds in a run that was not paired), and gear integration had not finished when that
    run had, so it was stopped.
+
+Power up from 23.8 to 27.8 mW at tt
+   The buffers' larger last stages, which hold the gate edges under 60 ps at ss, added about 1.5 mW,
+   and the drawn quad's gate wiring (about 100 fF on each of the eight gate nets, charged at the LO
+   rate) about 2.5 mW. The row's 30 mW limit holds with 2.2 mW to spare, over the 25 mW budget of the
+   plan. ``whole`` at tt with the extracted core, from ``make whole_mismatch``.
+
+Recorded run of the whole chain over mismatch
+   ``make whole_mismatch`` runs ``whole`` at tt on the extracted core for the nominal chain and three
+   seeded mismatch draws (the draws at 958 MHz only). Its figures, against the short benches:
+
+   ====================================  ==================  ======================
+   Figure                                Nominal             Three draws
+   ====================================  ==================  ======================
+   sideband_db                           55.2, 56.6 dB       41.2 to 47.1 dB
+   gain_db                               40.30 to 40.41 dB   40.26 to 40.36 dB
+   tx_rejection_db                       41.7 to 41.9 dB     41.5 to 41.8 dB
+   dc_offset_i_mv (differential)         -11.0, -10.5        -14.3 to 4.4
+   dc_offset_q_mv (differential)         4.8, 3.3            11.9 to 19.3
+   lna_current_ma                        3.005               2.73 to 3.13
+   power_mw                              27.4, 27.8          26.7 to 28.3
+   ====================================  ==================  ======================
+
+   The chain's image in the three draws lies above what ``lo_phase`` predicts from the LO errors
+   alone (51.8 dB of image rejection in the worst of 20 draws at tt), so the gain and phase mismatch
+   of the quads and the TIAs sets the chain's sideband ratio as much as the LO does. The DC offsets
+   are the mean of each differential output over the 0.5 us window, which still holds part of the
+   I channel's DC settling (about -10 mV on the nominal chain). They were not compared draw by draw
+   with the offsets that ``match`` prints, because the two benches draw their mismatch on different
+   netlists.
