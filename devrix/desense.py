@@ -2,7 +2,8 @@
 
 One transient holds both cases: the wanted tone alone in the window that ends where the blocker
 starts (ton, in us), and with the blocker in the last window of the run, which must begin at least
-0.3 us after the blocker, about six time constants of the TIA and of the switches' gate coupling.
+0.3 us after the blocker. At tt the drop read 0.3, 0.4 and 0.5 us after the blocker agreed within
+0.01 dB, and the fit's drift term takes up the slower DC settling.
 """
 
 import os

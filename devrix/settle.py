@@ -1,9 +1,12 @@
 """Settling time of the TIA output common modes after a supply ramp.
 
-One rule serves both start-up benches: the common mode, averaged over ten LO periods where the LO
-runs, is settled once it stays within 10 mV of its own final level (the mean of the last 0.5 us),
-and that final level must lie within 50 mV of vcm. A run that ends before the rule is met has no
-settling time, and fails.
+One rule serves both start-up benches. The common mode, averaged over one LO period where the LO
+runs, is fitted over the last 1.5 us of the run with a level and one exponential tail. The level is
+the final common mode, which must lie within 50 mV of vcm. The common mode has settled once it stays
+within 10 mV of that level; where the fitted tail still leaves the band at the end of the run, the
+time is the tail's own crossing, beyond the run. A tail slower than the run itself has no final
+level, and a common mode that departs from its fitted tail by more than the band still rings, so
+both fail.
 """
 
 import os
@@ -17,38 +20,65 @@ from devrix import spectrum
 BAND = 0.01
 VCM = 0.5
 NEAR_VCM = 0.05
-FINAL_WINDOW = 0.5e-6
+TAIL_WINDOW = 1.5e-6
 STEP = 10e-12
-LO_PERIODS = 10
+TAUS = np.geomspace(10e-9, 100e-6, 241)
+
+
+def smoothed(time, common_mode, box):
+    """The common mode on a uniform grid, averaged over the box where there is one."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) < 0):
+        raise spectrum.MeasurementError("time is too short or not monotonic")
+    grid = np.arange(time[0], time[-1], STEP)
+    samples = np.interp(grid, time, common_mode)
+    width = max(1, int(round(box / STEP)))
+    return grid[width - 1:], np.convolve(samples, np.ones(width) / width, mode="valid")
+
+
+def tail_fit(time, values):
+    """Level, amplitude and time constant of values = level + amplitude exp(-(t - t0) / tau)."""
+    offset = time - time[0]
+    if np.std(values) < 1e-4:
+        return float(np.mean(values)), 0.0, 0.0
+    best = None
+    for tau in TAUS:
+        basis = np.column_stack((np.ones_like(offset), np.exp(-offset / tau)))
+        coefficients, residual = np.linalg.lstsq(basis, values, rcond=None)[:2]
+        error = residual[0] if residual.size else np.sum((basis @ coefficients - values) ** 2)
+        if best is None or error < best[0]:
+            best = (error, coefficients[0], coefficients[1], tau)
+    return best[1:]
 
 
 def settle_time(time, common_mode, box=0.0):
-    """Last time the box-averaged common mode lies outside the band around its final level.
-
-    Returns the time and the final level. Raises when the final level is far from vcm, or when the
-    common mode still leaves the band inside the final window, because the run was too short to
-    show settling.
-    """
-    time = np.asarray(time, dtype=float)
-    end = time[-1]
-    final = spectrum.mean(time, common_mode, end - FINAL_WINDOW, FINAL_WINDOW)
+    """Settling time and final level of one common mode; raises where the rule can't be met."""
+    grid, values = smoothed(time, common_mode, box)
+    end = grid[-1]
+    if end - grid[0] <= TAIL_WINDOW:
+        raise spectrum.MeasurementError(f"the run is no longer than the {TAIL_WINDOW * 1e6:.1f} us tail window")
+    tail = grid >= end - TAIL_WINDOW
+    final, amplitude, tau = tail_fit(grid[tail], values[tail])
+    offset = grid[tail] - grid[tail][0]
+    fitted = final + (amplitude * np.exp(-offset / tau) if tau > 0 else 0.0)
+    departure = np.max(np.abs(values[tail] - fitted))
+    if departure > BAND:
+        raise spectrum.MeasurementError(
+            f"common mode departs {departure * 1e3:.1f} mV from a settling tail in the last "
+            f"{TAIL_WINDOW * 1e6:.1f} us, so it still rings or drifts")
+    left_at_end = abs(amplitude) * np.exp(-TAIL_WINDOW / tau) if tau > 0 else 0.0
+    if tau > end and abs(amplitude) > BAND:
+        raise spectrum.MeasurementError(
+            f"common mode has a tail of {tau * 1e6:.2f} us, slower than the {end * 1e6:.2f} us run")
     if abs(final - VCM) >= NEAR_VCM:
         raise spectrum.MeasurementError(
             f"common mode ends at {final * 1e3:.1f} mV, {abs(final - VCM) * 1e3:.1f} mV from vcm")
-
-    grid = np.arange(time[0], end, STEP)
-    samples = np.interp(grid, time, common_mode)
-    width = max(1, int(round(box / STEP)))
-    smooth = np.convolve(samples, np.ones(width) / width, mode="valid")
-    window_ends = grid[width - 1:]
-    outside = np.nonzero(np.abs(smooth - final) > BAND)[0]
+    if left_at_end > BAND:
+        return float(end - TAIL_WINDOW + tau * np.log(abs(amplitude) / BAND)), float(final)
+    outside = np.nonzero(np.abs(values - final) > BAND)[0]
     if outside.size == 0:
-        return float(window_ends[0]), final
-    settled = float(window_ends[outside[-1]])
-    if settled > end - FINAL_WINDOW:
-        raise spectrum.MeasurementError(
-            f"common mode still moves at {settled * 1e6:.2f} us, inside the final {FINAL_WINDOW * 1e6:.1f} us")
-    return settled, final
+        return float(grid[0]), float(final)
+    return float(grid[outside[-1]]), float(final)
 
 
 def output_pairs(data):
@@ -66,10 +96,10 @@ def output_pairs(data):
 def figures(data):
     """Settling time of each TIA, and the larger distance of a final level from vcm.
 
-    The box averages ten LO periods where the file has the LO frequency (flo, in GHz) and nothing
-    where the LO is stopped.
+    The box averages one LO period, which takes out the LO ripple and nothing slower, where the file
+    has the LO frequency (flo, in GHz), and nothing where the LO is stopped.
     """
-    box = LO_PERIODS / (data["flo"][0] * 1e9) if "flo" in data else 0.0
+    box = 1 / (data["flo"][0] * 1e9) if "flo" in data else 0.0
     rows = []
     errors = []
     for name, positive, negative in output_pairs(data):

@@ -190,23 +190,26 @@ Long transients at 11 to 16 CPU minutes
    power                      23.786 mW               23.792 mW
    sideband                   80.05 dB                59.63 dB
    desense, CPU seconds       1635                    861 (2.0 us), 1.8 us not paired
-   desense                    0.081 dB                0.084, 0.090 dB
+   desense (I, Q)             0.081 dB (worse)        0.084, 0.090 dB
    chain slice, CPU seconds   999                     453
-   settle_us                  1.150, 1.157            1.012, 1.012
-   cm_error_mv                2.605                   4.484
+   settle_us                  1.150, 1.157            1.177, 1.186
+   cm_error_mv                2.605                   2.465
    =========================  ======================  ======================
 
    Every figure of ``whole`` and ``desense`` stays within 0.05 dB (0.03% for power) but the
-   sideband ratio. On a matched schematic that ratio only measures what is left of the I channel's
-   DC settling in the window (about 5 mV at 0.5 us, with a time constant near 170 ns), so it moved
-   from one floor to another far above the 25 dB row. The chain slice's two figures moved by more
-   than 2%, because its common mode keeps a slow tail (about 1 us, 2 mV between 2.5 and 5.25 us) and
-   the rule measures against the run's own final level. The shorter run reads the output common mode
-   earlier, which is the harder case for ``tia_output_cm``, and it can show settling up to 2.25 us
-   against the 5 us row, so a slower start-up fails the bench. Simulator options did not serve here:
-   reltol of 2e-3 at the full length kept both figures within 0.3% but saved only about a quarter
-   (734 CPU seconds in a run that was not paired), and gear integration had not finished when that
-   run had, so it was stopped.
+   sideband ratio. On a matched chain that ratio only measures what is left of the I channel's DC
+   settling in the window, which on the extracted chain is about -20 mV at 0.5 us and decays with a
+   time constant near 0.3 us, so it moved from one floor to another far above the 25 dB row. The
+   chain slice first lost its figures by 12% (settling) and 72% (output common mode), because its
+   common mode keeps a slow tail (about 1 us, 2 mV between 2.5 and 5.25 us) and the rule then
+   measured against the mean of the run's last 0.5 us. The rule now fits a level and one
+   exponential tail over the last 1.5 us and measures against the level, so the 2.75 us run reads
+   1.177 and 1.186 us and 2.47 mV, against 1.177 and 1.185 us and 2.54 mV from the 5.5 us run under
+   the same rule, and 1.150 and 1.157 us and 2.61 mV under the old one (settling 2.5% and output
+   common mode 5% from the old figures, so the 2% aim is missed by that much). Simulator options did
+   not serve here: reltol of 2e-3 at the full length kept both figures within 0.3% but saved only
+   about a quarter (734 CPU seconds in a run that was not paired), and gear integration had not
+   finished when that run had, so it was stopped.
 
 Power up from 23.8 to 27.8 mW at tt
    The buffers' larger last stages, which hold the gate edges under 60 ps at ss, added about 1.5 mW,
@@ -230,10 +233,11 @@ Recorded run of the whole chain over mismatch
    power_mw                              27.4, 27.8          26.7 to 28.3
    ====================================  ==================  ======================
 
-   The chain's image in the three draws lies above what ``lo_phase`` predicts from the LO errors
-   alone (51.8 dB of image rejection in the worst of 20 draws at tt), so the gain and phase mismatch
-   of the quads and the TIAs sets the chain's sideband ratio as much as the LO does. The DC offsets
-   are the mean of each differential output over the 0.5 us window, which still holds part of the
-   I channel's DC settling (about -10 mV on the nominal chain). They were not compared draw by draw
+   The window still holds part of the I channel's DC settling, about 0.36 mV against an image of
+   0.9 to 1.8 mV in these draws, so the sideband figures are uncertain by about 3 dB, and the DC
+   offsets (the mean of each differential output over the window) carry about -10 mV of it on the
+   nominal chain. The chain's sideband ratio lies below the 51.8 dB of image rejection that
+   ``lo_phase`` gives from the LO errors alone in the worst of its 20 draws at tt, but with that
+   uncertainty the run does not show how much of the image the quads and the TIAs add. They were not compared draw by draw
    with the offsets that ``match`` prints, because the two benches draw their mismatch on different
    netlists.

@@ -8,7 +8,10 @@ The first cut departed from the plan in six places (CMFB sensing, the start-up b
 cascode bias, the embedded pole, the noise estimate and the whole-chain benches), and those changes
 were reviewed in the same way by a reviewer who had no part in them, which added R14 to R16. When the
 plan gained its mismatch, layout, model, logic and CPU sections, one more reviewer with no part in them
-read them against the as-built design and added R17 to R21. The last column names the bench, row or test that covers the finding in this repository, or says that it is not
+read them against the as-built design and added R17 to R21. The changes made while the core was
+drawn and the long transients were halved (the tone fit, the one-transient desense, the shorter
+chain slice and its settling rule, the finger-merged extraction, the match and LO phase benches) were
+reviewed in the same way, with short seeded runs at tt, which added R22 to R27. The last column names the bench, row or test that covers the finding in this repository, or says that it is not
 covered yet.
 
 .. list-table::
@@ -181,3 +184,52 @@ covered yet.
      - The worst DNL is held between -1 LSB and +0.5 LSB, with the ladder unit sized for margin.
      - Row ``trim_dnl`` on ``match`` at 20 samples and every corner, and the drawn ladder's own row
        ``ladder_dnl`` in ``signoff/core.toml``.
+   * - R22
+     - The start-up rule took the mean of the run's last 0.5 us as the final level, so a tail longer
+       than the 2.75 us chain slice was invisible. A common mode of vcm + 150 mV exp(-t / 2 us) read
+       2.08 us and 43 mV, though it reaches 10 mV only at 5.4 us, and vcm + 60 mV - 100 mV
+       exp(-t / 2 us) read 31 mV from vcm.
+     - medium
+     - The rule fits a level and one exponential tail over the last 1.5 us, judges the output common
+       mode on the level, takes the tail's own crossing where it leaves the band at the end, and fails
+       a tail slower than the run.
+     - ``tests/test_settle.py`` (both cases, and a tail slower than the run), rows ``tia_startup``,
+       ``tia_startup_lo_running`` and ``tia_output_cm``.
+   * - R23
+     - The box filter of ten LO periods has nulls at multiples of 95.8 MHz, so 100 mV of common-mode
+       ringing at 95.8 MHz read settled at 0.31 us.
+     - medium
+     - A box of one LO period, which takes out the LO ripple alone, and a fail where the common mode
+       departs from its fitted tail by more than the 10 mV band.
+     - ``tests/test_settle.py`` (100 mV at 95.8 MHz must fail). No row holds the peak-to-peak common
+       mode yet.
+   * - R24
+     - The I channel's DC settling on the extracted chain is -20.5 mV at 0.5 us with a time constant
+       of 0.26 to 0.33 us, four times larger and slower than first noted, and it sets
+       ``sideband_db`` (56 against 67 dB when read after 1.5 us) and ``dc_offset_*``. It can't hide a
+       miss of the 25 dB row.
+     - low
+     - The notes and the desense docstring give the measured settling, and the three-draw sideband
+       figures are recorded with their 3 dB uncertainty. Reading the DC offset from the fit's drift
+       term is not done yet.
+     - ``make whole_mismatch``, recorded in the design notes.
+   * - R25
+     - ``match`` prints set-B on-resistance with the gate at 1.5 V, 62 to 66 ohm at tt, about 2.6 times
+       the 25 ohm that set B has at the LO's high level, so a model that took it as its load term
+       would overstate it.
+     - low
+     - Not fixed yet: read set B at the LO's high level, or at two levels as set A, when the model
+       takes its load terms.
+     - Not covered yet (the model is not built).
+   * - R26
+     - The README's CPU table still described the benches before they were halved, with no rows for
+       ``match`` and ``lo_phase`` and no extracted chain.
+     - low
+     - The table is measured again on the final run, eight side by side and pinned to two cores.
+     - The README's CPU table.
+   * - R27
+     - Over 20 draws at tt the switch imbalance's 3 sigma band is 13.5 codes against a span of 63
+       codes each way, so the row fails only if sigma grows 4.7 times. This is R19.
+     - low
+     - As R19: the model's full null, then a resize of the span.
+     - As R19, not covered yet.
