@@ -124,6 +124,13 @@ Whole chain several times slower on the extracted quad
    1152 CPU seconds for both LO frequencies against 1068 on the schematic (+8%), three runs side by
    side on three cores.
 
+Quad rejection read 1 dB high
+   The quad's block bench took its window from the whole chain's tone plan, and when that window
+   went to 0.5 us the 45 MHz tone no longer held whole periods in it. The bench's unit tests failed
+   (16.5 dB read for a known 20 dB), and the extracted quad read 16.5, 18.9 and 14.5 dB in place of
+   15.5, 17.6 and 13.7 dB. The bench now keeps its own 1 us window, in which every one of its tones
+   holds whole periods.
+
 Whole chain and benches
 -----------------------
 
