@@ -32,8 +32,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* quiet window 0.5 to 1 us, blocker from 1 us, blocked window 1.3 to 1.8 us
-tran 10p 1.8u 0.49u 20p
+* quiet window 0.5 to 1 us, blocker from 1 us, blocked window 1.5 to 2 us
+tran 10p 2u 0.49u 20p
 wrdata desense.dat v(flo) v(ton) v(rf_p) v(rf_n) v(src_p) v(src_n) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 .endc
 .end

@@ -2,8 +2,8 @@
 
 One transient holds both cases: the wanted tone alone in the window that ends where the blocker
 starts (ton, in us), and with the blocker in the last window of the run, which must begin at least
-0.3 us after the blocker. At tt the drop read 0.3, 0.4 and 0.5 us after the blocker agreed within
-0.01 dB, and the fit's drift term takes up the slower DC settling.
+0.5 us after the blocker. At ss the drop read 0.3 us after the blocker was 0.06 dB below the one
+read 0.5 us after, because the blocker moves DC levels that settle with a time constant near 0.3 us.
 """
 
 import os
@@ -11,7 +11,7 @@ import sys
 
 from devrix import spectrum, tones, whole
 
-BLOCKER_SETTLING = 0.3e-6
+BLOCKER_SETTLING = 0.5e-6
 COLUMNS = ("time", "flo", "ton", "rf_p", "rf_n", "src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn")
 
 

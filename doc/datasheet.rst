@@ -6,9 +6,11 @@ cascode LNA drives two passive mixer quads with embedded filtering, each followe
 differential TIA. The transmit leak 45 MHz below the channel is averaged on the Rm-Cm section of each
 mixer path before it reaches the TIA, so the chain rejects it at RF as well as in the TIA's own pole.
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, from one
-run of ``signoff run signoff/devrix.toml``. No part is drawn yet. The error model, the
-trim search and the control logic are not built yet, so IIP2 is not given.
+Every figure below comes from one run of ``signoff run`` on each configuration, pinned to two cores.
+Both quads and both trim ladders are simulated from their drawn layout, extracted with capacitance
+(the quad with its fingers merged), and every other block from its schematic with junction areas and
+estimated wire loads. The error model, the trim search and the control logic are not built yet, so
+IIP2 is not given.
 
 Operating conditions
 --------------------
@@ -180,3 +182,55 @@ from vcm.
 
    TIA loop gain by Tian's method at tt_1v80_27c (``tia_loop``, schematic), fed through one quad path
    held off and held on, loaded by 2 pF and 20 kohm differential.
+
+Drawn core
+----------
+
+The core holds one mixer quad (``efp_quad``) and one trim ladder (``trim_dac``), each drawn by
+``layout/core.tcl`` from the kit's device generators, and the top level uses two of each. In the quad
+each switch is split into four groups of three fingers, set A and set B alternating in one row with
+dummy fingers at both ends, and the four groups of each switch share one centroid on the axis. The
+right half mirrors the left with the paths that conduct together (pp with nn, np with pn) exchanged.
+The sixteen Rm units of the four paths are interleaved in one row, and each path's Cm is one array of
+4 x 6 stacked MIM units (84 pF) in one of four mirrored quadrants, fed from a centre channel on the
+axis, where the RF nodes enter. Every bus group lies between vss shields and every connection crosses
+its whole group, so the mirror pairs' wiring agrees within 0.1 fF. In the ladder the string units and
+the ladder units each form one row with a dummy at each end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Quad attenuation at 45 MHz against 2 MHz, quad alone into a low-ohmic load
+     - 10.4 dB min
+     - QUAD_TT
+     - QUAD_SS
+     - QUAD_FF
+   * - Ladder span
+     - 42 to 48 mV
+     - SPAN_TT
+     - SPAN_SS
+     - SPAN_FF
+   * - Ladder DNL, 20 mismatch draws
+     - -1 to 0.5 LSB
+     - DNL_TT
+     - DNL_SS
+     - DNL_FF
+   * - Area, efp_quad and trim_dac
+     -
+     - AREA_QUAD, AREA_DAC
+     -
+     -
+
+The quad's own limit is its share of the 28 dB rejection budget with every R and C 20% low: the TIA
+pole then moves from 3.5 to 5.5 MHz and gives 17.8 dB, and the embedded pole from 9 to 14 MHz the
+other 10.4 dB. These figures are from ``signoff/core.toml`` on the extracted cells alone.
+
+.. figure:: plots/core_layout.png
+
+   The drawn quad (left, with its Cm field below the switch band) and the trim ladder (right), from
+   ``make layout_plot``.

@@ -182,8 +182,10 @@ Long transients at 11 to 16 CPU minutes
    minutes, ``desense`` (two such transients) 16 and the LO-running chain slice (5.5 us) 10. The
    tone phasors are now a least-squares fit of every tone of the plan with a quadratic drift term,
    which needs no whole periods, over a 0.5 us window after 0.5 us of settling. ``desense`` runs one
-   transient with the blocker switched on at 1 us and read after 0.3 us of settling, and the chain
-   slice runs 2.75 us. A 40 ps step limit in place of 20 ps saved only 4% and moved S11 by 0.3 dB,
+   2 us transient with the blocker switched on at 1 us and read after 0.5 us of settling, and the
+   chain slice runs 2.75 us. A read 0.3 us after the blocker (a 1.8 us run) was tried first, and at
+   ss it gave 0.45 and 0.46 dB against 0.49 and 0.51 dB read 0.5 us after, so it was given up. The
+   desense run therefore costs 53% of the old one, not half. A 40 ps step limit in place of 20 ps saved only 4% and moved S11 by 0.3 dB,
    so it was kept at 20 ps. The runs below were made in pairs, the old and the new deck at once on
    two cores with the rest of the machine loaded, at tt on the schematic quad.
 
@@ -196,8 +198,8 @@ Long transients at 11 to 16 CPU minutes
    s11 (925, 942, 960 MHz)    -26.55, -30.39, -23.43  -26.54, -30.38, -23.42
    power                      23.786 mW               23.792 mW
    sideband                   80.05 dB                59.63 dB
-   desense, CPU seconds       1635                    861 (2.0 us), 1.8 us not paired
-   desense (I, Q)             0.081 dB (worse)        0.084, 0.090 dB
+   desense, CPU seconds       1635                    861
+   desense (I, Q)             0.081 dB (worse)        0.078, 0.093 dB
    chain slice, CPU seconds   999                     453
    settle_us                  1.150, 1.157            1.177, 1.186
    cm_error_mv                2.605                   2.465

@@ -11,7 +11,8 @@ plan gained its mismatch, layout, model, logic and CPU sections, one more review
 read them against the as-built design and added R17 to R21. The changes made while the core was
 drawn and the long transients were halved (the tone fit, the one-transient desense, the shorter
 chain slice and its settling rule, the finger-merged extraction, the match and LO phase benches) were
-reviewed in the same way, with short seeded runs at tt, which added R22 to R27. The last column names the bench, row or test that covers the finding in this repository, or says that it is not
+reviewed in the same way, with short seeded runs at tt, which added R22 to R27, and a check of the
+desense window at ss added R28. The last column names the bench, row or test that covers the finding in this repository, or says that it is not
 covered yet.
 
 .. list-table::
@@ -233,3 +234,12 @@ covered yet.
      - low
      - As R19: the model's full null, then a resize of the span.
      - As R19, not covered yet.
+   * - R28
+     - With the blocker read 0.3 us after it starts, ``desense`` at ss_1v70_m30c read 0.45 and 0.46 dB,
+       against 0.49 and 0.51 dB read 0.5 us after, because the blocker moves DC levels that settle with
+       a time constant near 0.3 us. The shorter read was optimistic.
+     - medium
+     - The blocked window starts 0.5 us after the blocker, and ``devrix/desense.py`` refuses a run
+       that leaves less.
+     - Row ``desense`` at every corner, and ``tests/test_desense.py`` (a run with 0.4 us of settling
+       must fail).

@@ -7,7 +7,7 @@ from tests.test_whole import synthetic_run
 BLOCKER_START = 1.0e-6
 
 
-def one_transient(quiet_gains, blocked_gains, f_lo=958e6, stop=1.8e-6):
+def one_transient(quiet_gains, blocked_gains, f_lo=958e6, stop=2.0e-6):
     """The quiet case up to the blocker's start, then the blocked case to the end of the run."""
     quiet = synthetic_run(f_lo, *quiet_gains, start=0.49e-6, stop=BLOCKER_START)
     blocked = synthetic_run(f_lo, *blocked_gains, start=BLOCKER_START + 20e-12, stop=stop)
@@ -30,7 +30,7 @@ def test_known_drop_in_both_orders():
 
 def test_no_settling_after_the_blocker_fails():
     with pytest.raises(spectrum.MeasurementError, match="settling"):
-        desense.figures(one_transient((60.0, 60.0), (60.0, 60.0), stop=1.7e-6))
+        desense.figures(one_transient((60.0, 60.0), (60.0, 60.0), stop=1.9e-6))
 
 
 def test_missing_or_garbled_run_fails(tmp_path, capsys):
