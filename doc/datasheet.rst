@@ -71,39 +71,39 @@ Worst case over f_lo of 927 and 958 MHz, at tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v
      - Bench
    * - Voltage gain at 2 MHz
      - 30 dB min
-     - 40.4 dB
+     - 40.3 dB
      - 39.9 dB
      - 39.6 dB
      - whole
    * - Wanted over image in I + jQ
      - 25 dB min
-     - 75.4 dB
-     - 68.6 dB
-     - 89.2 dB
+     - 55.2 dB
+     - 49.2 dB
+     - 57.8 dB
      - whole
    * - Transmit rejection at 45 MHz
      - 25 dB min
-     - 39.9 dB
-     - 42.0 dB
-     - 38.0 dB
+     - 41.7 dB
+     - 43.8 dB
+     - 39.5 dB
      - whole
    * - S11, 925 to 960 MHz
      - -10 dB max
      - -23.1 dB
-     - -15.3 dB
+     - -15.2 dB
      - -15.5 dB
      - whole
    * - Gain drop, -25 dBm blocker at f_lo - 45 MHz
      - 1 dB max
-     - 0.08 dB
-     - 0.14 dB
-     - 0.07 dB
+     - 0.21 dB
+     - 0.51 dB
+     - 0.13 dB
      - desense
    * - Power
      - 30 mW max at tt
-     - 23.8 mW
-     - 21.7 mW
-     - 26.5 mW
+     - 27.8 mW
+     - 25.4 mW
+     - 30.8 mW
      - whole
    * - LNA current per side
      -
@@ -113,7 +113,7 @@ Worst case over f_lo of 927 and 958 MHz, at tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v
      - whole
    * - DSB noise figure (estimate)
      - 5 dB max at tt
-     - 2.8 dB
+     - 2.7 dB
      -
      -
      - noise
@@ -121,12 +121,13 @@ Worst case over f_lo of 927 and 958 MHz, at tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v
 The S11 figure is the worst of three probe tones at each f_lo (the wanted tone, 942 MHz and the band
 edge away from the LO). The noise figure joins a ``.noise`` run of the LNA, loaded by the quads with one
 set-A phase held on, and one of the TIA fed through one path with set B held on, by the 25% mixer's
-conversion and its folding of the odd LO harmonics. Its own chain gain reads 2.7 dB above the
-transistor transient at tt, so the back-end share is understated.
+conversion and its folding of the odd LO harmonics. Its own chain gain reads 43.4 dB, 3.1 dB above
+the transistor transient at tt, so the back-end share is understated. The power row holds at tt
+alone, and the figures at ss and ff are given for reference.
 
 .. figure:: plots/baseband_spectrum.png
 
-   I + jQ at the TIA outputs at tt_1v80_27c, f_lo of 958 MHz, from the ``whole`` run (schematic). The
+   I + jQ at the TIA outputs at tt_1v80_27c, f_lo of 958 MHz, from the ``whole`` run (extracted core). The
    wanted tone at +2 MHz, its image at -2 MHz and the transmit tone at -45 MHz are marked. The S11
    probe tones land at -33 MHz and -16 MHz.
 
@@ -143,14 +144,14 @@ TIA
      - ff
    * - Differential phase margin, set B off and on
      - 45 deg min
-     - 71.6 deg
-     - 78.6 deg
-     - 65.8 deg
+     - 71.2 deg
+     - 78.1 deg
+     - 65.4 deg
    * - Common-mode phase margin, set B off and on
      - 45 deg min
-     - 54.4 deg
-     - 53.3 deg
-     - 53.7 deg
+     - 54.5 deg
+     - 53.4 deg
+     - 53.6 deg
    * - Tail headroom less (vdsat + 0.1 V)
      - 0 V min
      - 0.42 V
@@ -158,29 +159,30 @@ TIA
      - 0.67 V
    * - Start-up, LO stopped (bias early, bias 1 us late, latched)
      - 5 us max
-     - 2.18 us
+     - 2.19 us
      - 2.10 us
-     - 2.22 us
+     - 2.23 us
    * - Start-up, LO running, chain slice
      - 5 us max
-     - 1.16 us
-     - 1.34 us
+     - 1.18 us
+     - 1.40 us
      - 0.99 us
    * - Output common mode from vcm, LO running, 3 mismatch samples
      - 50 mV max
-     - 40.2 mV
+     - 20.1 mV
      -
      -
 
 Start-up is timed from the start of a 1 us supply ramp. The case with the bias 1 us late starts its
 bias at 2 us. The CMFB senses the TIA outputs, and the output common mode sits within 10 mV of vcm at
 every corner without mismatch. With the LO running, the switches join the I and Q TIAs through the
-shared RF nodes, and the mismatch samples of the chain slice put an output common mode up to 40 mV
-from vcm.
+shared RF nodes, and the mismatch samples of the chain slice put an output common mode up to 20 mV
+from vcm. Settling is judged on a level and one exponential tail fitted over the last 1.5 us of each
+run, so a tail longer than the run is not mistaken for a final level.
 
 .. figure:: plots/tia_loop_gain.png
 
-   TIA loop gain by Tian's method at tt_1v80_27c (``tia_loop``, schematic), fed through one quad path
+   TIA loop gain by Tian's method at tt_1v80_27c (``tia_loop``, extracted core), fed through one quad path
    held off and held on, loaded by 2 pF and 20 kohm differential.
 
 Drawn core
@@ -207,22 +209,22 @@ the ladder units each form one row with a dummy at each end.
      - ff
    * - Quad attenuation at 45 MHz against 2 MHz, quad alone into a low-ohmic load
      - 10.4 dB min
-     - QUAD_TT
-     - QUAD_SS
-     - QUAD_FF
+     - 15.5 dB
+     - 17.6 dB
+     - 13.7 dB
    * - Ladder span
      - 42 to 48 mV
-     - SPAN_TT
-     - SPAN_SS
-     - SPAN_FF
+     - 45.1 mV
+     - 45.1 mV
+     - 45.1 mV
    * - Ladder DNL, 20 mismatch draws
      - -1 to 0.5 LSB
-     - DNL_TT
-     - DNL_SS
-     - DNL_FF
+     - -0.16 to 0.11 LSB
+     - -0.18 to 0.11 LSB
+     - -0.16 to 0.11 LSB
    * - Area, efp_quad and trim_dac
      -
-     - AREA_QUAD, AREA_DAC
+     - 0.174 mm2, 0.025 mm2
      -
      -
 

@@ -250,3 +250,10 @@ Recorded run of the whole chain over mismatch
    uncertainty the run does not show how much of the image the quads and the TIAs add. They were not compared draw by draw
    with the offsets that ``match`` prints, because the two benches draw their mismatch on different
    netlists.
+
+Desense up from 0.14 to 0.51 dB at ss
+   With the extracted core and the larger LO buffers, ``desense`` reads 0.21 dB at tt, 0.51 dB at
+   ss and 0.13 dB at ff, against 0.08, 0.14 and 0.07 dB on the schematic before. The 1 dB row holds,
+   and ss sits at the 0.5 dB budget of the plan. The cause has not been traced yet. Transmit rejection
+   rose at the same time (41.7 dB at tt against 39.9 dB), so more of the blocker is turned away, and
+   the blocker's DC shift, which settles with a time constant near 0.3 us, is a candidate.

@@ -21,30 +21,29 @@ RUNS = "build/signoff/devrix/spec/{bench}/{folder}"
 
 
 def baseband_spectrum(out):
+    """Each baseband tone of the plan in I + jQ, at positive and negative frequency, from the tone fit."""
     path = os.path.join(RUNS.format(bench="whole", folder="tt_1v80_27c_f_lo_958000000.0"), "whole.dat")
     data = spectrum.read_wrdata(path)
-    time = data["time"]
-    start = time[-1] - tones.WINDOW
-    points = 4000
-    grid = start + tones.WINDOW * np.arange(points) / points
-    signal = (np.interp(grid, time, data["bb_ip"] - data["bb_in"])
-              + 1j * np.interp(grid, time, data["bb_qp"] - data["bb_qn"]))
-    # the tones hold no whole periods in the window, so a Hann taper keeps their skirts low
-    taper = np.hanning(points)
-    bins = np.fft.fftshift(np.fft.fft(signal * taper)) / taper.sum()
-    frequency = np.fft.fftshift(np.fft.fftfreq(points, tones.WINDOW / points)) / 1e6
-    keep = np.abs(frequency) <= 60
-    level = 20 * np.log10(np.maximum(np.abs(bins[keep]), 1e-9))
+    f_lo = 958e6
+    offsets = [tone for tone in tones.baseband_tones(f_lo) if tone < 100e6]
+    start = data["time"][-1] - tones.WINDOW
+    fits = {channel: spectrum.tone_phasors(data["time"], data[f"bb_{channel}p"] - data[f"bb_{channel}n"],
+                                           offsets, start, tones.WINDOW) for channel in ("i", "q")}
+    frequency, level = [], []
+    for index, offset in enumerate(offsets):
+        i_tone, q_tone = fits["i"][index], fits["q"][index]
+        for sign, component in ((1, (i_tone + 1j * q_tone) / 2), (-1, (np.conj(i_tone) + 1j * np.conj(q_tone)) / 2)):
+            frequency.append(sign * offset / 1e6)
+            level.append(20 * math.log10(max(abs(component), 1e-12)))
 
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(frequency[keep], level, lw=0.8)
+    axis.stem(frequency, level, bottom=-160, basefmt=" ")
     for offset, label in ((2, "wanted"), (-2, "image"), (-45, "transmit")):
-        index = np.argmin(np.abs(frequency - offset))
-        axis.annotate(label, (offset, 20 * math.log10(abs(bins[index]))), textcoords="offset points",
+        axis.annotate(label, (offset, level[frequency.index(offset)]), textcoords="offset points",
                       xytext=(4, 6), fontsize=8)
     axis.set_xlabel("baseband frequency in I + jQ (MHz)")
     axis.set_ylabel("level (dBV)")
-    axis.set_title("whole, tt_1v80_27c, f_lo 958 MHz, schematic", fontsize=9)
+    axis.set_title("whole, tt_1v80_27c, f_lo 958 MHz, extracted core", fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "baseband_spectrum.png"))
@@ -63,7 +62,7 @@ def tia_loop_gain(out):
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     gain.legend(fontsize=7)
-    gain.set_title("tia_loop, tt_1v80_27c, schematic", fontsize=9)
+    gain.set_title("tia_loop, tt_1v80_27c, extracted core", fontsize=9)
     for axis in (gain, phase):
         axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -20,62 +20,84 @@ distortion that mismatch leaves.
 
 ## Results
 
-Every figure below comes from the schematic (no part is drawn yet), from one run of
-`taskset -c 0,1 signoff run signoff/devrix.toml`, worst case over both LO frequencies (927 and
-958 MHz) at each corner: tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v70_m30c (ss, 1.7 V, -30 C, resistors and
-capacitors high) and ff_1v90_85c (ff, 1.9 V, 85 C, resistors and capacitors low). A blank cell is a
-corner that the row does not hold. The table between the markers is written by
-`python3 scripts/results_table.py build/signoff/devrix/spec/values.csv`.
+Every figure below comes from `.ci/run` on a clean clone of commit a9ac6eb (CI=true, an empty HOME),
+which runs `signoff run` on each configuration in `signoff/`, worst case over both LO frequencies (927 and 958 MHz) at each
+corner: tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v70_m30c (ss, 1.7 V, -30 C, resistors and capacitors
+high) and ff_1v90_85c (ff, 1.9 V, 85 C, resistors and capacitors low). The view column says what was
+simulated. "extracted core" means both quads and both trim ladders from their drawn layout, extracted
+with capacitance (the quad with its fingers merged), and every other block from its schematic with
+junction areas and estimated wire loads. "extracted" means the drawn cell alone. A blank cell is a
+corner that the row does not hold, and a row with both limits gives the range of its values. The
+table between the markers is written by
+`python3 scripts/results_table.py build/signoff/devrix build/signoff/core`. The crossed corners are
+in `doc/corners.rst`.
 
 <!-- results -->
 | Row | Limit | tt_1v80_27c | ss_1v70_m30c | ff_1v90_85c | View |
 |---|---|---|---|---|---|
-| Wanted sideband over its image in I + jQ at 2 MHz, typical (`function_tt`) | at least 30 dB | 75.36 dB |  |  | schematic |
-| Wanted sideband over its image in I + jQ at 2 MHz (`function`) | at least 25 dB | 75.36 dB | 68.64 dB | 89.19 dB | schematic |
-| Transmit rejection at 45 MHz offset relative to gain at 2 MHz, core extracted (`tx_rejection`) | at least 25 dB | 39.92 dB | 41.96 dB | 38.02 dB | schematic |
-| Voltage gain at 2 MHz baseband (`gain`) | at least 30 dB | 40.35 dB | 39.87 dB | 39.6 dB | schematic |
-| Input S11 across 925 to 960 MHz (`s11`) | at most -10 dB | -23.09 dB | -15.34 dB | -15.46 dB | schematic |
-| Gain drop at 2 MHz with a -25 dBm CW blocker at 45 MHz offset (`desense`) | at most 1 dB | 0.081 dB | 0.1426 dB | 0.0688 dB | schematic |
-| Total power at the typical corner (`power`) | at most 30 mW | 23.79 mW |  |  | schematic |
-| TIA differential loop phase margin (`tia_stability`) | at least 45 deg | 71.59 deg | 78.61 deg | 65.75 deg | schematic |
-| TIA common-mode feedback loop phase margin (`tia_cm_stability`) | at least 45 deg | 54.43 deg | 53.34 deg | 53.65 deg | schematic |
-| TIA output common mode settled after a supply ramp (`tia_startup`) | at most 5 us | 2.179 us | 2.099 us | 2.216 us | schematic |
-| DSB noise figure, an estimate from .noise (`nf_dsb`) | at most 5 dB (stretch) | 2.789 dB |  |  | schematic |
-| TIA input pair tail headroom over the tail's saturation voltage plus 0.1 V (`tia_tail_headroom`) | at least 0 V | 0.4229 V | 0.1833 V | 0.6729 V | schematic |
-| TIA output common modes settled after a supply ramp, chain slice with the LO running (`tia_startup_lo_running`) | at most 5 us | 1.157 us | 1.335 us | 0.9909 us | schematic |
-| Larger distance of a TIA output common mode from vcm, chain slice with the LO running, over mismatch (`tia_output_cm`) | at most 50 mV, 3 mismatch samples | 40.22 mV |  |  | schematic |
+| Wanted sideband over its image in I + jQ at 2 MHz, typical (`function_tt`) | at least 30 dB | 55.25 dB |  |  | extracted core |
+| Wanted sideband over its image in I + jQ at 2 MHz (`function`) | at least 25 dB | 55.25 dB | 49.18 dB | 57.77 dB | extracted core |
+| Transmit rejection at 45 MHz offset relative to gain at 2 MHz, core extracted (`tx_rejection`) | at least 25 dB | 41.68 dB | 43.77 dB | 39.47 dB | extracted core |
+| Voltage gain at 2 MHz baseband (`gain`) | at least 30 dB | 40.3 dB | 39.89 dB | 39.63 dB | extracted core |
+| Input S11 across 925 to 960 MHz (`s11`) | at most -10 dB | -23.07 dB | -15.21 dB | -15.5 dB | extracted core |
+| Gain drop at 2 MHz with a -25 dBm CW blocker at 45 MHz offset (`desense`) | at most 1 dB | 0.2129 dB | 0.5145 dB | 0.1339 dB | extracted core |
+| Total power at the typical corner (`power`) | at most 30 mW | 27.78 mW |  |  | extracted core |
+| TIA differential loop phase margin (`tia_stability`) | at least 45 deg | 71.18 deg | 78.11 deg | 65.44 deg | extracted core |
+| TIA common-mode feedback loop phase margin (`tia_cm_stability`) | at least 45 deg | 54.45 deg | 53.38 deg | 53.58 deg | extracted core |
+| TIA output common mode settled after a supply ramp (`tia_startup`) | at most 5 us | 2.189 us | 2.099 us | 2.234 us | extracted core |
+| DSB noise figure, an estimate from .noise (`nf_dsb`) | at most 5 dB (stretch) | 2.737 dB |  |  | extracted core |
+| TIA input pair tail headroom over the tail's saturation voltage plus 0.1 V (`tia_tail_headroom`) | at least 0 V | 0.4229 V | 0.1833 V | 0.6729 V | extracted core |
+| TIA output common modes settled after a supply ramp, chain slice with the LO running (`tia_startup_lo_running`) | at most 5 us | 1.181 us | 1.402 us | 0.9919 us | extracted core |
+| Larger distance of a TIA output common mode from vcm, chain slice with the LO running, over mismatch (`tia_output_cm`) | at most 50 mV, 3 mismatch samples | 20.09 mV |  |  | extracted core |
+| Set-A switch imbalance of the I quad in trim codes from code 64, mean plus and minus 3 sigma (`switch_imbalance_i`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -13.12 to 13.5 codes | -10.21 to 11.23 codes | -15.3 to 15.04 codes | extracted core |
+| Set-A switch imbalance of the Q quad in trim codes from code 64, mean plus and minus 3 sigma (`switch_imbalance_q`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -11.44 to 12.49 codes | -7.068 to 8.82 codes | -15.36 to 15.74 codes | extracted core |
+| DNL of both trim ladders, lowest and highest step of every draw (`trim_dnl`) | at least -1 LSB, at most 0.5 LSB, 20 mismatch samples | -0.1907 to 0.1134 LSB | -0.2142 to 0.1156 LSB | -0.1916 to 0.1119 LSB | extracted core |
+| Image rejection that the I/Q phase and duty errors of the LO at the switch gates imply, over mismatch (`lo_image_rejection`) | at least 30 dB, 20 mismatch samples | 51.81 dB | 47.93 dB | 53.64 dB | extracted core |
+| Attenuation at 45 MHz offset against 2 MHz of the quad alone, from a 2 x 50 ohm source into a low-ohmic load (`quad_rejection`) | at least 10.4 dB | 15.53 dB | 17.56 dB | 13.72 dB | extracted |
+| Trim ladder span, out minus mid from code 0 to code 127 plus one LSB, block alone (`ladder_span`) | at least 42 mV, at most 48 mV | 45.1 to 45.1 mV | 45.1 to 45.1 mV | 45.09 to 45.09 mV | extracted |
+| Trim ladder DNL, lowest and highest step of every draw, block alone (`ladder_dnl`) | at least -1 LSB, at most 0.5 LSB, 20 mismatch samples | -0.1551 to 0.1124 LSB | -0.1811 to 0.1145 LSB | -0.1561 to 0.1112 LSB | extracted |
+| Area of the drawn efp_quad | | 0.1738 mm2 | | | layout |
+| Area of the drawn trim_dac | | 0.0253 mm2 | | | layout |
 <!-- end of results -->
 
-The run ended `SIGNOFF OPEN`: 13 of the 20 items of its spec check passed, and the seven open items (IIP2 after trim, model
-agreement and the five logic rows) belong to parts that are not built yet. They stand in
-`signoff/pending` with the model, the trim bench, the control logic, the drawn core and the planted
-faults. The transmit rejection row asks for the core extracted, so until the core is drawn its figure
-is the schematic's and the drawn core stays open in `signoff/pending`.
+The locked configuration ended `SIGNOFF OPEN`: 17 of its 24 specification items passed, and the seven
+open items (IIP2 after trim, model agreement and the five logic rows) belong to parts that are not
+built yet. They stand in `signoff/pending` with the model, the trim bench, the control logic, the
+full datasheet and the two planted faults that come with them. `signoff/core.toml` (DRC, LVS,
+extraction and the drawn cells' own rows) and `signoff/crossed.toml` ended `SIGNOFF PASS`, and both
+planted faults (the op-amp's Miller capacitor and the quad's bias return in the layout) were caught.
+Power at tt rose to 27.8 mW (the larger LO buffers and the drawn quad's gate wiring, see
+`doc/design_notes.rst`), over the plan's 25 mW budget and within the 30 mW limit.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the `noise` bench joins two `.noise` runs by the mixer's conversion and folding factors.
-Its own chain gain reads 43.1 dB at tt against the whole chain's 40.4 dB (the model leaves out the
-charge that the second switch set shares back into the RF node), so the back-end share of the
-estimate is low by about 2.7 dB. The LNA draws 3.0 mA per side at tt from a 0 V DC source (`whole`,
-`lna_current_ma`).
+Its own chain gain reads 43.4 dB at tt against the whole chain's 40.3 dB (the model leaves
+out the charge that the second switch set shares back into the RF node), so the back-end share of
+the estimate is low by about 3.1 dB. The crossed corners (slow and cold with low resistors and
+capacitors, fast and hot at 1.7 V, and so on) are recorded in `doc/corners.rst`, and both TIA
+stability rows are held at them in `signoff/crossed.toml`. The LNA draws 3.0 mA per side at tt from a
+0 V DC source (`whole`, `lna_current_ma`).
 
 ## Set-up and use
 
 Two commands, from the repository's root on a fresh machine:
 
 ```
-make whole    # installs what it needs, netlists the cells, runs the whole chain at typical and prints its figures
+make whole    # installs what it needs, netlists and draws the cells, runs the whole chain at typical and prints its figures
 make test     # installs what it needs, runs the unit tests and `signoff run` on every configuration in signoff/
 ```
 
-The project needs the machine's `signoff` command, ngspice 45, xschem and sky130A under `$PDK_ROOT`.
-`signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the
-specification. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that all that
-failed stands in `signoff/pending`, which `make test` prints. `.ci/run` calls `make test`.
+The project needs the machine's `signoff` command, ngspice 45, xschem, Magic, KLayout, Netgen and
+sky130A under `$PDK_ROOT`. `signoff` is the project's sign-off: it runs the benches at every corner,
+checks the drawn core (DRC, LVS, extraction) and holds each figure to the specification. Only a last
+line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that all that failed stands in
+`signoff/pending`, which `make test` prints. `.ci/run` calls `make test`.
 
 While designing, one bench runs at one corner with
-`signoff sim signoff/devrix.toml BENCH --corner tt_1v80_27c`, and the block decks run at every corner
-with `make blocks`.
+`signoff sim signoff/devrix.toml BENCH --corner tt_1v80_27c`. Other targets: `make blocks` runs the
+block decks at the three corners, `make crossed` each block's shortest bench at the six crossed
+corners, `make whole_mismatch` the whole chain at tt for three seeded mismatch draws, `make plots`
+and `make layout_plot` the datasheet's pictures.
 
 ## Views
 
@@ -83,13 +105,15 @@ with `make blocks`.
 |---|---|
 | Leaf cells (xschem) | `xschem/lna.sch`, `efp_quad.sch`, `trim_dac.sch`, `lo_buffer.sch`, `opamp.sch` |
 | Levels above (SPICE) | `spice/coils.spice`, `spice/tia.spice`, `spice/devrix.spice` |
-| Sign-off benches | `benches/whole.sp`, `desense.sp`, `tia_loop.sp`, `tia_startup.sp`, `tia_startup_lo.sp`, and the command `python3 -m devrix.noise` |
+| Drawn core (Magic) | `layout/core.tcl` draws `efp_quad` and `trim_dac` into `build/layout` (`make layout`); `scripts/merge_fingers.py` merges the quad's extracted fingers (`make merged`) |
+| Sign-off benches | `benches/whole.sp`, `desense.sp`, `tia_loop.sp`, `tia_startup.sp`, `tia_startup_lo.sp`, `match.sp`, `lo_phase.sp`, the command `python3 -m devrix.noise`, and the block benches of the drawn core `quad_filter.sp` and `ladder.sp` |
 | Block decks | `benches/blocks/` |
-| Measurements | `devrix/` (tone phasors, desense, settling, noise combination), tested in `tests/` |
-| Sign-off configuration | `signoff/devrix.toml`, with the locked limits in `signoff/devrix.limits.toml` |
+| Measurements | `devrix/` (tone fits, desense, settling, match, ladder, LO phase, quad filter, noise combination), tested in `tests/` |
+| Sign-off configurations | `signoff/devrix.toml` (the whole chain, with the locked limits in `signoff/devrix.limits.toml`), `signoff/core.toml` (the drawn core), `signoff/crossed.toml` (TIA stability at the crossed corners) |
+| Planted faults | `tests/faults/` |
 | Open items | `signoff/pending` |
-| Datasheet | `doc/datasheet.rst`, with plots in `doc/plots` written by `scripts/plots.py` |
-| Design review and notes | `doc/design_review.rst`, `doc/design_notes.rst` |
+| Datasheet | `doc/datasheet.rst`, with plots in `doc/plots` written by `scripts/plots.py` and `scripts/layout_plot.py` |
+| Design review, notes and corners | `doc/design_review.rst`, `doc/design_notes.rst`, `doc/corners.rst` |
 
 ## Ports
 
@@ -108,16 +132,32 @@ with `make blocks`.
 
 ## CPU time
 
-The run above, pinned to two cores with `taskset -c 0,1`, took 40.2 minutes and 77.6 CPU minutes
-(user time, from `time`). Each ngspice run uses one thread, so the wall time of one run, two at a
-time on two cores, is its CPU time.
+Each ngspice run uses one thread. The table gives each bench's runs in the `.ci/run` above, which ran
+on six cores (`taskset -c 2-7`) while a run pinned to two cores used the other two, so eight runs ran
+side by side. A run's time is the change of its log less the writing of its deck
+(`python3 scripts/run_times.py build/signoff/devrix build/signoff/core build/signoff/crossed`), which
+is its CPU time while no more runs than cores are active.
 
-| Bench | Runs | CPU minutes each | CPU minutes in all |
+| Bench | Runs | Minutes each | Minutes in all |
 |---|---|---|---|
-| whole (2 us full-chain transient) | 6 | 3.7 to 4.2 (4.2 at ss) | 24.0 |
-| desense (two full-chain transients) | 3 | 7.5 to 8.0 | 23.3 |
-| tia_startup_lo (5.5 us chain slice with the LO running) | 6 | 4.6 to 5.8 | 30.6 |
-| tia_loop, tia_startup, noise | 7 | under 0.1 | 0.3 |
+| whole (1 us full-chain transient) | 6 | 6.9 to 7.5 | 43.9 |
+| desense (one 2 us full-chain transient) | 3 | 14.0 to 15.3 | 43.8 |
+| tia_startup_lo (2.75 us chain slice with the LO running) | 6 | 5.9 to 7.2 | 39.3 |
+| match (20 draws at each corner) | 60 | 0.07 to 0.15 | 6.0 |
+| lo_phase (20 draws at each corner) | 60 | 0.07 to 0.15 | 6.1 |
+| tia_loop, tia_startup, noise | 7 | under 0.2 | 0.6 |
+| core: quad_filter and ladder (extracted cells) | 66 | 0.01 to 1.8 | 6.9 |
+| crossed: tia_loop at six corners | 6 | under 0.1 | 0.2 |
 
-On eight cores, `.ci/run` on a clean clone (set-up, netlists, unit tests and the same `signoff run`)
-took 13.6 minutes and 81.9 CPU minutes.
+The whole `.ci/run` took 27.4 minutes and 151 CPU minutes (user time, from `time`), with set-up,
+netlists, layout, extraction, DRC, LVS, the 82 unit tests and the planted faults. The eight-way
+times of the long transients before they were halved were 11 (whole, 2 us), 16 (desense, two
+transients) and 10 (chain slice, 5.5 us) CPU minutes on another machine of this kind. Run in pairs
+on this machine, the new decks took 44% (whole), 53% (desense) and 45% (chain slice) of the old
+decks' CPU time (`doc/design_notes.rst`).
+
+`taskset -c 0,1 make test` on a clean clone took 76.0 minutes and 148 CPU minutes, with the other
+six cores busy with the run above. That clone was the commit before two changes: `desense` then
+read the blocker after 0.3 us (a 1.8 us transient) and `lo_phase` ran its draws at tt alone. Both
+add about 5 CPU minutes, so the final commit is estimated at about 81 minutes pinned to two cores,
+under the 100 minutes that CI on a two-core machine allows for.
