@@ -73,19 +73,15 @@ build/merged/efp_quad.spice: $(LAYOUTS) build/xschem/efp_quad.spice scripts/merg
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/merge_fingers.py build/extracted/efp_quad.spice $@
 
-# block decks at every corner, each in a run folder of its own; the kit's spinit selects the
-# hsa compatibility mode that its models need for nf
+# block decks at every corner, each in a run folder of its own
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 blocks: netlist kit
 	@for corner in tt ss ff; do \
 	  case $$corner in tt) temp=27 supply=1.8;; ss) temp=-30 supply=1.7;; ff) temp=85 supply=1.9;; esac; \
 	  for deck in $(BLOCK_DECKS); do \
-	    name=$$(basename $$deck .sp); folder=build/blocks/$$corner/$$name; mkdir -p $$folder; \
-	    sed -e "s#\.\./\.\./#$(CURDIR)/#g" -e "s#build/kit/tt\.spice#build/kit/$$corner.spice#" \
-	        -e "s/^\.temp 27/.temp $$temp/" -e "s/supply=1\.8/supply=$$supply/" $$deck > $$folder/$$name.sp; \
-	    cp $(COMBINED)/spinit $$folder/.spiceinit; \
-	    (cd $$folder && ngspice -b $$name.sp > $$name.log 2>&1) || { echo "$$corner $$name failed"; exit 1; }; \
-	    echo "$$corner $$name: build/blocks/$$corner/$$name/$$name.log"; \
+	    name=$$(basename $$deck .sp); folder=build/blocks/$$corner/$$name; \
+	    bash scripts/block_deck.sh $$deck $$folder $$corner $$temp $$supply || { echo "$$corner $$name failed"; exit 1; }; \
+	    echo "$$corner $$name: $$folder/$$name.log"; \
 	  done; \
 	done
 
@@ -99,11 +95,8 @@ crossed: netlist $(CROSSED_KIT) build/kit/ss.spice build/kit/ff.spice
 	@status=0; for entry in $(CROSSED); do \
 	  set -- $$(echo $$entry | tr : ' '); corner=$$1; kit=$$2; temp=$$3; supply=$$4; \
 	  for name in $(CROSSED_DECKS); do \
-	    folder=build/crossed/$$corner/$$name; mkdir -p $$folder; \
-	    sed -e "s#\.\./\.\./#$(CURDIR)/#g" -e "s#build/kit/tt\.spice#build/kit/$$kit.spice#" \
-	        -e "s/^\.temp 27/.temp $$temp/" -e "s/supply=1\.8/supply=$$supply/" benches/blocks/$$name.sp > $$folder/$$name.sp; \
-	    cp $(COMBINED)/spinit $$folder/.spiceinit; \
-	    (cd $$folder && ngspice -b $$name.sp > $$name.log 2>&1) || { echo "$$corner $$name failed"; status=1; }; \
+	    folder=build/crossed/$$corner/$$name; \
+	    bash scripts/block_deck.sh benches/blocks/$$name.sp $$folder $$kit $$temp $$supply || { echo "$$corner $$name failed"; status=1; }; \
 	    echo "$$corner $$name: $$folder/$$name.log"; \
 	  done; \
 	  for bench in $(CROSSED_BENCHES); do \
