@@ -31,12 +31,22 @@ vg vg_src 0 {reference}
 rg vg_src vg 10
 ib vdd ib 40u
 
-* lo inputs held low, so that each gate sits at its own bias return
-vlo lo_src 0 0
-rlo_ip lo_src lop_i 50
-rlo_in lo_src lon_i 50
-rlo_qp lo_src lop_q 50
-rlo_qn lo_src lon_q 50
+* lo phases at 958 mhz through 50 ohm and the lo buffers; every analysis here is at dc, where
+* the buffers sit still and each gate rests at its own bias return
+.param lo_period={1/958e6}
+.param edge=40p
+vlo0 lo0_src 0 pulse(0 {vdd} {0.00*lo_period} {edge} {edge} {lo_period/4-edge} {lo_period})
+vlo90 lo90_src 0 pulse(0 {vdd} {0.25*lo_period} {edge} {edge} {lo_period/4-edge} {lo_period})
+vlo180 lo180_src 0 pulse(0 {vdd} {0.50*lo_period} {edge} {edge} {lo_period/4-edge} {lo_period})
+vlo270 lo270_src 0 pulse(0 {vdd} {0.75*lo_period} {edge} {edge} {lo_period/4-edge} {lo_period})
+rlo0 lo0_src lo0 50
+rlo90 lo90_src lo90 50
+rlo180 lo180_src lo180 50
+rlo270 lo270_src lo270 50
+xbuf0 lo0 lop_i vdd 0 lo_buffer
+xbuf180 lo180 lon_i vdd 0 lo_buffer
+xbuf270 lo270 lop_q vdd 0 lo_buffer
+xbuf90 lo90 lon_q vdd 0 lo_buffer
 
 * gate bias returns, set a per switch and phase, set b per phase
 va_p_lop a_p_lop_src 0 0

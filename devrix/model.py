@@ -1,0 +1,286 @@
+"""Model of the receive chain: gain, transmit rejection and IM2, from block figures at one corner.
+
+Each quad is taken as four 25% paths on each RF node. A set-A switch charges its Cm through Rm in
+its own quarter of the LO period, and set B drains Cm into the TIA in the opposite quarter. The
+baseband state of a path is the voltage on its Cm, so the embedded filter, the RF input impedance
+that the LNA sees and the charge that set B shares back into the RF node all follow from one
+equation per path. IM2 comes from the conductance of each set-A switch, which the RF voltage on its
+own channel modulates: in the quarter where a switch conducts, its current carries a term in the
+square of the RF voltage, weighted by the part of the period in which the gate is above threshold.
+The two halves of a quad cancel that term when their gate levels cross their thresholds at the
+same instants, and the trim shifts one half's gate bias against the other's to make them do so.
+"""
+
+import math
+
+import numpy as np
+
+DUTY = 0.25
+FIRST_HARMONIC = math.sin(math.pi * DUTY) / math.pi
+SOURCE_RESISTANCE = 100.0
+WIRING_CAPACITANCE = 60e-15
+GATE_BIAS = 0.7
+GATE_B_MATCH = 1.5
+WANTED = 2e6
+BLOCKERS = (-45e6, -43e6)
+IM2_OFFSET = 2e6
+
+# quad: LO phase (quarter periods) of its lop and lon switches
+QUAD_PHASE = {"i": (0, 2), "q": (3, 1)}
+# path: rf node, baseband side, half, phase input
+PATHS = {
+    "pp": ("p", "p", "p", 0),
+    "np": ("n", "p", "p", 1),
+    "pn": ("p", "n", "n", 1),
+    "nn": ("n", "n", "n", 0),
+}
+
+
+class ModelError(Exception):
+    pass
+
+
+def dbm(emf):
+    """Available power of a differential EMF amplitude from the 100 ohm source."""
+    return 10 * math.log10(emf ** 2 / (8 * SOURCE_RESISTANCE) / 1e-3)
+
+
+def emf_of(power_dbm):
+    return math.sqrt(8 * SOURCE_RESISTANCE * 1e-3 * 10 ** (power_dbm / 10))
+
+
+def interpolate(frequency, values, offset):
+    """A response measured at positive frequencies, at a signed offset (conjugate below zero)."""
+    value = np.interp(abs(offset), frequency, values.real) + 1j * np.interp(abs(offset), frequency, values.imag)
+    return value if offset >= 0 else np.conj(value)
+
+
+# switches
+
+def above(wave, level):
+    """Part of the period in which a sampled periodic wave lies above a level, from its crossings."""
+    shifted = wave - level
+    following = np.roll(shifted, -1)
+    inside = np.clip(shifted / np.where(shifted != following, shifted - following, 1), 0, 1)
+    share = np.where((shifted > 0) & (following > 0), 1.0,
+                     np.where((shifted > 0) & (following <= 0), inside,
+                              np.where((shifted <= 0) & (following > 0), 1 - inside, 0.0)))
+    return float(share.mean())
+
+
+def switch(wave, bias, threshold, channel, slope):
+    """On-fraction and mean conductance of a switch whose conductance is slope x (gate - channel - threshold)."""
+    overdrive = wave + bias - channel - threshold
+    return above(overdrive, 0.0), slope * float(np.clip(overdrive, 0, None).mean())
+
+
+def paths(condition, quad, trim):
+    """Every path of a quad at a trim voltage (out minus mid, V) across its halves."""
+    figures = condition["switches"]
+    waves = condition["gates"]["waves"]
+    bb = condition["rf_offset"]
+    rf_dc = np.mean([bb[name][side] for name in bb for side in "pn"])
+    threshold_b = np.mean([figures[quad, name]["vt"] for name in PATHS])
+    result = {}
+    for name, (rf, side, half, phase_input) in PATHS.items():
+        part = figures[quad, name]
+        channel = (rf_dc + bb[quad][side]) / 2
+        bias = GATE_BIAS + (trim / 2 if half == "p" else -trim / 2)
+        on, conductance_a = switch(waves[quad, f"gate_a_{name}"], bias, part["vt"], channel, part["beta"])
+        slope_b = 1 / (part["ron_b"] * (GATE_B_MATCH - bb[quad][side] - threshold_b))
+        _, conductance_b = switch(waves[quad, f"gate_b_{name}"], GATE_BIAS, threshold_b, bb[quad][side], slope_b)
+        if conductance_a <= 0 or conductance_b <= 0:
+            raise ModelError(f"path {name} of quad {quad} never conducts")
+        result[name] = {
+            "rf": rf, "side": side, "half": half,
+            "phase": QUAD_PHASE[quad][phase_input] * math.pi / 2,
+            "on": on, "beta": part["beta"], "conductance": conductance_a,
+            "ra": DUTY / conductance_a, "rb": DUTY / conductance_b,
+            "rm": part["rm"], "cm": part["cm"],
+        }
+    return result
+
+
+# linear chain
+
+def drain_resistance(path, zin_single):
+    """Rm and set B in series with the TIA input, which two paths share half the period each."""
+    return path["rb"] + path["rm"] + 2 * DUTY * zin_single
+
+
+def cm_admittance(path, offset, zin_single):
+    charge = path["ra"] + path["rm"]
+    return (2j * math.pi * offset * path["cm"] + DUTY / charge + DUTY / drain_resistance(path, zin_single))
+
+
+def node_voltage(path, v_rf_diff):
+    return v_rf_diff / 2 if path["rf"] == "p" else -v_rf_diff / 2
+
+
+def quad_response(condition, quad, trim, offset, v_rf_diff):
+    """Currents into the RF nodes and into each TIA input for a differential RF voltage at f_lo + offset."""
+    zin = interpolate(condition["tia"]["frequency"], condition["tia"][quad]["zin"], offset) / 2
+    into_rf = {"p": 0j, "n": 0j}
+    into_tia = {"p": 0j, "n": 0j}
+    for path in paths(condition, quad, trim).values():
+        charge = path["ra"] + path["rm"]
+        v_node = node_voltage(path, v_rf_diff)
+        v_cm = FIRST_HARMONIC * np.exp(-1j * path["phase"]) * v_node / charge / cm_admittance(path, offset, zin)
+        into_rf[path["rf"]] += (DUTY * v_node - FIRST_HARMONIC * np.exp(1j * path["phase"]) * v_cm) / charge
+        into_tia[path["side"]] += DUTY * v_cm / drain_resistance(path, zin)
+    return into_rf, into_tia
+
+
+def tia_output(condition, quad, offset, into_tia):
+    """Differential TIA output for the currents into its two inputs."""
+    zt = interpolate(condition["tia"]["frequency"], condition["tia"][quad]["zt"], offset)
+    feedback = condition["rf_feedback"][quad]
+    mean = (feedback["p"] + feedback["n"]) / 2
+    return zt / 2 * (into_tia["p"] * feedback["n"] / mean - into_tia["n"] * feedback["p"] / mean)
+
+
+def mixer_admittance(condition, trim, offset):
+    """Differential admittance of both quads at the RF nodes."""
+    admittance = 0j
+    for quad in QUAD_PHASE:
+        into_rf, _ = quad_response(condition, quad, trim[quad], offset, 1.0)
+        admittance += (into_rf["p"] - into_rf["n"]) / 2
+    return admittance
+
+
+def rf_voltage(condition, trim, f_lo, offset):
+    """Differential RF node voltage per volt of differential EMF at f_lo + offset."""
+    lna = condition["lna"]
+    frequency = f_lo + offset
+    current = interpolate(lna["frequency"], lna["current"], frequency)
+    output = interpolate(lna["frequency"], lna["admittance"], frequency)
+    node_capacitance = 2 * condition["rf_capacitance"] + WIRING_CAPACITANCE
+    load = output + mixer_admittance(condition, trim, offset) + 2j * math.pi * frequency * node_capacitance / 2
+    return current / load
+
+
+def port_voltage(condition, f_lo, offset):
+    lna = condition["lna"]
+    return interpolate(lna["frequency"], lna["port"], f_lo + offset)
+
+
+def baseband(condition, trim, f_lo, offset):
+    """I and Q outputs per volt of differential EMF at f_lo + offset."""
+    v_rf = rf_voltage(condition, trim, f_lo, offset)
+    result = {}
+    for quad in QUAD_PHASE:
+        _, into_tia = quad_response(condition, quad, trim[quad], offset, v_rf)
+        result[quad] = tia_output(condition, quad, abs(offset), into_tia)
+    return result
+
+
+def gain_db(condition, trim, f_lo, offset=WANTED):
+    """Voltage gain from the port to each baseband output, as the whole-chain bench defines it."""
+    port = abs(port_voltage(condition, f_lo, offset))
+    return {quad: 20 * math.log10(abs(value) / port) for quad, value in baseband(condition, trim, f_lo, offset).items()}
+
+
+def rejection_db(condition, trim, f_lo, offset=BLOCKERS[0]):
+    wanted = gain_db(condition, trim, f_lo, WANTED)
+    blocker = gain_db(condition, trim, f_lo, offset)
+    return {quad: wanted[quad] - blocker[quad] for quad in QUAD_PHASE}
+
+
+# second order
+
+def im2(condition, trim, f_lo, tone_dbm):
+    """Signed IM2 at 2 MHz of each output (V) for two blocker tones of tone_dbm each.
+
+    The square-law term of a set-A switch is -beta/2 (v_rf^2 - v_a^2) while its channel conducts,
+    with the a-node at Rm / (Ra + Rm) of the RF node at RF. The low-frequency currents of the four
+    switches on an RF node must sum to zero there, because the node has no other path at 2 MHz.
+    """
+    emf = emf_of(tone_dbm)
+    amplitudes = [abs(rf_voltage(condition, trim, f_lo, offset)) * emf / 2 for offset in BLOCKERS]
+    beat = amplitudes[0] * amplitudes[1]
+    result = {}
+    for quad in QUAD_PHASE:
+        every = {}
+        for other in QUAD_PHASE:
+            for name, path in paths(condition, other, trim[other]).items():
+                through = path["rm"] / (path["ra"] + path["rm"])
+                path["square"] = -0.5 * path["beta"] * path["on"] * (1 - through ** 2) * beat
+                every[other, name] = path
+        zin = interpolate(condition["tia"]["frequency"], condition["tia"][quad]["zin"], IM2_OFFSET) / 2
+        into_tia = {"p": 0j, "n": 0j}
+        for name in PATHS:
+            path = every[quad, name]
+            node = [item for item in every.values() if item["rf"] == path["rf"]]
+            share = path["conductance"] / sum(item["conductance"] for item in node)
+            injected = path["square"] - share * sum(item["square"] for item in node)
+            drain = DUTY / drain_resistance(path, zin)
+            into_tia[path["side"]] += injected * drain / (2j * math.pi * IM2_OFFSET * path["cm"] + drain)
+        result[quad] = tia_output(condition, quad, IM2_OFFSET, into_tia)
+    return result
+
+
+def iip2_dbm(condition, trim, f_lo, tone_dbm=-28.0):
+    """IIP2 of each channel, the IM2 referred to the input by the wanted gain, on available power."""
+    wanted = baseband(condition, trim, f_lo, WANTED)
+    products = im2(condition, trim, f_lo, tone_dbm)
+    result = {}
+    for quad in QUAD_PHASE:
+        emf_im2 = abs(products[quad]) / abs(wanted[quad])
+        result[quad] = 2 * tone_dbm - dbm(emf_im2) if emf_im2 > 0 else math.inf
+    return result
+
+
+# trim
+
+def signed(values, axis):
+    return float(np.real(values * np.conj(axis)))
+
+
+def null_trim(condition, trim, quad, f_lo, tone_dbm=-28.0, probe=0.01):
+    """Trim voltage of one quad that nulls its IM2, the others held, by a line through two probes."""
+    low, high = dict(trim), dict(trim)
+    low[quad], high[quad] = -probe, probe
+    below = im2(condition, low, f_lo, tone_dbm)[quad]
+    over = im2(condition, high, f_lo, tone_dbm)[quad]
+    if below == over:
+        raise ModelError(f"the IM2 of quad {quad} does not move with its trim")
+    axis = (over - below) / abs(over - below)
+    s_low, s_high = signed(below, axis), signed(over, axis)
+    return -probe + 2 * probe * (-s_low) / (s_high - s_low)
+
+
+def code_of(ladder, codes, trim):
+    """Fractional code at which the ladder gives a trim voltage, from its measured transfer."""
+    if not np.all(np.diff(ladder) > 0):
+        raise ModelError("the ladder is not monotonic")
+    if not ladder[0] <= trim <= ladder[-1]:
+        raise ModelError(f"the null of {1e3 * trim:.2f} mV lies outside the ladder's span")
+    return float(np.interp(trim, ladder, codes))
+
+
+def search(condition, quad, f_lo, trim, tone_dbm=-28.0):
+    """Production trim of one quad: IM2 at codes 0, 64 and 127, the crossing, and its neighbours.
+
+    trim holds the other quad's trim voltage. Returns the picked code and the signed IM2 at every
+    code that was looked at.
+    """
+    ladder, codes = condition["ladders"][quad], condition["codes"]
+
+    def product(code):
+        setting = dict(trim)
+        setting[quad] = float(ladder[code])
+        return im2(condition, setting, f_lo, tone_dbm)[quad]
+
+    looked = {code: product(code) for code in (0, 64, 127)}
+    axis = (looked[127] - looked[0]) / abs(looked[127] - looked[0])
+    sides = [(low, high) for low, high in ((0, 64), (64, 127))
+             if signed(looked[low], axis) * signed(looked[high], axis) <= 0]
+    if not sides:
+        raise ModelError(f"the IM2 of quad {quad} keeps its sign from code 0 to 127")
+    low, high = sides[0]
+    s_low, s_high = signed(looked[low], axis), signed(looked[high], axis)
+    crossing = low + (high - low) * (-s_low) / (s_high - s_low)
+    for code in range(max(0, math.floor(crossing) - 1), min(127, math.ceil(crossing) + 1) + 1):
+        looked.setdefault(code, product(code))
+    best = min((code for code in looked if abs(code - crossing) <= 2), key=lambda code: abs(looked[code]))
+    return best, looked

@@ -1,0 +1,141 @@
+import math
+
+import numpy as np
+import pytest
+
+from devrix import model
+
+PERIOD = 1 / 958e6
+CODES = np.arange(128)
+LADDER = (CODES - 64) * 0.35e-3
+
+
+def trapezoid(high=0.99, low=-0.36, edge=40e-12, samples=1024):
+    time = np.linspace(0, PERIOD, samples, endpoint=False)
+    rise = np.clip(time / edge, 0, 1)
+    fall = np.clip((PERIOD / 4 + edge - time) / edge, 0, 1)
+    wave = low + (high - low) * np.minimum(rise, fall)
+    return wave - wave.mean()
+
+
+def condition(shift=None, cm=83e-12, zin=0.0):
+    """Matched quads on ideal blocks; shift raises chosen set-A thresholds (V)."""
+    shift = shift or {}
+    wave = trapezoid()
+    switches, waves = {}, {}
+    for quad in model.QUAD_PHASE:
+        for name in model.PATHS:
+            switches[quad, name] = {"vt": 0.78 + shift.get((quad, name), 0.0), "beta": 0.135,
+                                    "ron_b": 60.0, "rm": 45.0, "cm": cm}
+            waves[quad, f"gate_a_{name}"] = wave
+            waves[quad, f"gate_b_{name}"] = wave
+    frequency = np.linspace(2e6, 45e6, 44)
+    tia = {"frequency": frequency}
+    for quad in model.QUAD_PHASE:
+        tia[quad] = {"zt": 8000 / (1 + 1j * frequency / 3.5e6), "zin": np.full(frequency.shape, zin, dtype=complex)}
+    lna_frequency = np.linspace(913e6, 960e6, 48)
+    return {
+        "switches": switches, "ladders": {quad: LADDER for quad in model.QUAD_PHASE}, "codes": CODES,
+        "rf_offset": {quad: {"p": 0.5, "n": 0.5} for quad in model.QUAD_PHASE},
+        "rf_feedback": {quad: {"p": 4000.0, "n": 4000.0} for quad in model.QUAD_PHASE},
+        "tia": tia, "rf_capacitance": 0.0,
+        "lna": {"frequency": lna_frequency, "current": np.full(48, 0.03 + 0j),
+                "admittance": np.full(48, 1e-3 + 0j), "port": np.full(48, 0.5 + 0j)},
+        "gates": {"time": np.linspace(0, PERIOD, 1024, endpoint=False), "period": PERIOD, "waves": waves},
+    }
+
+
+HALF_P = ("pp", "np")
+MATCHED = {"i": 0.0, "q": 0.0}
+
+
+def test_above_a_sine():
+    wave = np.sin(np.linspace(0, 2 * math.pi, 4000, endpoint=False))
+    assert model.above(wave, 0.0) == pytest.approx(0.5, abs=1e-3)
+    assert model.above(wave, 0.5) == pytest.approx((math.pi - 2 * math.asin(0.5)) / (2 * math.pi), abs=1e-3)
+    assert model.above(wave, -0.5) == pytest.approx(1 - (math.pi - 2 * math.asin(0.5)) / (2 * math.pi), abs=1e-3)
+
+
+def test_switch_conductance_is_slope_times_mean_overdrive():
+    wave = np.array([-1.0, 1.0, 1.0, -1.0])
+    on, conductance = model.switch(wave, bias=0.7, threshold=0.6, channel=0.5, slope=0.2)
+    assert conductance == pytest.approx(0.2 * (0.6 * 2) / 4)
+    assert on == pytest.approx(0.4)
+
+
+def test_available_power_of_the_emf():
+    assert model.emf_of(-28) == pytest.approx(35.6e-3, rel=2e-3)
+    assert model.dbm(model.emf_of(-13.5)) == pytest.approx(-13.5)
+
+
+def test_interpolate_takes_the_conjugate_below_the_lo():
+    frequency = np.array([1e6, 3e6])
+    values = np.array([1 + 1j, 3 + 3j])
+    assert model.interpolate(frequency, values, 2e6) == pytest.approx(2 + 2j)
+    assert model.interpolate(frequency, values, -2e6) == pytest.approx(2 - 2j)
+
+
+def test_code_of_reads_the_ladder():
+    assert model.code_of(LADDER, CODES, 0.35e-3 * 10.5) == pytest.approx(74.5)
+    assert model.code_of(LADDER, CODES, -0.35e-3 * 10.5) == pytest.approx(53.5)
+    with pytest.raises(model.ModelError):
+        model.code_of(LADDER, CODES, 0.05)
+    with pytest.raises(model.ModelError):
+        model.code_of(LADDER[::-1], CODES, 0.0)
+
+
+def test_matched_quads_make_no_im2():
+    products = model.im2(condition(), MATCHED, 958e6, -28)
+    assert abs(products["i"]) < 1e-12 and abs(products["q"]) < 1e-12
+
+
+@pytest.mark.parametrize("delta", [2e-3, -3e-3])
+def test_null_trim_cancels_a_threshold_step_of_one_half(delta):
+    shifted = condition({("i", name): delta for name in HALF_P})
+    assert model.null_trim(shifted, MATCHED, "i", 958e6) == pytest.approx(delta, rel=0.03)
+    assert model.null_trim(shifted, MATCHED, "q", 958e6) == pytest.approx(0.0, abs=1e-5)
+
+
+def test_the_other_half_moves_the_null_the_other_way():
+    shifted = condition({("i", "pn"): 2e-3, ("i", "nn"): 2e-3})
+    assert model.null_trim(shifted, MATCHED, "i", 958e6) == pytest.approx(-2e-3, rel=0.03)
+
+
+def test_im2_grows_with_the_square_of_the_tones():
+    shifted = condition({("i", name): 2e-3 for name in HALF_P})
+    low = abs(model.im2(shifted, MATCHED, 958e6, -30)["i"])
+    high = abs(model.im2(shifted, MATCHED, 958e6, -20)["i"])
+    assert high / low == pytest.approx(10, rel=1e-6)
+    assert model.iip2_dbm(shifted, MATCHED, 958e6, -30)["i"] == pytest.approx(
+        model.iip2_dbm(shifted, MATCHED, 958e6, -20)["i"])
+
+
+def test_embedded_pole_of_the_drain():
+    plain = condition(zin=0.0)
+    path = model.paths(plain, "i", 0.0)["pp"]
+    charge = path["ra"] + path["rm"]
+    pole = (model.DUTY / charge + model.DUTY / (path["rb"] + path["rm"])) / (2 * math.pi * path["cm"])
+    near = model.quad_response(plain, "i", 0.0, 1e3, 1.0)[1]["p"]
+    far = model.quad_response(plain, "i", 0.0, 30e6, 1.0)[1]["p"]
+    assert abs(far) / abs(near) == pytest.approx(1 / abs(1 + 1j * 30e6 / pole), rel=1e-3)
+
+
+def test_a_larger_cm_rejects_more():
+    small = model.rejection_db(condition(cm=60e-12), MATCHED, 958e6)["i"]
+    large = model.rejection_db(condition(cm=100e-12), MATCHED, 958e6)["i"]
+    assert large > small + 2
+
+
+def test_search_picks_the_code_at_the_null():
+    shifted = condition({("i", name): 10 * 0.35e-3 for name in HALF_P})
+    code, looked = model.search(shifted, "i", 958e6, MATCHED)
+    assert code == 74
+    assert {0, 64, 127} <= set(looked)
+    shifted = condition({("i", name): -5.4 * 0.35e-3 for name in HALF_P})
+    assert model.search(shifted, "i", 958e6, MATCHED)[0] == 59
+
+
+def test_search_fails_when_the_null_lies_outside_the_span():
+    shifted = condition({("i", name): 0.05 for name in HALF_P})
+    with pytest.raises(model.ModelError):
+        model.search(shifted, "i", 958e6, MATCHED)
