@@ -1,0 +1,3 @@
+module silent;
+    initial $finish;
+endmodule
