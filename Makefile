@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 KIT := build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
 CROSSED_KIT := build/kit/ss_rclow.spice build/kit/ff_rchigh.spice build/kit/sf.spice build/kit/fs.spice
 
-.PHONY: all setup netlist kit layout merged blocks crossed whole whole_mismatch test plots layout_plot clean
+.PHONY: all setup netlist kit layout merged blocks crossed whole whole_mismatch logic test plots layout_plot clean
 
 all: netlist kit
 
@@ -117,6 +117,11 @@ whole: setup netlist layout merged
 # short mismatch benches
 whole_mismatch: setup netlist layout merged
 	signoff sim signoff/devrix.toml whole --corner tt_1v80_27c --samples 3
+
+# control logic: the Icarus bench, then the stock flow on sky130hd
+logic: setup
+	SIGNOFF_DIR=$(CURDIR)/build/logic_sim $(PYTHON) -m devrix.logic_sim
+	SIGNOFF_DIR=$(CURDIR)/build/logic_flow $(PYTHON) -m devrix.logic_flow
 
 # unit tests, then every sign-off configuration; SIGNOFF FAIL fails the target
 test: setup netlist layout merged
