@@ -192,8 +192,9 @@ def im2(condition, trim, f_lo, tone_dbm):
     """Signed IM2 at 2 MHz of each output (V) for two blocker tones of tone_dbm each.
 
     The square-law term of a set-A switch is -beta/2 (v_rf^2 - v_a^2) while its channel conducts,
-    with the a-node at Rm / (Ra + Rm) of the RF node at RF. The low-frequency currents of the four
-    switches on an RF node must sum to zero there, because the node has no other path at 2 MHz.
+    with the a-node at Rm / (Ra + Rm) of the RF node at RF. At 2 MHz each switch is its mean
+    conductance into an a-node that set B drains into the TIA beside Rm and Cm, and the currents of
+    the four switches on an RF node sum to zero, because the node has no other path at 2 MHz.
     """
     emf = emf_of(tone_dbm)
     amplitudes = [abs(rf_voltage(condition, trim, f_lo, offset)) * emf / 2 for offset in BLOCKERS]
@@ -206,15 +207,20 @@ def im2(condition, trim, f_lo, tone_dbm):
                 through = path["rm"] / (path["ra"] + path["rm"])
                 path["square"] = -0.5 * path["beta"] * path["on"] * (1 - through ** 2) * beat
                 every[other, name] = path
-        zin = interpolate(condition["tia"]["frequency"], condition["tia"][quad]["zin"], IM2_OFFSET) / 2
+        for (other, name), path in every.items():
+            zin = interpolate(condition["tia"]["frequency"], condition["tia"][other]["zin"], IM2_OFFSET) / 2
+            drain = DUTY / drain_resistance(path, zin)
+            shunt = 1 / (path["rm"] + 1 / (2j * math.pi * IM2_OFFSET * path["cm"]))
+            path["to_tia"] = drain / (drain + shunt)
+            path["loaded"] = 1 + path["conductance"] / (drain + shunt)
         into_tia = {"p": 0j, "n": 0j}
         for name in PATHS:
             path = every[quad, name]
             node = [item for item in every.values() if item["rf"] == path["rf"]]
-            share = path["conductance"] / sum(item["conductance"] for item in node)
-            injected = path["square"] - share * sum(item["square"] for item in node)
-            drain = DUTY / drain_resistance(path, zin)
-            into_tia[path["side"]] += injected * drain / (2j * math.pi * IM2_OFFSET * path["cm"] + drain)
+            v_node = -sum(item["square"] / item["loaded"] for item in node) / sum(
+                item["conductance"] / item["loaded"] for item in node)
+            through = (path["conductance"] * v_node + path["square"]) / path["loaded"]
+            into_tia[path["side"]] += through * path["to_tia"]
         result[quad] = tia_output(condition, quad, IM2_OFFSET, into_tia)
     return result
 
