@@ -1,4 +1,4 @@
-"""DSB noise figure estimate from two .noise runs, joined by the mixer's conversion and folding factors.
+"""DSB noise figure estimate from two .noise runs, joined by the model's conversion and the folding factors.
 
 ngspice has no periodic noise analysis, so the LNA (loaded by the quad's RF input with one set-A phase
 held on) and the TIA (fed through one path with set B held on) are run apart and joined here.
@@ -8,13 +8,11 @@ import math
 import os
 import sys
 
-from devrix import spectrum
+from devrix import blocks, model, spectrum
 from devrix.chain import SimulationError, read_printed, run_deck
 
 BOLTZMANN = 1.380649e-23
 SOURCE_RESISTANCE = 100.0
-CONVERSION = math.sqrt(2) / math.pi     # baseband over RF current of a 25% mixer, each output
-DUTY = 0.25
 BASEBAND = 2e6
 F_LO = 958e6
 HARMONICS = (3, 5, 7)
@@ -33,31 +31,24 @@ def conversion_fold(order):
     return (math.sin(order * math.pi / 4) / (order * first)) ** 2
 
 
-def embedded_pole(cm, r_series):
-    """The a-node drains into the TIA a quarter of the period, through Rm and set B."""
-    return DUTY / (2 * math.pi * cm * r_series)
-
-
-def combine(lna, tia, temperature):
-    """NF_dsb and chain gain from the two runs.
+def combine(lna, tia, temperature, conversion):
+    """NF_dsb and chain gain from the two runs, converted by the model.
 
     lna: onoise (V^2/Hz at the RF nodes, differential) at f_lo + 2 MHz, harmonics (the same at
-         n f_lo + 2 MHz for each odd n), rf_gain (RF node over port voltage), rf_current (current
-         into one RF node over the differential port voltage) and port (port over source EMF).
-    tia: onoise (V^2/Hz at the outputs at 2 MHz), transimpedance (differential output over the
-         current into one input, the other taking its negative), cm and r_series of the held path.
-
-    The conversion is that of an ideal 25% mixer with the embedded pole. The charge that the second
-    switch set shares back into the RF node is left out, so the chain gain reads high.
+         n f_lo + 2 MHz for each odd n), rf_gain (RF node over port voltage) and port (port over
+         source EMF), with the quads held in one phase.
+    tia: onoise (V^2/Hz at the outputs at 2 MHz).
+    conversion: the model's gain (baseband over port voltage at 2 MHz) and rf_gain (RF node over
+         port voltage), with the mixers switching. The LNA's own noise reaches the RF nodes through
+         the same impedance as the signal, so it is scaled from the held quads' load to the model's.
     """
     kt4 = 4 * BOLTZMANN * (temperature + 273.15)
-    pole = embedded_pole(tia["cm"], tia["r_series"])
-    filtering = 1 / abs(complex(1, BASEBAND / pole))
-    gain = abs(lna["rf_current"]) * CONVERSION * filtering * abs(tia["transimpedance"])
-    to_baseband = gain / abs(lna["rf_gain"])
+    gain = abs(conversion["gain"])
+    to_baseband = gain / abs(conversion["rf_gain"])
+    loading = abs(conversion["rf_gain"]) / abs(lna["rf_gain"])
 
-    source = 2 * kt4 * SOURCE_RESISTANCE * (abs(lna["port"]) * abs(lna["rf_gain"]) * to_baseband) ** 2
-    front = 2 * lna["onoise"] * to_baseband ** 2
+    source = 2 * kt4 * SOURCE_RESISTANCE * (abs(lna["port"]) * gain) ** 2
+    front = 2 * lna["onoise"] * (loading * to_baseband) ** 2
     folded = sum(2 * conversion_fold(order) * lna["harmonics"][order] * to_baseband ** 2 for order in HARMONICS)
     total = front + folded + tia["onoise"]
     if source <= 0 or total < source * (1 - 1e-9):
@@ -66,8 +57,19 @@ def combine(lna, tia, temperature):
         "nf_dsb_db": 10 * math.log10(total / source),
         "nf_lna_db": 10 * math.log10(front / source),
         "noise_chain_gain_db": 20 * math.log10(gain),
-        "embedded_pole_mhz": pole / 1e6,
     }
+
+
+def model_conversion(folder, header, netlist, temperature, supply):
+    """Gain and RF node voltage per port volt at the wanted tone, from the model at this corner."""
+    conditions = [("corner", temperature, supply)]
+    run_deck(blocks.deck(header, netlist, conditions), folder, "blocks", minutes=20)
+    run_deck(blocks.lna_deck(header, netlist, conditions), folder, "lna", minutes=5)
+    condition = blocks.read_condition(os.path.join(folder, "corner"))
+    mid = {quad: float(condition["ladders"][quad][64]) for quad in model.QUAD_PHASE}
+    port = model.port_voltage(condition, F_LO, BASEBAND)
+    return {"gain": model.baseband(condition, mid, F_LO, BASEBAND)["i"] / port,
+            "rf_gain": model.rf_voltage(condition, mid, F_LO, BASEBAND) / port}
 
 
 LNA_DECK = """devrix noise, lna with coils and tank into the quads' rf input
@@ -87,12 +89,10 @@ rsrc_p src_p rf_p 50
 rsrc_n src_n rf_n 50
 xfront rf_p rf_n dp dn ib vdd 0 lna_input
 xload dp dn rfp rfn vdd lna_load
-vsense_p rfp rfp_q 0
-vsense_n rfn rfn_q 0
-xquad_i rfp_q rfn_q 0 0 on off on off off off bb_ip bb_in 0 efp_quad
-xquad_q rfp_q rfn_q 0 0 off off off off off off bb_qp bb_qn 0 efp_quad
-rdc_p rfp_q vcm 10k
-rdc_n rfn_q vcm 10k
+xquad_i rfp rfn 0 0 on off on off off off bb_ip bb_in 0 efp_quad
+xquad_q rfp rfn 0 0 off off off off off off bb_qp bb_qn 0 efp_quad
+rdc_p rfp vcm 10k
+rdc_n rfn vcm 10k
 vbb_ip bb_ip vcm 0
 vbb_in bb_in vcm 0
 vbb_qp bb_qp vcm 0
@@ -103,9 +103,8 @@ set num_threads=1
 op
 ac lin 1 {wanted} {wanted}
 let rf_gain = (v(rfp) - v(rfn)) / (v(rf_p) - v(rf_n))
-let rf_current = i(vsense_p) / (v(rf_p) - v(rf_n))
 let port = (v(rf_p) - v(rf_n)) / (v(src_p) - v(src_n))
-print real(rf_gain) imag(rf_gain) real(rf_current) imag(rf_current) real(port) imag(port)
+print real(rf_gain) imag(rf_gain) real(port) imag(port)
 .endc
 .end
 """
@@ -128,9 +127,6 @@ xtia in_p in_n out_p out_n vcm ib vdd 0 tia
 cl_p out_p 0 2p
 cl_n out_n 0 2p
 rl out_p out_n 20k
-xprobe rf_p rf_n 0 0 off off off off off on probe_p probe_n 0 efp_quad
-vprobe probe_p vcm dc 0 ac 1
-rprobe_n probe_n vcm 1k
 .control
 set num_threads=1
 noise v(out_p, out_n) iin lin 2 {baseband} {baseband_next}
@@ -143,18 +139,10 @@ set pair_source = "$&pair_source_v"
 op
 let settled_error_mv = 1000 * abs(v(xtia.xamp.cs) - $pair_source)
 print settled_error_mv
-ac lin 1 {baseband} {baseband}
-let transimpedance = (v(out_p) - v(out_n)) / 1
-print real(transimpedance) imag(transimpedance)
-ac lin 1 100k 100k
-let low = -1 / i(vprobe)
-print real(low) imag(low)
-ac lin 1 500meg 500meg
-let high = -1 / i(vprobe)
-print real(high) imag(high)
 .endc
 .end
 """
+
 
 def noise_block(frequency, index):
     return (f"noise v(rfp, rfn) vsrc lin 2 {frequency:.10g} {frequency + 1e3:.10g}\n"
@@ -172,7 +160,6 @@ def measure(folder, header, netlist):
     value = lambda name: read_printed(text, name)
     lna = {
         "rf_gain": complex(value("real(rf_gain)"), value("imag(rf_gain)")),
-        "rf_current": complex(value("real(rf_current)"), value("imag(rf_current)")),
         "port": complex(value("real(port)"), value("imag(port)")),
         "onoise": value("onoise_0") ** 2,
         "harmonics": {order: value(f"onoise_{index + 1}") ** 2 for index, order in enumerate(HARMONICS)},
@@ -181,13 +168,8 @@ def measure(folder, header, netlist):
     text = run_deck(TIA_DECK.format(header=header, netlist=netlist, root=ROOT, baseband=BASEBAND,
                                     baseband_next=BASEBAND + 1e3), folder, "tia_noise")
     value = lambda name: read_printed(text, name)
-    low = complex(value("real(low)"), value("imag(low)"))
-    high = complex(value("real(high)"), value("imag(high)"))
     tia = {
-        "transimpedance": complex(value("real(transimpedance)"), value("imag(transimpedance)")),
         "onoise": value("tia_onoise") ** 2,
-        "cm": -1 / (2 * math.pi * 100e3 * low.imag),
-        "r_series": high.real,
         "pair_source_v": value("pair_source_v"),
         "settled_error_mv": value("settled_error_mv"),
     }
@@ -201,11 +183,19 @@ def main():
     if not header or not netlist:
         print("noise: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit and the cells", file=sys.stderr)
         return 1
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    try:
+        temperature, supply = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"noise: the corner's temperature and supply must be set: {error}", file=sys.stderr)
+        return 1
 
     def rows():
         lna, tia = measure(folder, header, netlist)
-        figures = combine(lna, tia, temperature)
+        try:
+            conversion = model_conversion(folder, header, netlist, temperature, supply)
+        except model.ModelError as error:
+            raise NoiseError(str(error)) from error
+        figures = combine(lna, tia, temperature, conversion)
         figures["pair_source_v"] = tia["pair_source_v"]
         figures["settled_error_mv"] = tia["settled_error_mv"]
         return list(figures.items())
