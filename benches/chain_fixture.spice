@@ -1,4 +1,4 @@
-* devrix chain fixture: supplies, references, lo, trim code 64, next-stage load
+* devrix chain fixture: supplies, references, lo, trim codes, next-stage load
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -22,22 +22,35 @@ rlo90 lo90_src lo90 50
 rlo180 lo180_src lo180 50
 rlo270 lo270_src lo270 50
 
-* trim codes at mid scale, through 1 kohm
-vone one 0 {vdd}
-rti6 one ti6 1k
-rtq6 one tq6 1k
-rti5 0 ti5 1k
-rtq5 0 tq5 1k
-rti4 0 ti4 1k
-rtq4 0 tq4 1k
-rti3 0 ti3 1k
-rtq3 0 tq3 1k
-rti2 0 ti2 1k
-rtq2 0 tq2 1k
-rti1 0 ti1 1k
-rtq1 0 tq1 1k
-rti0 0 ti0 1k
-rtq0 0 tq0 1k
+* trim codes from the deck's code_i and code_q, each bit through 1 kohm
+vti6 ti6_set 0 {vdd*(floor(code_i/64)-2*floor(code_i/128))}
+vtq6 tq6_set 0 {vdd*(floor(code_q/64)-2*floor(code_q/128))}
+vti5 ti5_set 0 {vdd*(floor(code_i/32)-2*floor(code_i/64))}
+vtq5 tq5_set 0 {vdd*(floor(code_q/32)-2*floor(code_q/64))}
+vti4 ti4_set 0 {vdd*(floor(code_i/16)-2*floor(code_i/32))}
+vtq4 tq4_set 0 {vdd*(floor(code_q/16)-2*floor(code_q/32))}
+vti3 ti3_set 0 {vdd*(floor(code_i/8)-2*floor(code_i/16))}
+vtq3 tq3_set 0 {vdd*(floor(code_q/8)-2*floor(code_q/16))}
+vti2 ti2_set 0 {vdd*(floor(code_i/4)-2*floor(code_i/8))}
+vtq2 tq2_set 0 {vdd*(floor(code_q/4)-2*floor(code_q/8))}
+vti1 ti1_set 0 {vdd*(floor(code_i/2)-2*floor(code_i/4))}
+vtq1 tq1_set 0 {vdd*(floor(code_q/2)-2*floor(code_q/4))}
+vti0 ti0_set 0 {vdd*(floor(code_i/1)-2*floor(code_i/2))}
+vtq0 tq0_set 0 {vdd*(floor(code_q/1)-2*floor(code_q/2))}
+rti6 ti6_set ti6 1k
+rtq6 tq6_set tq6 1k
+rti5 ti5_set ti5 1k
+rtq5 tq5_set tq5 1k
+rti4 ti4_set ti4 1k
+rtq4 tq4_set tq4 1k
+rti3 ti3_set ti3 1k
+rtq3 tq3_set tq3 1k
+rti2 ti2_set ti2 1k
+rtq2 tq2_set tq2 1k
+rti1 ti1_set ti1 1k
+rtq1 tq1_set tq1 1k
+rti0 ti0_set ti0 1k
+rtq0 tq0_set tq0 1k
 
 xdut rf_p rf_n lo0 lo90 lo180 lo270
 + ti6 ti5 ti4 ti3 ti2 ti1 ti0 tq6 tq5 tq4 tq3 tq2 tq1 tq0

@@ -12,6 +12,8 @@ devrix desense, wanted tone alone and then with a -25 dBm cw blocker at 45 MHz b
 .param t_blocker=1u
 .param emf=4m
 .param edge=40p
+.param code_i=64
+.param code_q=64
 
 .include benches/chain_fixture.spice
 

@@ -12,6 +12,8 @@ devrix whole chain, wanted and transmit tones with s11 probes
 .param f_edge={f_lo > 942e6 ? 925e6 : 960e6}
 .param emf=4m
 .param edge=40p
+.param code_i=64
+.param code_q=64
 
 .include benches/chain_fixture.spice
 
