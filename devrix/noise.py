@@ -6,11 +6,10 @@ held on) and the TIA (fed through one path with set B held on) are run apart and
 
 import math
 import os
-import re
-import subprocess
 import sys
 
 from devrix import spectrum
+from devrix.chain import SimulationError, read_printed, run_deck
 
 BOLTZMANN = 1.380649e-23
 SOURCE_RESISTANCE = 100.0
@@ -23,8 +22,7 @@ HARMONICS = (3, 5, 7)
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
-class NoiseError(spectrum.MeasurementError):
-    pass
+NoiseError = SimulationError
 
 
 def conversion_fold(order):
@@ -157,32 +155,6 @@ print real(high) imag(high)
 .endc
 .end
 """
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def read_printed(text, name):
-    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", text, re.MULTILINE)
-    if not match:
-        raise NoiseError(f"ngspice printed no {name}")
-    return float(match.group(1))
-
-
-def run_deck(deck, folder, name):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=1800)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise NoiseError(f"ngspice did not finish {name}: {error}") from error
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|simulation interrupted|aborted", result.stdout + result.stderr,
-                                           re.MULTILINE | re.IGNORECASE):
-        raise NoiseError(f"ngspice failed on {name}, see {name}.log")
-    return result.stdout
-
 
 def noise_block(frequency, index):
     return (f"noise v(rfp, rfn) vsrc lin 2 {frequency:.10g} {frequency + 1e3:.10g}\n"
