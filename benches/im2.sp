@@ -1,0 +1,40 @@
+devrix two-tone im2, blockers at 45 and 43 MHz below the lo, no wanted tone
+
+.include spice/coils.spice
+.include spice/tia.spice
+.include spice/devrix.spice
+
+.param f_lo=958e6
+.param t_lo={1/f_lo}
+.param f_far={f_lo-45e6}
+.param f_near={f_lo-43e6}
+.param tone_dbm=-28
+.param edge=40p
+.param code_i=64
+.param code_q=64
+
+* available power from the 100 ohm differential source is emf^2 / (8 * 100 ohm) for a peak emf,
+* so -28 dBm a tone takes 35.6 mV
+.param emf={sqrt(800*pow(10, tone_dbm/10-3))}
+
+.include benches/chain_fixture.spice
+
+* rf port, 2 x 50 ohm at 0 V dc, one source per tone and half
+vfar_p src_p t1_p sin(0 {emf/2} {f_far})
+vnear_p t1_p 0 sin(0 {emf/2} {f_near})
+vfar_n src_n t1_n sin(0 {-emf/2} {f_far})
+vnear_n t1_n 0 sin(0 {-emf/2} {f_near})
+rsrc_p src_p rf_p 50
+rsrc_n src_n rf_n 50
+
+.save v(flo) v(rf_p) v(rf_n) v(src_p) v(src_n) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+tran 10p 1u 0.49u 20p
+wrdata im2.dat v(flo) v(rf_p) v(rf_n) v(src_p) v(src_n) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
+.endc
+.end

@@ -1,0 +1,125 @@
+"""Second-order intermodulation at 2 MHz from two blockers at the transmit offset, and the trim null."""
+
+import math
+import os
+import sys
+
+from devrix import spectrum, tones
+
+FAR_OFFSET = tones.TX_OFFSET
+NEAR_OFFSET = FAR_OFFSET + 2e6
+BEAT = NEAR_OFFSET - FAR_OFFSET
+SOURCE_RESISTANCE = 100.0
+COLUMNS = ("time", "flo", "rf_p", "rf_n", "src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn")
+
+
+def window_start(data):
+    return data["time"][-1] - tones.WINDOW
+
+
+def f_lo_of(data):
+    return tones.round_to_grid(data["flo"][0] * 1e9)
+
+
+def rf_tones(f_lo):
+    return sorted({f_lo + FAR_OFFSET, f_lo + NEAR_OFFSET} | set(tones.lo_harmonics(f_lo)))
+
+
+def baseband_tones(f_lo):
+    """The beat, both blockers after the mixer with their second- and third-order products, and the LO ripple."""
+    far, near = -FAR_OFFSET, -NEAR_OFFSET
+    products = {BEAT, far, near, far + near, 2 * far, 2 * near, 2 * near - far, 2 * far - near}
+    return sorted(products | set(tones.lo_harmonics(f_lo)))
+
+
+def blockers(data):
+    """Port amplitude (V, differential) and available power (dBm) of the far and near blockers."""
+    f_lo = f_lo_of(data)
+    start = window_start(data)
+    time = data["time"]
+    frequencies = rf_tones(f_lo)
+    port = spectrum.tone_phasors(time, data["rf_p"] - data["rf_n"], frequencies, start, tones.WINDOW)
+    port = dict(zip(frequencies, port))
+    emf = spectrum.tone_phasors(time, data["src_p"] - data["src_n"], [f_lo + FAR_OFFSET, f_lo + NEAR_OFFSET],
+                                start, tones.WINDOW)
+    result = {}
+    for name, offset, source in (("far", FAR_OFFSET, emf[0]), ("near", NEAR_OFFSET, emf[1])):
+        power = abs(source) ** 2 / (8 * SOURCE_RESISTANCE)
+        if power <= 0:
+            raise spectrum.MeasurementError(f"no {name} blocker at the source")
+        result[name] = {"port": port[f_lo + offset], "dbm": 10 * math.log10(power / 1e-3)}
+    return result
+
+
+def beat(data):
+    """Unit phasor of the 2 MHz beat that the two port tones make, x^2 taking a_near conj(a_far)."""
+    found = blockers(data)
+    product = found["near"]["port"] * found["far"]["port"].conjugate()
+    if product == 0:
+        raise spectrum.MeasurementError("no blocker at the port")
+    return product / abs(product)
+
+
+def signed_im2(data):
+    """Complex IM2 (V) at 2 MHz of each differential output, with the phase of the port's beat taken out."""
+    reference = beat(data)
+    frequencies = baseband_tones(f_lo_of(data))
+    result = {}
+    for channel in ("i", "q"):
+        differential = data[f"bb_{channel}p"] - data[f"bb_{channel}n"]
+        fit = spectrum.tone_phasors(data["time"], differential, frequencies, window_start(data), tones.WINDOW)
+        result[channel] = fit[frequencies.index(BEAT)] / reference
+    return result
+
+
+def above_floor_db(im2, floor):
+    """How far an IM2 lies above the floor's, in dB."""
+    if abs(floor) == 0:
+        raise spectrum.MeasurementError("a floor of zero says nothing of the run")
+    return spectrum.db(abs(im2) / abs(floor))
+
+
+def null_code(code_a, im2_a, code_b, im2_b, resolution):
+    """Code of the IM2 null between two runs of one channel, from their signed IM2.
+
+    Both phasors are projected onto the line through them, and the code is interpolated linearly to
+    where the projection crosses zero. Fails when both lie on the same side of the null, or when they
+    differ by no more than the resolution (the code-64 floor, say).
+    """
+    if code_a == code_b:
+        raise spectrum.MeasurementError("two runs at one code give no slope")
+    step = complex(im2_b) - complex(im2_a)
+    if abs(step) <= resolution:
+        raise spectrum.MeasurementError(f"the IM2 of codes {code_a} and {code_b} differ by {abs(step):.3g} V, "
+                                        f"within the resolution of {resolution:.3g} V")
+    direction = step / abs(step)
+    along_a = (complex(im2_a) * direction.conjugate()).real
+    along_b = (complex(im2_b) * direction.conjugate()).real
+    if along_a > 0 or along_b < 0:
+        raise spectrum.MeasurementError(f"codes {code_a} and {code_b} lie on the same side of the null")
+    return code_a + (code_b - code_a) * (-along_a) / (along_b - along_a)
+
+
+def figures(data):
+    result = []
+    for channel, value in signed_im2(data).items():
+        result.append((f"im2_{channel}_mv", 1e3 * abs(value)))
+        result.append((f"im2_{channel}_real_mv", 1e3 * value.real))
+        result.append((f"im2_{channel}_imag_mv", 1e3 * value.imag))
+    for name, blocker in blockers(data).items():
+        result.append((f"{name}_port_mv", 1e3 * abs(blocker["port"])))
+        result.append((f"{name}_available_dbm", blocker["dbm"]))
+    return result
+
+
+def read(path):
+    return spectrum.read_columns(path, COLUMNS)
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "im2.dat")
+    return spectrum.report("im2", lambda: figures(read(path)))
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

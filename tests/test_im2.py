@@ -1,0 +1,136 @@
+import cmath
+import math
+
+import numpy as np
+import pytest
+
+from devrix import im2, spectrum
+from tests.test_spectrum import uneven_time
+
+F_LO = 958e6
+FAR = F_LO + im2.FAR_OFFSET
+NEAR = F_LO + im2.NEAR_OFFSET
+IMPEDANCE = {FAR: 80 + 20j, NEAR: 120 - 10j}
+
+
+def synthetic_run(emf_far=35.6e-3, emf_near=20e-3, square_i=2.0, square_q=-0.5, phase_far=0.3, phase_near=-1.1):
+    """Port tones through a 2 x 50 ohm source, and outputs that square the port voltage with a known factor."""
+    time = uneven_time(0.49e-6, 1e-6)
+    source = np.zeros_like(time)
+    port = np.zeros_like(time)
+    for frequency, emf, phase in ((FAR, emf_far, phase_far), (NEAR, emf_near, phase_near)):
+        tone = emf * cmath.exp(1j * phase) * np.exp(2j * math.pi * frequency * time)
+        source += np.real(tone)
+        port += np.real(tone * IMPEDANCE[frequency] / (IMPEDANCE[frequency] + 100.0))
+    ripple = 5e-3 * np.cos(2 * math.pi * F_LO * time)
+    leak = 3e-3 * np.cos(2 * math.pi * 45e6 * time + 0.4) + 2e-3 * np.cos(2 * math.pi * 43e6 * time)
+    data = {"time": time, "flo": np.full_like(time, F_LO / 1e9),
+            "rf_p": 0.9 + port / 2, "rf_n": 0.9 - port / 2, "src_p": source / 2, "src_n": -source / 2}
+    for channel, square in (("i", square_i), ("q", square_q)):
+        differential = square * port ** 2 + ripple + leak + 1e-3
+        data[f"bb_{channel}p"] = 0.5 + differential / 2
+        data[f"bb_{channel}n"] = 0.5 - differential / 2
+    return data
+
+
+def port_amplitude(emf, frequency):
+    return emf * abs(IMPEDANCE[frequency] / (IMPEDANCE[frequency] + 100.0))
+
+
+def test_known_quadratic_each_channel():
+    result = im2.signed_im2(synthetic_run())
+    beat = port_amplitude(35.6e-3, FAR) * port_amplitude(20e-3, NEAR)
+    assert result["i"].real == pytest.approx(2.0 * beat, rel=0.01)
+    assert result["q"].real == pytest.approx(-0.5 * beat, rel=0.01)
+    assert abs(result["i"].imag) < 0.01 * abs(result["i"])
+    assert abs(result["q"].imag) < 0.01 * abs(result["q"])
+
+
+def test_sign_follows_the_quadratic_not_the_tone_phases():
+    first = im2.signed_im2(synthetic_run(square_i=2.0, square_q=-0.5, phase_far=0.3, phase_near=-1.1))
+    second = im2.signed_im2(synthetic_run(square_i=-0.5, square_q=2.0, phase_far=2.0, phase_near=0.7))
+    assert first["i"].real > 0 > second["i"].real
+    assert first["q"].real < 0 < second["q"].real
+    assert first["i"] == pytest.approx(-4 * second["i"], rel=0.01)
+    assert first["q"] == pytest.approx(-0.25 * second["q"], rel=0.01)
+
+
+def test_blocker_levels():
+    found = im2.blockers(synthetic_run(emf_far=35.6e-3, emf_near=20e-3))
+    assert found["far"]["dbm"] == pytest.approx(-28.0, abs=0.01)
+    assert found["near"]["dbm"] == pytest.approx(10 * math.log10(20e-3 ** 2 / 800 / 1e-3), abs=0.01)
+    assert abs(found["far"]["port"]) == pytest.approx(port_amplitude(35.6e-3, FAR), rel=1e-3)
+    assert abs(found["near"]["port"]) == pytest.approx(port_amplitude(20e-3, NEAR), rel=1e-3)
+
+
+def test_figures_in_millivolts():
+    rows = dict(im2.figures(synthetic_run()))
+    beat = port_amplitude(35.6e-3, FAR) * port_amplitude(20e-3, NEAR)
+    assert rows["im2_i_mv"] == pytest.approx(1e3 * 2.0 * beat, rel=0.01)
+    assert rows["im2_q_real_mv"] == pytest.approx(-1e3 * 0.5 * beat, rel=0.01)
+    assert rows["far_port_mv"] == pytest.approx(1e3 * port_amplitude(35.6e-3, FAR), rel=1e-3)
+    assert rows["far_available_dbm"] == pytest.approx(-28.0, abs=0.01)
+
+
+def line(code, null, slope=2e-5, angle=0.6, offset=1e-6):
+    """IM2 against code: a straight line through the null, rotated, with a small part across it."""
+    return cmath.exp(1j * angle) * complex(slope * (code - null), offset)
+
+
+def test_null_code_in_both_orders():
+    for null in (70.25, 20.0):
+        assert im2.null_code(0, line(0, null), 127, line(127, null), 1e-6) == pytest.approx(null, abs=1e-9)
+        assert im2.null_code(127, line(127, null), 0, line(0, null), 1e-6) == pytest.approx(null, abs=1e-9)
+    assert im2.null_code(0, line(0, 50, slope=-3e-5), 127, line(127, 50, slope=-3e-5), 1e-6) == pytest.approx(50)
+
+
+def test_null_code_outside_the_codes_fails():
+    with pytest.raises(spectrum.MeasurementError, match="same side"):
+        im2.null_code(0, line(0, 140.0), 127, line(127, 140.0), 1e-6)
+    with pytest.raises(spectrum.MeasurementError, match="same side"):
+        im2.null_code(0, line(0, -5.0), 127, line(127, -5.0), 1e-6)
+
+
+def test_null_code_too_close_to_tell_fails():
+    with pytest.raises(spectrum.MeasurementError, match="resolution"):
+        im2.null_code(0, line(0, 64, slope=1e-9), 127, line(127, 64, slope=1e-9), 1e-6)
+    with pytest.raises(spectrum.MeasurementError, match="one code"):
+        im2.null_code(64, 1e-6, 64, -1e-6, 0.0)
+
+
+def test_above_floor():
+    assert im2.above_floor_db(-1e-3 + 0j, 1e-5j) == pytest.approx(40.0)
+    with pytest.raises(spectrum.MeasurementError):
+        im2.above_floor_db(1e-3, 0.0)
+
+
+def write_run(path, data, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*(data[name] for name in columns)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    path = tmp_path / "im2.dat"
+    data = synthetic_run()
+    write_run(path, data, [name for name in im2.COLUMNS if name != "bb_qn"])
+    assert im2.main(["im2", str(path)]) == 1
+    assert "no column bb_qn" in capsys.readouterr().err
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    path = tmp_path / "im2.dat"
+    path.write_text(" ".join(im2.COLUMNS) + "\n" + " ".join(["1e-9"] * 9) + " x\n")
+    assert im2.main(["im2", str(path)]) == 1
+    assert "not numbers" in capsys.readouterr().err
+    assert im2.main(["im2", str(tmp_path / "none.dat")]) == 1
+
+
+def test_short_run_fails(tmp_path, capsys):
+    path = tmp_path / "im2.dat"
+    data = synthetic_run()
+    keep = data["time"] > 0.8e-6
+    write_run(path, {name: values[keep] for name, values in data.items()}, im2.COLUMNS)
+    assert im2.main(["im2", str(path)]) == 1
+    assert "window" in capsys.readouterr().err
