@@ -67,7 +67,11 @@ def header_parameters(path):
 
 
 def compose(deck_path, header, netlist, settings=None):
-    """The deck under the header and netlist, with its includes made absolute and settings in place."""
+    """The deck under the header and netlist, with its includes made absolute and settings in place.
+
+    A parameter that the header sets (vdd, f_lo) is taken from the header, and the deck's own
+    definition of it is dropped, so that every parameter is defined once.
+    """
     settings = {name: _value(value) for name, value in (settings or {}).items()}
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
     try:

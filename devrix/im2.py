@@ -4,13 +4,14 @@ import math
 import os
 import sys
 
-from devrix import spectrum, tones
+from devrix import chain, spectrum, tones
 
 FAR_OFFSET = tones.TX_OFFSET
 NEAR_OFFSET = FAR_OFFSET + 2e6
 BEAT = NEAR_OFFSET - FAR_OFFSET
 SOURCE_RESISTANCE = 100.0
 COLUMNS = ("time", "flo", "rf_p", "rf_n", "src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn")
+DECK = os.path.join(chain.ROOT, "benches", "im2.sp")
 
 
 def window_start(data):
@@ -114,6 +115,14 @@ def figures(data):
 
 def read(path):
     return spectrum.read_columns(path, COLUMNS)
+
+
+def at_code(code, header, netlist, folder, minutes=30):
+    """Runs the bench with both quads at one code, in a folder of its own, and returns its data."""
+    if code != int(code) or not 0 <= code <= 127:
+        raise spectrum.MeasurementError(f"{code} is not a 7-bit code")
+    chain.run_bench(DECK, header, netlist, folder, {"code_i": int(code), "code_q": int(code)}, minutes)
+    return read(os.path.join(folder, "im2.dat"))
 
 
 def main(argv):

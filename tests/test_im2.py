@@ -134,3 +134,19 @@ def test_short_run_fails(tmp_path, capsys):
     write_run(path, {name: values[keep] for name, values in data.items()}, im2.COLUMNS)
     assert im2.main(["im2", str(path)]) == 1
     assert "window" in capsys.readouterr().err
+
+
+def test_at_code_sets_both_quads(tmp_path, monkeypatch):
+    asked = []
+
+    def run_bench(deck, header, netlist, folder, settings, minutes):
+        asked.append((deck, settings))
+        write_run(tmp_path / "im2.dat", synthetic_run(), im2.COLUMNS)
+
+    monkeypatch.setattr(im2.chain, "run_bench", run_bench)
+    data = im2.at_code(17, "header.spice", "cells.spice", str(tmp_path))
+    assert asked == [(im2.DECK, {"code_i": 17, "code_q": 17})]
+    assert set(im2.COLUMNS) <= set(data)
+    for code in (128, -1, 3.5):
+        with pytest.raises(spectrum.MeasurementError, match="7-bit"):
+            im2.at_code(code, "header.spice", "cells.spice", str(tmp_path))
