@@ -14,8 +14,8 @@ COLUMNS = ("time", "flo", "rf_p", "rf_n", "src_p", "src_n", "bb_ip", "bb_in", "b
 DECK = os.path.join(chain.ROOT, "benches", "im2.sp")
 
 
-def window_start(data):
-    return data["time"][-1] - tones.WINDOW
+def window_start(data, window=tones.WINDOW):
+    return data["time"][-1] - window
 
 
 def f_lo_of(data):
@@ -33,16 +33,16 @@ def baseband_tones(f_lo):
     return sorted(products | set(tones.lo_harmonics(f_lo)))
 
 
-def blockers(data):
+def blockers(data, window=tones.WINDOW):
     """Port amplitude (V, differential) and available power (dBm) of the far and near blockers."""
     f_lo = f_lo_of(data)
-    start = window_start(data)
+    start = window_start(data, window)
     time = data["time"]
     frequencies = rf_tones(f_lo)
-    port = spectrum.tone_phasors(time, data["rf_p"] - data["rf_n"], frequencies, start, tones.WINDOW)
+    port = spectrum.tone_phasors(time, data["rf_p"] - data["rf_n"], frequencies, start, window)
     port = dict(zip(frequencies, port))
     emf = spectrum.tone_phasors(time, data["src_p"] - data["src_n"], [f_lo + FAR_OFFSET, f_lo + NEAR_OFFSET],
-                                start, tones.WINDOW)
+                                start, window)
     result = {}
     for name, offset, source in (("far", FAR_OFFSET, emf[0]), ("near", NEAR_OFFSET, emf[1])):
         power = abs(source) ** 2 / (8 * SOURCE_RESISTANCE)
@@ -52,23 +52,26 @@ def blockers(data):
     return result
 
 
-def beat(data):
+def beat(data, window=tones.WINDOW):
     """Unit phasor of the 2 MHz beat that the two port tones make, x^2 taking a_near conj(a_far)."""
-    found = blockers(data)
+    found = blockers(data, window)
     product = found["near"]["port"] * found["far"]["port"].conjugate()
     if product == 0:
         raise spectrum.MeasurementError("no blocker at the port")
     return product / abs(product)
 
 
-def signed_im2(data):
-    """Complex IM2 (V) at 2 MHz of each differential output, with the phase of the port's beat taken out."""
-    reference = beat(data)
+def signed_im2(data, window=tones.WINDOW):
+    """Complex IM2 (V) at 2 MHz of each differential output, with the phase of the port's beat taken out.
+
+    Both are fitted over the last window of the run.
+    """
+    reference = beat(data, window)
     frequencies = baseband_tones(f_lo_of(data))
     result = {}
     for channel in ("i", "q"):
         differential = data[f"bb_{channel}p"] - data[f"bb_{channel}n"]
-        fit = spectrum.tone_phasors(data["time"], differential, frequencies, window_start(data), tones.WINDOW)
+        fit = spectrum.tone_phasors(data["time"], differential, frequencies, window_start(data, window), window)
         result[channel] = fit[frequencies.index(BEAT)] / reference
     return result
 

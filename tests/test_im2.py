@@ -13,9 +13,10 @@ NEAR = F_LO + im2.NEAR_OFFSET
 IMPEDANCE = {FAR: 80 + 20j, NEAR: 120 - 10j}
 
 
-def synthetic_run(emf_far=35.6e-3, emf_near=20e-3, square_i=2.0, square_q=-0.5, phase_far=0.3, phase_near=-1.1):
+def synthetic_run(emf_far=35.6e-3, emf_near=20e-3, square_i=2.0, square_q=-0.5, phase_far=0.3, phase_near=-1.1,
+                  start=0.49e-6, stop=1e-6):
     """Port tones through a 2 x 50 ohm source, and outputs that square the port voltage with a known factor."""
-    time = uneven_time(0.49e-6, 1e-6)
+    time = uneven_time(start, stop)
     source = np.zeros_like(time)
     port = np.zeros_like(time)
     for frequency, emf, phase in ((FAR, emf_far, phase_far), (NEAR, emf_near, phase_near)):
@@ -53,6 +54,15 @@ def test_sign_follows_the_quadratic_not_the_tone_phases():
     assert first["q"].real < 0 < second["q"].real
     assert first["i"] == pytest.approx(-4 * second["i"], rel=0.01)
     assert first["q"] == pytest.approx(-0.25 * second["q"], rel=0.01)
+
+
+def test_longer_window():
+    beat = port_amplitude(35.6e-3, FAR) * port_amplitude(20e-3, NEAR)
+    found = im2.signed_im2(synthetic_run(start=0.99e-6, stop=2e-6), window=1e-6)
+    assert found["i"] == pytest.approx(2.0 * beat, rel=0.01)
+    assert found["q"] == pytest.approx(-0.5 * beat, rel=0.01)
+    with pytest.raises(spectrum.MeasurementError, match="window"):
+        im2.signed_im2(synthetic_run(), window=1e-6)
 
 
 def test_blocker_levels():
