@@ -19,6 +19,15 @@ devrix two-tone im2, blockers at 45 and 43 MHz below the lo, no wanted tone
 
 .include benches/chain_fixture.spice
 
+* every switch gate starts near its settled low level, vg less its share of the 25% pulse,
+* because the coupling caps and bias resistors settle with a 0.2 us time constant, which left
+* several mV of 2 MHz content in the fit window
+.param gate_start={0.7-0.21*vdd}
+.ic v(xdut.xquad_i.gate_a_pp)={gate_start} v(xdut.xquad_i.gate_a_np)={gate_start} v(xdut.xquad_i.gate_a_pn)={gate_start} v(xdut.xquad_i.gate_a_nn)={gate_start}
++ v(xdut.xquad_i.gate_b_pp)={gate_start} v(xdut.xquad_i.gate_b_np)={gate_start} v(xdut.xquad_i.gate_b_pn)={gate_start} v(xdut.xquad_i.gate_b_nn)={gate_start}
+.ic v(xdut.xquad_q.gate_a_pp)={gate_start} v(xdut.xquad_q.gate_a_np)={gate_start} v(xdut.xquad_q.gate_a_pn)={gate_start} v(xdut.xquad_q.gate_a_nn)={gate_start}
++ v(xdut.xquad_q.gate_b_pp)={gate_start} v(xdut.xquad_q.gate_b_np)={gate_start} v(xdut.xquad_q.gate_b_pn)={gate_start} v(xdut.xquad_q.gate_b_nn)={gate_start}
+
 * rf port, 2 x 50 ohm at 0 V dc, one source per tone and half
 vfar_p src_p t1_p sin(0 {emf/2} {f_far})
 vnear_p t1_p 0 sin(0 {emf/2} {f_near})

@@ -1,7 +1,9 @@
 """Model of the receive chain: gain, transmit rejection and IM2, from block figures at one corner.
 
-Each quad is taken as four 25% paths on each RF node. A set-A switch charges its Cm through Rm in
-its own quarter of the LO period, and set B drains Cm into the TIA in the opposite quarter. The
+Each quad is taken as four paths on each RF node. A set-A switch charges its Cm through Rm in its
+own part of the LO period, and set B drains Cm into the TIA in the opposite part. Each part is
+the share of the period in which that gate is above its switch's threshold, from the gate's own
+LO waveform. The
 baseband state of a path is the voltage on its Cm, so the embedded filter, the RF input impedance
 that the LNA sees and the charge that set B shares back into the RF node all follow from one
 equation per path. IM2 comes from the conductance of each set-A switch, which the RF voltage on its
@@ -15,8 +17,6 @@ import math
 
 import numpy as np
 
-DUTY = 0.25
-FIRST_HARMONIC = math.sin(math.pi * DUTY) / math.pi
 SOURCE_RESISTANCE = 100.0
 WIRING_CAPACITANCE = 60e-15
 GATE_BIAS = 0.7
@@ -88,14 +88,14 @@ def paths(condition, quad, trim):
         bias = GATE_BIAS + (trim / 2 if half == "p" else -trim / 2)
         on, conductance_a = switch(waves[quad, f"gate_a_{name}"], bias, part["vt"], channel, part["beta"])
         slope_b = 1 / (part["ron_b"] * (GATE_B_MATCH - bb[quad][side] - threshold_b))
-        _, conductance_b = switch(waves[quad, f"gate_b_{name}"], GATE_BIAS, threshold_b, bb[quad][side], slope_b)
+        on_b, conductance_b = switch(waves[quad, f"gate_b_{name}"], GATE_BIAS, threshold_b, bb[quad][side], slope_b)
         if conductance_a <= 0 or conductance_b <= 0:
             raise ModelError(f"path {name} of quad {quad} never conducts")
         result[name] = {
             "rf": rf, "side": side, "half": half,
             "phase": QUAD_PHASE[quad][phase_input] * math.pi / 2,
-            "on": on, "beta": part["beta"], "conductance": conductance_a,
-            "ra": DUTY / conductance_a, "rb": DUTY / conductance_b,
+            "on": on, "on_b": on_b, "beta": part["beta"], "conductance": conductance_a,
+            "ra": on / conductance_a, "rb": on_b / conductance_b,
             "rm": part["rm"], "cm": part["cm"],
         }
     return result
@@ -105,12 +105,16 @@ def paths(condition, quad, trim):
 
 def drain_resistance(path, zin_single):
     """Rm and set B in series with the TIA input, which two paths share half the period each."""
-    return path["rb"] + path["rm"] + 2 * DUTY * zin_single
+    return path["rb"] + path["rm"] + 2 * path["on_b"] * zin_single
+
+
+def harmonic(duty):
+    return math.sin(math.pi * duty) / math.pi
 
 
 def cm_admittance(path, offset, zin_single):
     charge = path["ra"] + path["rm"]
-    return (2j * math.pi * offset * path["cm"] + DUTY / charge + DUTY / drain_resistance(path, zin_single))
+    return (2j * math.pi * offset * path["cm"] + path["on"] / charge + path["on_b"] / drain_resistance(path, zin_single))
 
 
 def node_voltage(path, v_rf_diff):
@@ -125,9 +129,10 @@ def quad_response(condition, quad, trim, offset, v_rf_diff):
     for path in paths(condition, quad, trim).values():
         charge = path["ra"] + path["rm"]
         v_node = node_voltage(path, v_rf_diff)
-        v_cm = FIRST_HARMONIC * np.exp(-1j * path["phase"]) * v_node / charge / cm_admittance(path, offset, zin)
-        into_rf[path["rf"]] += (DUTY * v_node - FIRST_HARMONIC * np.exp(1j * path["phase"]) * v_cm) / charge
-        into_tia[path["side"]] += DUTY * v_cm / drain_resistance(path, zin)
+        first = harmonic(path["on"])
+        v_cm = first * np.exp(-1j * path["phase"]) * v_node / charge / cm_admittance(path, offset, zin)
+        into_rf[path["rf"]] += (path["on"] * v_node - first * np.exp(1j * path["phase"]) * v_cm) / charge
+        into_tia[path["side"]] += path["on_b"] * v_cm / drain_resistance(path, zin)
     return into_rf, into_tia
 
 
@@ -209,7 +214,7 @@ def im2(condition, trim, f_lo, tone_dbm):
                 every[other, name] = path
         for (other, name), path in every.items():
             zin = interpolate(condition["tia"]["frequency"], condition["tia"][other]["zin"], IM2_OFFSET) / 2
-            drain = DUTY / drain_resistance(path, zin)
+            drain = path["on_b"] / drain_resistance(path, zin)
             shunt = 1 / (path["rm"] + 1 / (2j * math.pi * IM2_OFFSET * path["cm"]))
             path["to_tia"] = drain / (drain + shunt)
             path["loaded"] = 1 + path["conductance"] / (drain + shunt)

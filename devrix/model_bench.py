@@ -8,6 +8,7 @@ compared with the model's.
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from devrix import blocks, chain, im2, model, spectrum, trim, whole
 
@@ -93,12 +94,16 @@ def main():
         chain.run_deck(blocks.deck(header, netlist, conditions), folder, "blocks", minutes=20)
         chain.run_deck(blocks.lna_deck(header, netlist, conditions), folder, "lna", minutes=5)
         condition = blocks.read_condition(os.path.join(folder, "corner"))
-        gains, rejections = transistor_rejection(folder, header, netlist)
+        codes = IM2_CODES + (FLOOR_CODE,) if process == TYPICAL else ()
+        # the transients are independent runs, each one thread, so they go side by side
+        with ThreadPoolExecutor(max_workers=1 + len(codes)) as pool:
+            rejection = pool.submit(transistor_rejection, folder, header, netlist)
+            products = {code: pool.submit(transistor_im2, folder, header, netlist, code) for code in codes}
+            gains, rejections = rejection.result()
+            transistor = {code: job.result() for code, job in products.items()}
         try:
             result = rejection_rows(condition, f_lo, gains, rejections)
-            if process == TYPICAL:
-                transistor = {code: transistor_im2(folder, header, netlist, code)
-                              for code in IM2_CODES + (FLOOR_CODE,)}
+            if transistor:
                 result += im2_rows(condition, f_lo, transistor)
         except model.ModelError as error:
             raise spectrum.MeasurementError(str(error)) from error

@@ -1,11 +1,13 @@
-"""Writes the datasheet plots in doc/plots from the tt runs of the last `signoff run`.
+"""Writes the datasheet plots in doc/plots from the runs of the last `signoff run`.
 
-Generated files: doc/plots/baseband_spectrum.png and doc/plots/tia_loop_gain.png, by `make plots`
-after `signoff run signoff/devrix.toml`.
+Generated files: doc/plots/baseband_spectrum.png, tia_loop_gain.png, iip2_draws.png, iip2_code.png,
+gain_rejection.png and s11.png, by `make plots` after `signoff run signoff/devrix.toml`.
 """
 
+import csv
 import math
 import os
+import re
 import sys
 
 import matplotlib
@@ -15,9 +17,13 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from devrix import spectrum, tones  # noqa: E402
+from devrix import blocks, im2, model, spectrum, tones, whole  # noqa: E402
 
 RUNS = "build/signoff/devrix/spec/{bench}/{folder}"
+VALUES = "build/signoff/devrix/spec/values.csv"
+CORNERS = ("tt_1v80_27c", "ss_1v70_m30c", "ff_1v90_85c")
+MODEL_TT = RUNS.format(bench="model", folder="tt_1v80_27c_f_lo_958000000.0")
+F_LO = 958e6
 
 
 def baseband_spectrum(out):
@@ -69,11 +75,125 @@ def tia_loop_gain(out):
     figure.savefig(os.path.join(out, "tia_loop_gain.png"))
 
 
+def sampled(row):
+    """Values of a sampled row by corner, in sample order, from the run's values.csv."""
+    found = {corner: {} for corner in CORNERS}
+    with open(VALUES) as handle:
+        for record in csv.DictReader(handle):
+            match = re.match(r"(\S+) f_lo=\S+ sample (\d+)$", record["where"])
+            if record["row"] == row and match and match.group(1) in found:
+                found[match.group(1)][int(match.group(2))] = float(record["value"])
+    return {corner: [values[key] for key in sorted(values)] for corner, values in found.items()}
+
+
+def iip2_draws(out):
+    before, after = sampled("iip2_untrimmed"), sampled("iip2_trimmed_dbm")
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for offset, (corner, colour) in enumerate(zip(CORNERS, ("C0", "C3", "C2"))):
+        draws = np.arange(len(after[corner])) + 1 + 0.2 * (offset - 1)
+        axis.plot(draws, before[corner], "o", mfc="none", color=colour, ms=4, label=f"{corner}, code 64")
+        axis.plot(draws, after[corner], "o", color=colour, ms=4, label=f"{corner}, trimmed")
+    axis.axhline(55, color="k", lw=0.8, ls="--")
+    axis.set_xlabel("mismatch draw")
+    axis.set_ylabel("IIP2 at 45 MHz offset (dBm)")
+    axis.set_title("trim, code found at 27 C and 1.8 V, held at the corner (model)", fontsize=9)
+    axis.legend(fontsize=6, ncol=3, loc="lower center")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "iip2_draws.png"))
+
+
+def transistor_iip2(folder, condition):
+    """IIP2 of each channel from a two-tone run, referred to the input by the model bench's own transient gain."""
+    data = im2.read(os.path.join(folder, "im2.dat"))
+    found = im2.blockers(data, im2.WINDOW)
+    tone = (found["far"]["dbm"] + found["near"]["dbm"]) / 2
+    products = im2.signed_im2(data, im2.WINDOW)
+    gains = dict(whole.figures(spectrum.read_columns(os.path.join(MODEL_TT, "whole", "whole.dat"), whole.COLUMNS)))
+    port = abs(model.port_voltage(condition, F_LO, model.WANTED))
+    return {quad: 2 * tone - model.dbm(abs(products[quad]) / 10 ** (gains[f"gain_{quad}_db"] / 20) / port)
+            for quad in model.QUAD_PHASE}
+
+
+def iip2_code(out):
+    condition = blocks.read_condition(os.path.join(MODEL_TT, "corner"))
+    codes = np.arange(0, 128)
+    curve = {quad: [] for quad in model.QUAD_PHASE}
+    for code in codes:
+        trim = {quad: float(condition["ladders"][quad][code]) for quad in model.QUAD_PHASE}
+        for quad, value in model.iip2_dbm(condition, trim, F_LO).items():
+            curve[quad].append(min(value, 120.0))
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot(codes, curve["i"], lw=1.0, label="model, both quads")
+    for code, marker in ((0, "s"), (64, "^"), (127, "D")):
+        points = transistor_iip2(os.path.join(MODEL_TT, f"im2_code_{code}"), condition)
+        for quad, colour in (("i", "C1"), ("q", "C2")):
+            axis.plot(code, points[quad], marker, color=colour, ms=5,
+                      label=f"transistors, {quad.upper()}" if code == 0 else None)
+    axis.axhline(55, color="k", lw=0.8, ls="--")
+    axis.set_xlabel("trim code, both quads")
+    axis.set_ylabel("IIP2 at 45 MHz offset (dBm)")
+    axis.set_title("model bench, tt_1v80_27c, no mismatch, extracted core", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "iip2_code.png"))
+
+
+def gain_rejection(out):
+    condition = blocks.read_condition(os.path.join(MODEL_TT, "corner"))
+    trim = {quad: float(condition["ladders"][quad][64]) for quad in model.QUAD_PHASE}
+    offsets = np.concatenate([np.linspace(-60e6, -1e6, 60), np.linspace(1e6, 10e6, 10)])
+    gains = [model.gain_db(condition, trim, F_LO, offset)["i"] for offset in offsets]
+    values = whole.figures(spectrum.read_columns(os.path.join(MODEL_TT, "whole", "whole.dat"), whole.COLUMNS))
+    wanted = dict(values)["gain_i_db"]
+    rejection = [value for name, value in values if name == "tx_rejection_db"][0]
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot(offsets / 1e6, gains, lw=1.0, label="model")
+    axis.plot([2, -45], [wanted, wanted - rejection], "o", color="C3", label="whole-chain transient")
+    axis.set_xlabel("RF offset from f_lo (MHz)")
+    axis.set_ylabel("gain to I (dB)")
+    axis.set_title("gain against offset, tt_1v80_27c, f_lo 958 MHz, extracted core", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "gain_rejection.png"))
+
+
+def s11(out):
+    condition = blocks.read_condition(os.path.join(MODEL_TT, "corner"))
+    lna = condition["lna"]
+    band = (lna["frequency"] >= 925e6) & (lna["frequency"] <= 960e6)
+    reflection = 20 * np.log10(np.abs(2 * lna["port"][band] - 1))
+    figure, axis = plt.subplots(figsize=(6, 3.0), dpi=100)
+    axis.plot(lna["frequency"][band] / 1e6, reflection, lw=1.0, label="LNA into a resistive load, .ac")
+    for f_lo in (927e6, 958e6):
+        folder = RUNS.format(bench="whole", folder=f"tt_1v80_27c_f_lo_{f_lo:.1f}")
+        values = whole.figures(spectrum.read_columns(os.path.join(folder, "whole.dat"), whole.COLUMNS))
+        for name, value in values:
+            probe = re.match(r"s11_(\d+)mhz_db", name)
+            if probe:
+                axis.plot(int(probe.group(1)), value, "o", color="C3")
+    axis.plot([], [], "o", color="C3", label="whole-chain transient probes")
+    axis.axhline(-10, color="k", lw=0.8, ls="--")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("S11 (dB)")
+    axis.set_title("input match, tt_1v80_27c", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "s11.png"))
+
+
 def main():
     out = "doc/plots"
     os.makedirs(out, exist_ok=True)
     baseband_spectrum(out)
     tia_loop_gain(out)
+    iip2_draws(out)
+    iip2_code(out)
+    gain_rejection(out)
+    s11(out)
     return 0
 
 

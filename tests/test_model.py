@@ -56,6 +56,15 @@ def test_above_a_sine():
     assert model.above(wave, -0.5) == pytest.approx(1 - (math.pi - 2 * math.asin(0.5)) / (2 * math.pi), abs=1e-3)
 
 
+def test_windows_of_the_trapezoid():
+    path = model.paths(condition(), "i", 0.0)["pp"]
+    level = 0.78 + 0.5 - 0.7
+    wave = trapezoid()
+    assert path["on"] == pytest.approx(model.above(wave, level))
+    assert 0.2 < path["on"] < 0.25
+    assert path["ra"] == pytest.approx(path["on"] / path["conductance"])
+
+
 def test_switch_conductance_is_slope_times_mean_overdrive():
     wave = np.array([-1.0, 1.0, 1.0, -1.0])
     on, conductance = model.switch(wave, bias=0.7, threshold=0.6, channel=0.5, slope=0.2)
@@ -114,7 +123,7 @@ def test_embedded_pole_of_the_drain():
     plain = condition(zin=0.0)
     path = model.paths(plain, "i", 0.0)["pp"]
     charge = path["ra"] + path["rm"]
-    pole = (model.DUTY / charge + model.DUTY / (path["rb"] + path["rm"])) / (2 * math.pi * path["cm"])
+    pole = (path["on"] / charge + path["on_b"] / (path["rb"] + path["rm"])) / (2 * math.pi * path["cm"])
     near = model.quad_response(plain, "i", 0.0, 1e3, 1.0)[1]["p"]
     far = model.quad_response(plain, "i", 0.0, 30e6, 1.0)[1]["p"]
     assert abs(far) / abs(near) == pytest.approx(1 / abs(1 + 1j * 30e6 / pole), rel=1e-3)
