@@ -369,6 +369,18 @@ proc draw_efp_quad {} {
 
 proc draw_trim_dac {} {
     leaf trim_dac_string sky130_fd_pr__res_high_po_5p73 {w 5.73 l 8.5 nx 33 guard 1}
+    leaf trim_dac_half sky130_fd_pr__res_high_po_5p73 {w 5.73 l 1.65 nx 2 guard 0}
+
+    # units 2 and 3 of the string are the short half-span resistors: the kit's row is drawn whole
+    # and those two are redrawn in place on the same pitch and axis, inside the same guard ring
+    load trim_dac_string
+    box values [um -90.045] [um -6.4] [um -77.625] [um 6.4]
+    foreach layer {ppres xpc viali metal1} {
+        erase $layer
+    }
+    place trim_dac_half -83.835 0
+    save trim_dac_string
+
     leaf trim_dac_ladder sky130_fd_pr__res_high_po_0p69 {w 0.69 l 425.6 nx 24 guard 1}
     leaf trim_dac_switch sky130_fd_pr__nfet_01v8 {w 5 l 0.15 nf 1 guard 1 botc 0}
     leaf trim_dac_inverter_n sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15 nf 1 guard 1}
@@ -378,8 +390,9 @@ proc draw_trim_dac {} {
 
     # string: one row of 33 units, dummies at both ends, turned clockwise so that it stands
     # beside the ladder; unit j is centred at y = 422.415 - 6.21 j with pads on the right
-    # (x 48.385 to 50.43) and on the left (x 37.89 to 39.935), and its guard ring runs at
-    # x 37.18 to 37.35 and 50.97 to 51.14, up to y 425.93
+    # (x 48.385 to 50.43) and on the left (x 37.89 to 39.935), those of units 2 and 3 at
+    # x 44.96 to 47.005 and 41.315 to 43.36, and its guard ring runs at x 37.18 to 37.35 and
+    # 50.97 to 51.14, up to y 425.93
     place trim_dac_string 44.16 323.055 90
 
     # ladder: one row of 24 units at x = 1.545 + 1.17 i, dummies at both ends
@@ -559,11 +572,19 @@ proc draw_trim_dac {} {
     for {set node 1} {$node < 31} {incr node} {
         set upper [lindex $string $node]
         set lower [lindex $string [expr {$node + 1}]]
-        if {$node % 2} {
+        if {$node == 2} {
+            rect metal1 44.96 [expr {$lower - 2.845}] 47.005 [expr {$upper + 2.845}]
+        } elseif {$node % 2} {
             rect metal1 37.89 [expr {$lower - 2.845}] 39.935 [expr {$upper + 2.845}]
         } else {
             rect metal1 48.385 [expr {$lower - 2.845}] 50.43 [expr {$upper + 2.845}]
         }
+    }
+
+    # vh and vl reach the left pads of the short units across the free end of their row
+    foreach j {2 3} {
+        set y [lindex $string $j]
+        rect metal1 37.89 [expr {$y - 2.845}] 43.36 [expr {$y + 2.845}]
     }
 
     # vh and vl to their rails
@@ -598,7 +619,7 @@ proc draw_trim_dac {} {
     rect metal1 50.4 [expr {[lindex $string 1] - 0.3}] 51.0 [expr {[lindex $string 1] + 0.3}]
     pin_at vref metal1 50.7 [lindex $string 1]
     pin_at out metal1 [expr {([lindex $unit 20] + [lindex $unit 21]) / 2.0}] 429.8
-    pin_at mid metal1 49.4 [expr {([lindex $string 2] + [lindex $string 3]) / 2.0}]
+    pin_at mid metal1 46.0 [expr {([lindex $string 2] + [lindex $string 3]) / 2.0}]
     pin_at vdd metal2 25.0 463.0
     pin_at vss metal2 25.0 443.0
 }

@@ -26,23 +26,23 @@ C {devices/lab_pin.sym} 2400 30 0 1 {name=l2 sig_type=std_logic lab=vh}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l3 sig_type=std_logic lab=vss}
 T {top, sets vh below vref} 2460 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2550 0 0 0 {name=RC1
-L=8.5
+L=1.65
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2550 -30 0 1 {name=l4 sig_type=std_logic lab=vh}
 C {devices/lab_pin.sym} 2550 30 0 1 {name=l5 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 2530 0 0 0 {name=l6 sig_type=std_logic lab=vss}
-T {half span} 2610 -20 0 0 0.2 0.2 {}
+T {half span, 0.3 of a unit with its contact head (7.1 mV)} 2610 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2700 0 0 0 {name=RC2
-L=8.5
+L=1.65
 model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2700 -30 0 1 {name=l7 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 2700 30 0 1 {name=l8 sig_type=std_logic lab=vl}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {half span} 2760 -20 0 0 0.2 0.2 {}
+T {half span, same as RC1} 2760 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_5p73.sym} 2850 0 0 0 {name=RC3
 L=8.5
 model=res_high_po_5p73
@@ -1109,4 +1109,4 @@ C {devices/lab_pin.sym} 3900 -30 0 1 {name=l285 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3900 30 0 1 {name=l286 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3880 0 0 0 {name=l287 sig_type=std_logic lab=vss}
 T {end dummy of the string row} 3960 -20 0 0 0.2 0.2 {}
-T {ladder unit 0.69 x 425.6 um, 201 kohm: the string behind vh and vl is 1.1 kohm, so its load stays near 0.1 LSB, and the area gives 0.07 LSB sigma at the code 63 to 64 step} -300 1400 0 0 0.2 0.2 {}
+T {ladder unit 0.69 x 425.6 um, 201 kohm: the string between vh and vl is 0.33 kohm, so its load stays near 0.04 LSB, and the area gives 0.07 LSB sigma at the code 63 to 64 step} -300 1400 0 0 0.2 0.2 {}
