@@ -8,13 +8,14 @@ devrix two-tone im2, blockers at 45 and 43 MHz below the lo, no wanted tone
 .param t_lo={1/f_lo}
 .param f_far={f_lo-45e6}
 .param f_near={f_lo-43e6}
-.param tone_dbm=-28
+.param tone_dbm=-22
 .param edge=40p
 .param code_i=64
 .param code_q=64
 
 * available power from the 100 ohm differential source is emf^2 / (8 * 100 ohm) for a peak emf,
-* so -28 dBm a tone takes 35.6 mV
+* so -22 dBm a tone takes 71 mV, 3 dB above the desense bench's blocker, so that
+* the IM2 at codes 0 and 127 of the finer trim step stands well above the code-64 run
 .param emf={sqrt(800*pow(10, tone_dbm/10-3))}
 
 .include benches/chain_fixture.spice
