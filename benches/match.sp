@@ -239,6 +239,8 @@ alter va_n_lon dc = 0
 let code = vector(128)
 let diff_i = vector(128)
 let diff_q = vector(128)
+let mid_i = vector(128)
+let mid_q = vector(128)
 let index = 0
 while index < 128
   let level = supply * (index - 2 * floor(index / 2))
@@ -258,6 +260,8 @@ while index < 128
   op
   let diff_i[index] = v(trim_out_i) - v(trim_mid_i)
   let diff_q[index] = v(trim_out_q) - v(trim_mid_q)
+  let mid_i[index] = v(trim_mid_i)
+  let mid_q[index] = v(trim_mid_q)
   destroy all
   let index = index + 1
 end
@@ -266,6 +270,6 @@ setplot const
 setscale code
 set wr_vecnames
 unset appendwrite
-wrdata ladders.dat diff_i diff_q
+wrdata ladders.dat diff_i diff_q mid_i mid_q
 .endc
 .end

@@ -216,7 +216,7 @@ def read_condition(folder):
     """Every figure that the model needs, from one condition's data."""
     switches = spectrum.read_columns(os.path.join(folder, "switches.dat"), match.SWITCH_COLUMNS)
     paths = spectrum.read_columns(os.path.join(folder, "rm.dat"), match.PATH_COLUMNS)
-    ladders = spectrum.read_columns(os.path.join(folder, "ladders.dat"), match.LADDER_COLUMNS)
+    ladders = spectrum.read_columns(os.path.join(folder, "ladders.dat"), match.LADDER_COLUMNS + ("mid_i", "mid_q"))
     tia = spectrum.read_columns(os.path.join(folder, "tia.dat"), ("frequency",) + tuple(
         f"{kind}_{quad}_{part}" for kind in ("zt", "zin") for quad in match.QUADS for part in ("re", "im")))
     rf = spectrum.read_columns(os.path.join(folder, "rf.dat"), ("frequency", "rf_re", "rf_im"))
@@ -227,6 +227,7 @@ def read_condition(folder):
     return {
         "switches": switch_figures(switches, paths),
         "ladders": {quad: np.asarray(ladders[f"diff_{quad}"]) for quad in match.QUADS},
+        "mid": {quad: float(np.mean(ladders[f"mid_{quad}"])) for quad in match.QUADS},
         "codes": np.asarray(ladders["code"]),
         "rf_offset": {quad: bb_offset(switches, quad) for quad in match.QUADS},
         "rf_feedback": {quad: feedback_resistors(switches, quad) for quad in match.QUADS},

@@ -19,7 +19,7 @@ import numpy as np
 
 SOURCE_RESISTANCE = 100.0
 WIRING_CAPACITANCE = 60e-15
-GATE_BIAS = 0.7
+SET_B_BIAS = 0.7
 GATE_B_MATCH = 1.5
 WANTED = 2e6
 BLOCKERS = (-45e6, -43e6)
@@ -75,7 +75,10 @@ def switch(wave, bias, threshold, channel, slope):
 
 
 def paths(condition, quad, trim):
-    """Every path of a quad at a trim voltage (out minus mid, V) across its halves."""
+    """Every path of a quad at a trim voltage (out minus mid, V) across its halves.
+
+    The half that ends on bbp is biased at the ladder's out and the other half at its mid.
+    """
     figures = condition["switches"]
     waves = condition["gates"]["waves"]
     bb = condition["rf_offset"]
@@ -85,10 +88,10 @@ def paths(condition, quad, trim):
     for name, (rf, side, half, phase_input) in PATHS.items():
         part = figures[quad, name]
         channel = (rf_dc + bb[quad][side]) / 2
-        bias = GATE_BIAS + (trim / 2 if half == "p" else -trim / 2)
+        bias = condition["mid"][quad] + (trim if half == "p" else 0.0)
         on, conductance_a = switch(waves[quad, f"gate_a_{name}"], bias, part["vt"], channel, part["beta"])
         slope_b = 1 / (part["ron_b"] * (GATE_B_MATCH - bb[quad][side] - threshold_b))
-        on_b, conductance_b = switch(waves[quad, f"gate_b_{name}"], GATE_BIAS, threshold_b, bb[quad][side], slope_b)
+        on_b, conductance_b = switch(waves[quad, f"gate_b_{name}"], SET_B_BIAS, threshold_b, bb[quad][side], slope_b)
         if conductance_a <= 0 or conductance_b <= 0:
             raise ModelError(f"path {name} of quad {quad} never conducts")
         result[name] = {
@@ -247,17 +250,28 @@ def signed(values, axis):
     return float(np.real(values * np.conj(axis)))
 
 
-def null_trim(condition, trim, quad, f_lo, tone_dbm=-28.0, probe=0.01):
-    """Trim voltage of one quad that nulls its IM2, the others held, by a line through two probes."""
-    low, high = dict(trim), dict(trim)
-    low[quad], high[quad] = -probe, probe
-    below = im2(condition, low, f_lo, tone_dbm)[quad]
-    over = im2(condition, high, f_lo, tone_dbm)[quad]
+def null_trim(condition, trim, quad, f_lo, tone_dbm=-28.0, probe=0.01, steps=4):
+    """Trim voltage of one quad that nulls its IM2, the others held, by secant steps from two probes.
+
+    The signed IM2 is its projection on the direction in which the two probes differ.
+    """
+    def product(value):
+        setting = dict(trim)
+        setting[quad] = value
+        return im2(condition, setting, f_lo, tone_dbm)[quad]
+
+    low, high = -probe, probe
+    below, over = product(low), product(high)
     if below == over:
         raise ModelError(f"the IM2 of quad {quad} does not move with its trim")
     axis = (over - below) / abs(over - below)
     s_low, s_high = signed(below, axis), signed(over, axis)
-    return -probe + 2 * probe * (-s_low) / (s_high - s_low)
+    for _ in range(steps):
+        if s_high == s_low:
+            break
+        guess = low + (high - low) * (-s_low) / (s_high - s_low)
+        low, s_low, high, s_high = high, s_high, guess, signed(product(guess), axis)
+    return high
 
 
 def code_of(ladder, codes, trim):

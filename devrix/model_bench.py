@@ -95,8 +95,8 @@ def main():
         chain.run_deck(blocks.lna_deck(header, netlist, conditions), folder, "lna", minutes=5)
         condition = blocks.read_condition(os.path.join(folder, "corner"))
         codes = IM2_CODES + (FLOOR_CODE,) if process == TYPICAL else ()
-        # the transients are independent runs, each one thread, so they go side by side
-        with ThreadPoolExecutor(max_workers=1 + len(codes)) as pool:
+        # the transients are independent runs of one thread each, two at a time
+        with ThreadPoolExecutor(max_workers=2) as pool:
             rejection = pool.submit(transistor_rejection, folder, header, netlist)
             products = {code: pool.submit(transistor_im2, folder, header, netlist, code) for code in codes}
             gains, rejections = rejection.result()

@@ -257,3 +257,43 @@ Desense up from 0.14 to 0.51 dB at ss
    and ss sits at the 0.5 dB budget of the plan. The cause has not been traced yet. Transmit rejection
    rose at the same time (41.7 dB at tt against 39.9 dB), so more of the blocker is turned away, and
    the blocker's DC shift, which settles with a time constant near 0.3 us, is a candidate.
+
+Model and trim
+--------------
+
+Trim deck ten times slower beside the LNA
+   The first trim deck held the LNA (with its coils and tank into a resistive load) beside the match
+   deck's circuit, and each of the 128 operating points of the ladder sweep then took about 0.5 s at
+   ss, 150 s a draw. The LNA is now a small deck of its own, run after the match deck's. No figure of
+   the model depends on the LNA's mismatch. A draw takes about 20 s for both conditions.
+
+Model IM2 four to five times the transistors' at codes 0 and 127
+   The first model took the a-node as a ground at 2 MHz, so a set-A switch's conductance imbalance
+   turned the whole common square-law current into a differential one. Set B drains the a-node into
+   the TIA for only a quarter of the period, so at 2 MHz the a-node sits behind about 370 ohm beside
+   Rm and Cm, against about 100 ohm for the switch. The model now solves each RF node with every
+   switch into its own a-node impedance, which lowered its IM2 at the old codes 0 and 127 from 19 to
+   3.5 mV.
+
+Windows of 25% in the model
+   Each gate is above its switch's threshold for 22.8% of the period at tt, not 25%, and the model
+   first took 25%. It now takes every window, conversion coefficient and on-resistance from the
+   gate's own waveform (the ``gates.dat`` of the trim deck). Gain rose by 0.23 dB and rejection by
+   0.43 dB at tt, which narrowed the model's rejection error from 2.3 to about 1.9 dB.
+
+Code-64 IM2 run at 9.6 mV in I
+   The two-tone transient started every switch gate at its bias return, and the gates' coupling
+   capacitors and bias resistors settle with about 0.2 us, so the 0.5 to 1 us window held several mV
+   of 2 MHz content from the settling, more than the IM2 at codes 0 and 127. With the gates started
+   near their settled low level, as ``lo_phase`` does, the code-64 run reads 0.25 mV in I and 0.05 mV
+   in Q at -28 dBm a tone, and its I and Q differential outputs move by less than 0.3 mV over the
+   window. The tones were then raised to -22 dBm each, because the finer trim step puts codes 0 and
+   127 three times closer to the null.
+
+Trim span four times the null
+   Over 20 draws at each corner the model's full null (switch thresholds, Rm, set B, the TIA offsets
+   and the drawn core's own asymmetry) has a sigma of 1.35 mV at tt and ss and 1.55 mV at ff, so the
+   45 mV span covered 14 sigma each way, and its 0.35 mV step left up to 0.17 mV of residual. The
+   half-span resistors of the string were shortened to 1.65 um, which gives 14.2 mV (LSB 0.111 mV).
+   The kit's poly resistors carry a contact head of about 59 ohm that does not shrink with length, so
+   the length came from a sweep and not from the ratio of lengths.

@@ -36,6 +36,7 @@ def condition(shift=None, cm=83e-12, zin=0.0):
     lna_frequency = np.linspace(913e6, 960e6, 48)
     return {
         "switches": switches, "ladders": {quad: LADDER for quad in model.QUAD_PHASE}, "codes": CODES,
+        "mid": {quad: 0.7 for quad in model.QUAD_PHASE},
         "rf_offset": {quad: {"p": 0.5, "n": 0.5} for quad in model.QUAD_PHASE},
         "rf_feedback": {quad: {"p": 4000.0, "n": 4000.0} for quad in model.QUAD_PHASE},
         "tia": tia, "rf_capacitance": 0.0,
@@ -63,6 +64,19 @@ def test_windows_of_the_trapezoid():
     assert path["on"] == pytest.approx(model.above(wave, level))
     assert 0.2 < path["on"] < 0.25
     assert path["ra"] == pytest.approx(path["on"] / path["conductance"])
+
+
+def test_both_halves_sit_on_the_ladder_mid():
+    plain = condition()
+    raised = condition()
+    raised["mid"]["i"] = 0.71
+    low, high = model.paths(plain, "i", 0.0), model.paths(raised, "i", 0.0)
+    for name in model.PATHS:
+        step = high[name]["conductance"] - low[name]["conductance"]
+        assert step == pytest.approx(0.135 * low[name]["on"] * 0.01, rel=0.05)
+    trimmed = model.paths(plain, "i", 0.01)
+    assert trimmed["pp"]["conductance"] == pytest.approx(high["pp"]["conductance"])
+    assert trimmed["pn"]["conductance"] == pytest.approx(low["pn"]["conductance"])
 
 
 def test_switch_conductance_is_slope_times_mean_overdrive():
