@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 KIT := build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
 CROSSED_KIT := build/kit/ss_rclow.spice build/kit/ff_rchigh.spice build/kit/sf.spice build/kit/fs.spice
 
-.PHONY: all setup netlist kit layout merged blocks crossed whole whole_mismatch logic test plots layout_plot clean
+.PHONY: all setup netlist kit layout merged blocks crossed whole whole_mismatch logic model_rc_low test plots layout_plot clean
 
 all: netlist kit
 
@@ -122,6 +122,11 @@ whole_mismatch: setup netlist layout merged
 logic: setup
 	SIGNOFF_DIR=$(CURDIR)/build/logic_sim $(PYTHON) -m devrix.logic_sim
 	SIGNOFF_DIR=$(CURDIR)/build/logic_flow $(PYTHON) -m devrix.logic_flow
+
+# recorded run, not in CI: the model's rejection with Rm, Cm, Rf and Cf at 0.8 of nominal, from the
+# model bench's runs of the last signoff run
+model_rc_low:
+	$(PYTHON) scripts/model_rc_low.py
 
 # unit tests, then every sign-off configuration; SIGNOFF FAIL fails the target
 test: setup netlist layout merged

@@ -51,7 +51,7 @@ def rejection_rows(condition, f_lo, gains, rejections):
 
 def im2_rows(condition, f_lo, transistor):
     """transistor: code -> (signed IM2 by channel, blockers)."""
-    rows = []
+    rows, errors, unresolved = [], [], False
     floor = transistor[FLOOR_CODE][0]
     for quad in model.QUAD_PHASE:
         predicted = {}
@@ -65,14 +65,22 @@ def im2_rows(condition, f_lo, transistor):
                      ("im2_error_db", abs(spectrum.db(abs(predicted[code]) / abs(signed[quad])))),
                      ("im2_above_floor_db", im2.above_floor_db(signed[quad], floor[quad]))]
         rows.append((f"transistor_im2_{quad}_floor_mv", 1e3 * abs(floor[quad])))
-        transistors = im2.null_code(IM2_CODES[0], transistor[IM2_CODES[0]][0][quad],
-                                    IM2_CODES[1], transistor[IM2_CODES[1]][0][quad], abs(floor[quad]))
         mid = trim.held(condition, {name: trim.MID_CODE for name in model.QUAD_PHASE})
         modelled = model.code_of(condition["ladders"][quad], condition["codes"],
                                  model.null_trim(condition, mid, quad, f_lo))
-        rows += [(f"transistor_null_{quad}_code", transistors), (f"model_null_{quad}_code", modelled),
-                 ("null_code_error", abs(modelled - transistors))]
-    return rows
+        rows.append((f"model_null_{quad}_code", modelled))
+        try:
+            transistors = im2.null_code(IM2_CODES[0], transistor[IM2_CODES[0]][0][quad],
+                                        IM2_CODES[1], transistor[IM2_CODES[1]][0][quad], abs(floor[quad]))
+        except spectrum.MeasurementError as error:
+            print(f"model: no transistor null for quad {quad}: {error}", file=sys.stderr)
+            unresolved = True
+            continue
+        rows.append((f"transistor_null_{quad}_code", transistors))
+        errors.append(("null_code_error", abs(modelled - transistors)))
+    # a channel without a transistor null leaves the row null_code with no figure at all, so that it
+    # fails rather than judging the other channel alone
+    return rows + ([] if unresolved else errors)
 
 
 def main():

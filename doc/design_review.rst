@@ -12,7 +12,9 @@ read them against the as-built design and added R17 to R21. The changes made whi
 drawn and the long transients were halved (the tone fit, the one-transient desense, the shorter
 chain slice and its settling rule, the finger-merged extraction, the match and LO phase benches) were
 reviewed in the same way, with short seeded runs at tt, which added R22 to R27, and a check of the
-desense window at ss added R28. The last column names the bench, row or test that covers the finding in this repository, or says that it is not
+desense window at ss added R28. The error model, the trim search, the model bench and the control
+logic were read in the same way by one more reviewer with no part in them, against existing run data
+and one operating point of the ladder, which added R29 to R32. The last column names the bench, row or test that covers the finding in this repository, or says that it is not
 covered yet.
 
 .. list-table::
@@ -55,8 +57,8 @@ covered yet.
      - The rejection budget took tank credit, and with R and C 20% low it fell to 23 to 24 dB.
      - high
      - TIA pole near 3.5 MHz, embedded pole near 9 MHz, no tank credit, Rf in ``res_high_po``.
-     - Row ``tx_rejection`` at every corner and both LO frequencies. The recorded model sweep with every
-       R and C at 0.8 of nominal is not covered yet (the model is not built).
+     - Row ``tx_rejection`` at every corner and both LO frequencies, and the recorded model run
+       ``make model_rc_low`` (Rm, Cm, Rf and Cf at 0.8 of nominal), whose result is in the datasheet.
    * - R6
      - With the Q quad on lo90 and lo270 the other way round, the wanted tone lands in the image bin of
        I + jQ and the function row fails on a correct chain.
@@ -88,25 +90,28 @@ covered yet.
        imbalance grows.
      - medium
      - Ladder references from vg by a resistor ratio, span sized for 4 sigma at ``ff_1v90_85c``.
-     - Not covered yet: the trim bench is not built.
+     - Row ``ladder_span`` in ``signoff/core.toml`` at the three corners (within 0.5% of each other),
+       and row ``trim_null`` on the trim bench, whose null in codes already holds the span of its own
+       corner.
    * - R11
      - A model compared with a matched schematic at code 64 measures the simulator's floor.
      - medium
      - Compare at codes 0 and 127 at tt, with a code-64 run kept to show the floor.
-     - Not covered yet: the model bench is not built.
+     - Rows ``im2_error`` and ``im2_above_floor`` on ``model`` at tt.
    * - R12
      - The trim bench searches a new code at every corner, but a die is trimmed once. A draw trimmed at
        27 C whose imbalance grows 10% at 85 C lands near 49 dBm while the bench reports a pass.
      - high
      - For each draw, pick the code at 27 C and 1.8 V with the corner's process and seed, and hold it
        while IIP2 is computed at the corner's supply and temperature.
-     - Not covered yet: the rule is written into the trim bench's pending entry.
+     - The trim bench runs both conditions on one draw in one ngspice process and holds the code found
+       at 27 C and 1.8 V (``tests/test_trim.py``: a null that moves at the corner leaves its residual).
    * - R13
      - The model's IM2, which alone sets the binding IIP2 row, is compared with the transistors but held
        to no limit, so a 12 dB model error passes every row.
      - high
      - A project row on the magnitude of ``model.im2_error_db`` of at most 3 dB.
-     - Not covered yet: the row comes with the model bench and stands in the pending list.
+     - Row ``im2_error`` on ``model`` at tt.
    * - R14
      - With the CMFB sensing the op-amp inputs, the LO joins the I and Q TIA inputs at DC through the
        shared RF nodes (about 380 ohm), and each CMFB holds its own input level. An input offset
@@ -142,8 +147,11 @@ covered yet.
      - The model bench finds the transistors' null code from the signed IM2 of the code-0 and
        code-127 transients on the extracted core, the model adds it as a systematic term, and a project
        row holds the model's null within 1 code of the transistors'.
-     - Not covered yet: the model and its bench are not built. The core is drawn and extracted, so the
-       systematic term can be measured once they are.
+     - The model takes every switch gate's LO waveform from the extracted quads, so a routing
+       asymmetry of a gate reaches its window and on-level, and row ``null_code`` at tt holds the
+       model's null of the matched chain within 1 code of the transistors' null from the code-0 and
+       code-127 transients. The transistors' null is not fed back into the model, because the trim
+       bench cannot take a figure from another bench.
    * - R18
      - The CPU budget was taken from runs two at a time. Eight side by side, the long transients cost
        11 (whole), 16 (desense) and 10 (chain slice) CPU minutes, and Magic's extraction of every
@@ -166,9 +174,9 @@ covered yet.
        narrower.
      - Rows ``switch_imbalance_i`` and ``switch_imbalance_q`` on ``match`` at 20 samples and every
        corner (mean plus and minus 3 sigma at most 13.5 codes from code 64 at tt on the extracted
-       quad). The full null, the resize and the
-       trimmed IIP2 before and after it are not covered yet (the model and the trim bench are not
-       built).
+       quad). The trim bench prints each draw's full null, row ``trim_null`` holds its mean plus and
+       minus 3 sigma within the span at every corner, and the span was resized from 45 to 14.2 mV,
+       with the trimmed IIP2 before and after in the design notes.
    * - R20
      - The LO buffers' first stage (nfet 0.8/0.15 um) has a threshold sigma near 26 mV, and forty
        seeded runs gave an I/Q error of 1.19 degrees sigma, up to 3.4 degrees.
@@ -219,9 +227,10 @@ covered yet.
        the 25 ohm that set B has at the LO's high level, so a model that took it as its load term
        would overstate it.
      - low
-     - Not fixed yet: read set B at the LO's high level, or at two levels as set A, when the model
-       takes its load terms.
-     - Not covered yet (the model is not built).
+     - The model takes set B's conductance slope from the 1.5 V point and the set-A threshold of its
+       quad, and evaluates it over the gate's own LO waveform (about 43 ohm in its window at tt).
+       Set B is still read at one level only.
+     - The trim and model benches print the model's windows and resistances through their figures.
    * - R26
      - The README's CPU table still described the benches before they were halved, with no rows for
        ``match`` and ``lo_phase`` and no extracted chain.
@@ -233,7 +242,7 @@ covered yet.
        codes each way, so the row fails only if sigma grows 4.7 times. This is R19.
      - low
      - As R19: the model's full null, then a resize of the span.
-     - As R19, not covered yet.
+     - As R19.
    * - R28
      - With the blocker read 0.3 us after it starts, ``desense`` at ss_1v70_m30c read 0.45 and 0.46 dB,
        against 0.49 and 0.51 dB read 0.5 us after, because the blocker moves DC levels that settle with
@@ -243,3 +252,38 @@ covered yet.
        that leaves less.
      - Row ``desense`` at every corner, and ``tests/test_desense.py`` (a run with 0.4 us of settling
        must fail).
+   * - R29
+     - The model biased both halves of each quad around 0.7 V, while the chain biases the bbn half at
+       the ladder's mid (0.669 V at tt) and the bbp half at its out. The IM2 per volt of trim then read
+       28% low, the nulls moved by up to 0.07 mV, and the picked code of 4 of 8 quads in four draws at
+       tt moved by up to 2 codes.
+     - high
+     - The match deck writes mid at every code, and the model biases the bbn half at mid and the bbp
+       half at mid plus the trim voltage. The null is found by secant steps, because the IM2 is no
+       longer odd in the trim once one half alone moves.
+     - ``tests/test_model.py`` (a raised mid must raise every set-A conductance, and a trim must move
+       the bbp half alone), and the trim bench.
+   * - R30
+     - The model bench (a whole-chain transient at each corner and three two-tone transients at tt)
+       and the trim bench (20 s a draw, 60 draws) add about 70 CPU minutes to a clean run, which then
+       needs about 220 CPU minutes against the plan's 160 and about 116 minutes pinned to two cores
+       against 100.
+     - high
+     - The two-tone transients start with the gates near their settled level and run two at a time
+       within the model bench. No cut that keeps every row was found, so the run times stay on the
+       open list.
+     - The README's CPU table from the final run, and its pending row.
+   * - R31
+     - The locked yield row passes at 19 of 20 draws, so a design with a true yield of 90% passes on
+       39% of seed sets and one at 85% on 18%.
+     - medium
+     - A project row holds every one of the 20 draws at 55 dBm or more at every corner.
+     - Row ``iip2_every_draw``.
+   * - R32
+     - With the 14.2 mV span, codes 0 and 127 lie 64 codes from mid-scale, so once the transistors'
+       null is more than about 6 codes from code 64, the code-64 run reads the chain's own residual
+       and not the simulator's floor, and the floor row fails on a sound chain.
+     - medium
+     - None in the rows. The null code row shows where the transistors' null lies, so a failing floor
+       row can be read against it.
+     - Rows ``im2_above_floor`` and ``null_code`` at tt.
