@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 KIT := build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
 CROSSED_KIT := build/kit/ss_rclow.spice build/kit/ff_rchigh.spice build/kit/sf.spice build/kit/fs.spice
 
-.PHONY: all setup netlist kit layout merged blocks crossed whole whole_mismatch logic model_rc_low test plots layout_plot clean
+.PHONY: all setup netlist kit layout merged blocks crossed whole whole_mismatch logic model_rc_low rejection_offsets test plots layout_plot clean
 
 all: netlist kit
 
@@ -127,6 +127,11 @@ logic: setup
 # model bench's runs of the last signoff run
 model_rc_low:
 	$(PYTHON) scripts/model_rc_low.py
+
+# recorded run, not in CI: whole-chain rejection at 25, 45 and 65 MHz below the LO against the model,
+# on the header and netlist of the model bench's tt run
+rejection_offsets:
+	$(PYTHON) scripts/rejection_offsets.py
 
 # unit tests, then every sign-off configuration; SIGNOFF FAIL fails the target
 test: setup netlist layout merged
