@@ -24,6 +24,19 @@ def read_printed(text, name):
     return float(match.group(1))
 
 
+def command_environment(names):
+    """Run folder, header, netlist and the named corner settings (TEMP, VDD, ...) of a command bench."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit and the cells")
+    settings = {}
+    for name in names:
+        if f"SIGNOFF_{name}" not in os.environ:
+            raise SimulationError(f"the corner's SIGNOFF_{name} is not set")
+        settings[name] = os.environ[f"SIGNOFF_{name}"]
+    return os.environ.get("SIGNOFF_DIR", "."), header, netlist, settings
+
+
 def run_deck(deck, folder, name, minutes=30):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:

@@ -275,11 +275,17 @@ def null_trim(condition, trim, quad, f_lo, tone_dbm=-28.0, probe=0.01, steps=4):
 
 
 def code_of(ladder, codes, trim):
-    """Fractional code at which the ladder gives a trim voltage, from its measured transfer."""
+    """Fractional code at which the ladder gives a trim voltage, from its measured transfer.
+
+    Beyond either end the line through the end step is carried on, so that a null outside the span
+    reads as a code below 0 or above 127.
+    """
     if not np.all(np.diff(ladder) > 0):
         raise ModelError("the ladder is not monotonic")
-    if not ladder[0] <= trim <= ladder[-1]:
-        raise ModelError(f"the null of {1e3 * trim:.2f} mV lies outside the ladder's span")
+    if trim < ladder[0]:
+        return float(codes[0] - (ladder[0] - trim) / (ladder[1] - ladder[0]))
+    if trim > ladder[-1]:
+        return float(codes[-1] + (trim - ladder[-1]) / (ladder[-1] - ladder[-2]))
     return float(np.interp(trim, ladder, codes))
 
 
@@ -301,7 +307,10 @@ def search(condition, quad, f_lo, trim, tone_dbm=-28.0):
     sides = [(low, high) for low, high in ((0, 64), (64, 127))
              if signed(looked[low], axis) * signed(looked[high], axis) <= 0]
     if not sides:
-        raise ModelError(f"the IM2 of quad {quad} keeps its sign from code 0 to 127")
+        # the null lies beyond the span, so the end code nearer to it is the best the trim can do
+        end = min((0, 127), key=lambda code: abs(looked[code]))
+        looked.setdefault(abs(end - 1), product(abs(end - 1)))
+        return min(looked, key=lambda code: abs(looked[code])), looked
     low, high = sides[0]
     s_low, s_high = signed(looked[low], axis), signed(looked[high], axis)
     crossing = low + (high - low) * (-s_low) / (s_high - s_low)

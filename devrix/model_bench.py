@@ -84,18 +84,13 @@ def im2_rows(condition, f_lo, transistor):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        print("model: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit and the cells", file=sys.stderr)
-        return 1
     try:
-        corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
-        f_lo = float(os.environ["SIGNOFF_F_LO"])
-        process = os.environ["SIGNOFF_PROCESS"]
-    except (KeyError, ValueError) as error:
-        print(f"model: the corner's process, temperature, supply and f_lo must be set: {error}", file=sys.stderr)
+        folder, header, netlist, settings = chain.command_environment(("TEMP", "VDD", "F_LO", "PROCESS"))
+        corner, f_lo = (float(settings["TEMP"]), float(settings["VDD"])), float(settings["F_LO"])
+    except (chain.SimulationError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
         return 1
+    process = settings["PROCESS"]
 
     def rows():
         conditions = [("corner",) + corner]

@@ -9,7 +9,7 @@ import os
 import sys
 
 from devrix import blocks, model, spectrum
-from devrix.chain import SimulationError, read_printed, run_deck
+from devrix.chain import SimulationError, command_environment, read_printed, run_deck
 
 BOLTZMANN = 1.380649e-23
 SOURCE_RESISTANCE = 100.0
@@ -177,16 +177,11 @@ def measure(folder, header, netlist):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        print("noise: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit and the cells", file=sys.stderr)
-        return 1
     try:
-        temperature, supply = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"noise: the corner's temperature and supply must be set: {error}", file=sys.stderr)
+        folder, header, netlist, settings = command_environment(("TEMP", "VDD"))
+        temperature, supply = float(settings["TEMP"]), float(settings["VDD"])
+    except (SimulationError, ValueError) as error:
+        print(f"noise: {error}", file=sys.stderr)
         return 1
 
     def rows():

@@ -52,16 +52,11 @@ def figures(nominal, corner, f_lo):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        print("trim: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit and the cells", file=sys.stderr)
-        return 1
     try:
-        corner = (float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
-        f_lo = float(os.environ["SIGNOFF_F_LO"])
-    except (KeyError, ValueError) as error:
-        print(f"trim: the corner's temperature, supply and f_lo must be set: {error}", file=sys.stderr)
+        folder, header, netlist, settings = chain.command_environment(("TEMP", "VDD", "F_LO"))
+        corner, f_lo = (float(settings["TEMP"]), float(settings["VDD"])), float(settings["F_LO"])
+    except (chain.SimulationError, ValueError) as error:
+        print(f"trim: {error}", file=sys.stderr)
         return 1
 
     def rows():

@@ -121,3 +121,20 @@ def test_printed_value():
     assert chain.read_printed("corner              =  7.957732e+04\n", "corner") == pytest.approx(7.957732e4)
     with pytest.raises(chain.SimulationError):
         chain.read_printed("corner = nan\n", "corner")
+
+
+def test_command_environment_reads_the_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/kit/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/cells/netlist.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", "/runs/one")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-30")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.7")
+    folder, header, netlist, settings = chain.command_environment(("TEMP", "VDD"))
+    assert (folder, header, netlist) == ("/runs/one", "/kit/header.spice", "/cells/netlist.spice")
+    assert settings == {"TEMP": "-30", "VDD": "1.7"}
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(chain.SimulationError, match="SIGNOFF_VDD"):
+        chain.command_environment(("TEMP", "VDD"))
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(chain.SimulationError, match="SIGNOFF_NETLIST"):
+        chain.command_environment(())

@@ -101,8 +101,8 @@ def test_interpolate_takes_the_conjugate_below_the_lo():
 def test_code_of_reads_the_ladder():
     assert model.code_of(LADDER, CODES, 0.35e-3 * 10.5) == pytest.approx(74.5)
     assert model.code_of(LADDER, CODES, -0.35e-3 * 10.5) == pytest.approx(53.5)
-    with pytest.raises(model.ModelError):
-        model.code_of(LADDER, CODES, 0.05)
+    assert model.code_of(LADDER, CODES, 0.35e-3 * 70) == pytest.approx(134.0)
+    assert model.code_of(LADDER, CODES, -0.35e-3 * 70) == pytest.approx(-6.0)
     with pytest.raises(model.ModelError):
         model.code_of(LADDER[::-1], CODES, 0.0)
 
@@ -158,7 +158,8 @@ def test_search_picks_the_code_at_the_null():
     assert model.search(shifted, "i", 958e6, MATCHED)[0] == 59
 
 
-def test_search_fails_when_the_null_lies_outside_the_span():
-    shifted = condition({("i", name): 0.05 for name in HALF_P})
-    with pytest.raises(model.ModelError):
-        model.search(shifted, "i", 958e6, MATCHED)
+def test_search_takes_the_nearer_end_when_the_null_lies_outside_the_span():
+    above = condition({("i", name): 0.05 for name in HALF_P})
+    assert model.search(above, "i", 958e6, MATCHED)[0] == 127
+    below = condition({("i", name): -0.05 for name in HALF_P})
+    assert model.search(below, "i", 958e6, MATCHED)[0] == 0

@@ -51,10 +51,13 @@ def test_the_code_is_held_when_the_null_moves_at_the_corner():
     assert rows["iip2_trimmed_dbm"] < dict(figures(nominal, nominal))["iip2_trimmed_dbm"] - 20
 
 
-def test_a_null_outside_the_span_fails():
+def test_a_null_outside_the_span_reads_beyond_it_and_fails_the_trim():
     draw = shifted(80.0, 0.0)
-    with pytest.raises(model.ModelError):
-        figures(draw, draw)
+    rows = dict(figures(draw, draw))
+    assert rows["code_i"] == 127
+    assert rows["imbalance_i_codes"] == pytest.approx(80.0, abs=0.5)
+    assert rows["imbalance_codes"] == pytest.approx(80.0, abs=0.5)
+    assert rows["iip2_pass"] == 0.0
 
 
 def test_trim_needs_its_environment(monkeypatch, capsys):
