@@ -59,8 +59,9 @@ benches ``tia_loop``, ``tia_startup`` and ``lo_phase`` run through ``signoff/cro
 the same six corners, as ``signoff sim signoff/crossed.toml BENCH --corner CORNER``. Logs are written
 to ``build/crossed/CORNER``. Every figure below is from the schematic without mismatch, recorded
 before the quad and the ladder were drawn. Since then ``signoff/crossed.toml`` simulates the drawn
-core from its extraction, as the locked configuration does, and CI judges its rows on that. The whole
-receive chain is not run at these corners.
+core from its extraction, as the locked configuration does, and CI judges its rows on that. The trim
+span below is that of the 45 mV string of the time, which was later resized to 14.2 mV and was not run
+again at these corners. The whole receive chain is not run at these corners.
 
 One run of the target took 17.3 CPU minutes with the machine shared by other work.
 

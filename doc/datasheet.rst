@@ -6,11 +6,49 @@ cascode LNA drives two passive mixer quads with embedded filtering, each followe
 differential TIA. The transmit leak 45 MHz below the channel is averaged on the Rm-Cm section of each
 mixer path before it reaches the TIA, so the chain rejects it at RF as well as in the TIA's own pole.
 
-Every figure below comes from one run of ``signoff run`` on each configuration, pinned to two cores.
-Both quads and both trim ladders are simulated from their drawn layout, extracted with capacitance
-(the quad with its fingers merged), and every other block from its schematic with junction areas and
-estimated wire loads. The error model, the trim search and the control logic are not built yet, so
-IIP2 is not given.
+A control block (``devrix_ctrl``) holds the two 7-bit trim codes behind a 3-wire serial port. Each code
+sets the gate-bias difference between the two halves of one quad, and the code is found once, at
+27 C and 1.8 V, by the trim procedure below.
+
+Every figure below comes from one run of ``signoff run`` on each configuration (``.ci/run`` on a clean
+clone), unless a recorded run is named. Both quads and both trim ladders are simulated from their
+drawn layout, extracted with capacitance (the quad with its fingers merged), and every other block
+from its schematic with junction areas and estimated wire loads. IIP2 comes from the model, whose
+parameters are block simulations of the same extracted core at the same corner.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rf_p, rf_n
+     - in
+     - antenna port, 100 ohm differential, 0 V DC from the board
+   * - lo0, lo90, lo180, lo270
+     - in
+     - 25% LO phases at f_lo, rail to rail, lo90 a quarter period after lo0
+   * - trim_i[6:0], trim_q[6:0]
+     - in
+     - trim codes of the I and Q quads, static during reception (from ``devrix_ctrl``)
+   * - bb_ip, bb_in, bb_qp, bb_qn
+     - out
+     - baseband outputs at vcm, for 2 pF and 20 kohm differential
+   * - ib_lna, ib_tia
+     - in
+     - bias currents, sunk
+   * - vcm, vg, vgb
+     - in
+     - TIA common mode, set-A gate bias and ladder reference, set-B gate bias
+   * - vdd, vss
+     - supply
+     -
+
+``devrix_ctrl`` has the ports sclk, sdata, sen, rst_n (in), sdo (out) and trim_i[6:0], trim_q[6:0]
+(out), described under Control interface.
 
 Operating conditions
 --------------------
@@ -53,6 +91,11 @@ Operating conditions
      - 0.5, 0.7, 0.7
      -
      - V
+   * - Current from vg into both trim ladders
+     -
+     - 85
+     -
+     - uA
 
 Performance
 -----------
@@ -119,17 +162,182 @@ Worst case over f_lo of 927 and 958 MHz, at tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v
      - noise
 
 The S11 figure is the worst of three probe tones at each f_lo (the wanted tone, 942 MHz and the band
-edge away from the LO). The noise figure joins a ``.noise`` run of the LNA, loaded by the quads with one
-set-A phase held on, and one of the TIA fed through one path with set B held on, by the 25% mixer's
-conversion and its folding of the odd LO harmonics. Its own chain gain reads 43.4 dB, 3.1 dB above
-the transistor transient at tt, so the back-end share is understated. The power row holds at tt
-alone, and the figures at ss and ff are given for reference.
+edge away from the LO). The noise figure is an estimate: a ``.noise`` run of the LNA, loaded by the
+quads with one set-A phase held on, and one of the TIA fed through one path with set B held on, are
+joined by the model's conversion (which carries the charge that set B shares back into the RF node)
+and the 25% mixer's folding of the odd LO harmonics. Its own chain gain is the model's, 39.3 dB at tt
+against 40.3 dB from the transient. The power row holds at tt alone, and the figures at ss and ff
+are given for reference.
+
+.. figure:: plots/gain_rejection.png
+
+   Gain from the port to I against the RF offset from f_lo at tt_1v80_27c, from the model (``model``
+   bench's block figures, extracted core), with the whole-chain transient's wanted and transmit points
+   of the same bench.
+
+.. figure:: plots/s11.png
+
+   S11 across the band at tt_1v80_27c: the LNA with its coils and tank into a resistive load (``.ac``
+   of the model's LNA deck, schematic LNA), and the whole-chain transient's probe tones (extracted
+   core).
 
 .. figure:: plots/baseband_spectrum.png
 
    I + jQ at the TIA outputs at tt_1v80_27c, f_lo of 958 MHz, from the ``whole`` run (extracted core). The
    wanted tone at +2 MHz, its image at -2 MHz and the transmit tone at -45 MHz are marked. The S11
    probe tones land at -33 MHz and -16 MHz.
+
+IIP2 and trim
+-------------
+
+IIP2 at the 45 MHz offset is set by mismatch. The model takes each draw's switch thresholds and
+conductance slopes, set-B resistances, Rm, Cm, TIA offsets and feedback resistors, both ladders and
+the LO waveform at every switch gate from one ngspice run of ``benches/match.sp`` with its probes
+(``devrix/blocks.py``), and finds the IM2 of two blocker tones at f_lo - 45 and f_lo - 43 MHz
+(``devrix/model.py``). IIP2 is referred to the input by the wanted gain, on available power from the
+100 ohm source.
+
+Trim procedure. The code of each quad is found once, at 27 C and 1.8 V: IM2 at codes 0, 64 and 127,
+the code where its signed value crosses zero, and the neighbours of that crossing, of which the code
+with the least IM2 is kept. The trim bench (``python3 -m devrix.trim``) runs each draw first at
+27 C and 1.8 V and then at the corner's supply and temperature in the same ngspice process, so that
+the draw holds, and computes IIP2 at the corner with the code held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (20 draws)
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Draws at 55 dBm or more after trim
+     - 95% min
+     - 20 of 20
+     - 13 of 20
+     - 20 of 20
+   * - IIP2 after trim, worst draw
+     - 55 dBm min (stretch)
+     - 76.0 dBm
+     - 48.9 dBm
+     - 62.2 dBm
+   * - IIP2 at code 64, worst draw
+     -
+     - 39.9 dBm
+     - 36.3 dBm
+     - 43.0 dBm
+   * - Full null, sigma over the draws
+     -
+     - 1.34 mV
+     - 1.32 mV
+     - 1.36 mV
+   * - Residual at the corner, largest
+     -
+     - 0.054 mV
+     - 0.65 mV
+     - 0.43 mV
+
+The trim misses the 95% row at ss_1v70_m30c. The null of each draw shrinks to about 0.8 of its
+27 C value at -30 C and 1.7 V, while the ladder's span, a ratio of resistors from vg, holds, so a
+draw whose null is large keeps up to 0.65 mV after trim. At ff the null grows by about 1.15, but the
+IM2 per volt of residual is lower there. The row stays open with these figures.
+
+.. figure:: plots/iip2_draws.png
+
+   IIP2 of each draw at code 64 (open) and after trim (filled) at the three corners, from the ``trim``
+   bench (model on block figures of the extracted core).
+
+The model is compared with the transistors at tt on the extracted core, with no mismatch, by two-tone
+transients (-22 dBm a tone) at codes 0, 64 and 127 (``model`` bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Limit
+     - I
+     - Q
+   * - Transmit rejection, model against the transient
+     - 1.5 dB max
+     - 1.74 dB
+     - 1.76 dB
+   * - IM2 at codes 0 and 127, model against the transients
+     - 3 dB max
+     - 4.6 and 1.0 dB
+     - 26.2 and 26.0 dB
+   * - IM2 at codes 0 and 127 over the code-64 run
+     - 20 dB min
+     - 11.1 and 14.1 dB
+     - -0.7 and -1.0 dB
+   * - Null code, model (transistors)
+     - 1 code max apart
+     - 63.8 (52.2)
+     - 63.8 (none)
+
+None of these rows is met. The transistors' Q channel barely follows its own trim (0.28, 0.30 and
+0.27 mV at codes 0, 64 and 127), while I does (3.3, 0.92 and 4.7 mV). The two quads share the RF
+nodes, and in the LO sequence each half of I follows the same half of Q, while each half of Q follows
+the opposite half of I, so the quads are not alike once the RF node carries charge from one window
+into the next. The model holds them alike. This is the likely cause, and it has not been traced. The model's rejection error was 2.1 to 2.2 dB at ss and ff before the last two
+corrections of the model (``doc/design_notes.rst``). Recorded runs: with Rm, Cm, Rf and Cf at 0.8 of
+nominal (``make model_rc_low``) and at blocker offsets of 25 and 65 MHz (``make rejection_offsets``),
+given below.
+
+.. figure:: plots/iip2_code.png
+
+   IIP2 against code for both quads at once at tt_1v80_27c with no mismatch: the model (line) and the
+   two-tone transients (``model`` bench, extracted core).
+
+Control interface
+-----------------
+
+``devrix_ctrl`` holds trim_i and trim_q. A frame is taken while sen is low, MSB first on sclk rising:
+a read bit, an address bit and a 7-bit code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Name
+     - Meaning
+   * - 8
+     - read
+     - 1 reads the addressed code on sdo, 0 writes it
+   * - 7
+     - address
+     - 1 selects trim_q, 0 selects trim_i
+   * - 6 to 0
+     - code
+     - trim code, MSB first
+
+A write takes effect when sen rises after exactly 9 bits, and a frame cut short or run long by sen
+changes nothing. In a read, sdo shifts the addressed code out on sclk falling edges from the third
+bit, so the host samples it on the next rising edge. rst_n (asynchronous, active low) sets both
+codes to 64 and drops any frame in progress. The codes come straight from flip-flops clocked by sen
+rising, so they do not move during reception.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Failures of the self-checking Icarus bench (every code written and read back on both channels,
+       back-to-back frames, a frame cut short, reset in mid-frame)
+     - 0
+     - 0
+   * - Unknown outputs after reset
+     - 0
+     - 0
+   * - Routing violations, stock OpenROAD flow on sky130hd
+     - 0
+     - 0
+   * - Worst setup slack at 20 MHz, slow and fast corners, 5% derate
+     - 0 ns min
+     - 3.27 ns
+   * - Worst hold slack, slow and fast corners, 5% derate
+     - 0 ns min
+     - 0.21 ns
 
 TIA
 ---
@@ -197,7 +405,8 @@ The sixteen Rm units of the four paths are interleaved in one row, and each path
 4 x 6 stacked MIM units (84 pF) in one of four mirrored quadrants, fed from a centre channel on the
 axis, where the RF nodes enter. Every bus group lies between vss shields and every connection crosses
 its whole group, so the mirror pairs' wiring agrees within 0.1 fF. In the ladder the string units and
-the ladder units each form one row with a dummy at each end.
+the ladder units each form one row with a dummy at each end, and the two half-span units of the
+string are drawn 1.65 um long in their places in the row, which sets the 14.2 mV span.
 
 .. list-table::
    :header-rows: 1
@@ -213,10 +422,10 @@ the ladder units each form one row with a dummy at each end.
      - 17.6 dB
      - 13.7 dB
    * - Ladder span
-     - 42 to 48 mV
-     - 45.1 mV
-     - 45.1 mV
-     - 45.1 mV
+     - 13.25 to 15.15 mV
+     - 14.17 mV
+     - 14.22 mV
+     - 14.15 mV
    * - Ladder DNL, 20 mismatch draws
      - -1 to 0.5 LSB
      - -0.16 to 0.11 LSB

@@ -297,3 +297,28 @@ Trim span four times the null
    half-span resistors of the string were shortened to 1.65 um, which gives 14.2 mV (LSB 0.111 mV).
    The kit's poly resistors carry a contact head of about 59 ohm that does not shrink with length, so
    the length came from a sweep and not from the ratio of lengths.
+
+Trimmed IIP2 short at ss
+   The trim bench finds each code at 27 C and 1.8 V and holds it. At ss_1v70_m30c the model's full
+   null of a draw is about 0.8 of its 27 C value, so a null of 3 mV leaves 0.6 mV after trim, and
+   13 of 20 draws reach 55 dBm (worst 48.9 dBm). At ff the null grows by about 1.15 and every draw
+   passes. Splitting the null into its terms over eight draws at ss, the switch thresholds and Rm each
+   move by about 0.17 mV rms between the two conditions, and the TIA offset term (about 1 mV rms)
+   holds. A finer step only removes the quantization part. The fix that the figures point to is a
+   ladder reference that follows the switches' gate overdrive over temperature and supply, in place
+   of a fixed ratio of vg. It is not built, and the row stays open.
+
+Q channel deaf to its own trim in the transistors
+   On the extracted chain with no mismatch, at -22 dBm a tone, the I channel's IM2 follows its code
+   (3.3, 0.92 and 4.7 mV at codes 0, 64 and 127), and Q's does not (0.28, 0.30 and 0.27 mV). Earlier
+   runs with the 45 mV span showed the same, about 14 times less movement in Q. Both quads are the
+   same cell. They share the RF nodes, and in the LO sequence each half of I follows the same half of
+   Q, while each half of Q follows the opposite half of I, which the model does not hold. The cause
+   has not been traced, so the model's IM2 rows stay open.
+
+Systematic null of I at code 52 in the transistors
+   The signed IM2 of codes 0 and 127 puts the transistors' I null at code 52.2 (1.3 mV from code 64),
+   while the model's null of the matched chain lies at 63.8. The model takes the drawn core's
+   asymmetry from each gate's LO waveform and Rm and Cm of each path, and finds almost none. What the
+   transistors add is not traced, so a trim found by the model would leave I off by about 1.3 mV on
+   the matched chain.

@@ -6,7 +6,9 @@ voltages for a zero-IF receiver. The transmitter leaks in 45 MHz below the wante
 filters that blocker at RF before it reaches the TIAs. Each mixer quad has two switch sets on opposite
 LO phases with a series Rm-Cm between them (embedded filtering), and a 7-bit trim of the set-A gate
 bias sets the gate-bias difference between the two halves of each quad, which cancels the second-order
-distortion that mismatch leaves.
+distortion that mismatch leaves. A control block holds both codes behind a 3-wire serial port, and a
+Python model of errors and noise, fed by block simulations of the extracted core, runs the production
+trim and gives IIP2 before and after it.
 
 ```
  rf_p/rf_n    Lg (Q 30)   DC block   LNA cascode        tank (Q 8)   Cc
@@ -15,6 +17,7 @@ distortion that mismatch leaves.
                                                                         +--EFP quad I --> TIA I --> bb_ip/bb_in
                                                                         +--EFP quad Q --> TIA Q --> bb_qp/bb_qn
  lo0 lo90 lo180 lo270 --> 4 inverter-chain LO buffers --> quad I (lo0, lo180), quad Q (lo270, lo90)
+ sclk sdata sen rst_n --> devrix_ctrl --> trim_i[6:0], trim_q[6:0] (sdo reads them back)
  trim_i[6:0], trim_q[6:0] --> 2 R-2R trim DACs (references from vg) --> set-A gate bias of each quad
 ```
 
@@ -87,8 +90,9 @@ make whole    # installs what it needs, netlists and draws the cells, runs the w
 make test     # installs what it needs, runs the unit tests and `signoff run` on every configuration in signoff/
 ```
 
-The project needs the machine's `signoff` command, ngspice 45, xschem, Magic, KLayout, Netgen and
-sky130A under `$PDK_ROOT`. `signoff` is the project's sign-off: it runs the benches at every corner,
+The project needs the machine's `signoff` command, ngspice 45, xschem, Magic, KLayout, Netgen, Icarus
+Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and sky130A under `$PDK_ROOT`;
+`scripts/setup.sh` installs Icarus if it is missing and fails if anything else is. `signoff` is the project's sign-off: it runs the benches at every corner,
 checks the drawn core (DRC, LVS, extraction) and holds each figure to the specification. Only a last
 line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that all that failed stands in
 `signoff/pending`, which `make test` prints. `.ci/run` calls `make test`.
@@ -96,17 +100,21 @@ line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that all that fail
 While designing, one bench runs at one corner with
 `signoff sim signoff/devrix.toml BENCH --corner tt_1v80_27c`. Other targets: `make blocks` runs the
 block decks at the three corners, `make crossed` each block's shortest bench at the six crossed
-corners, `make whole_mismatch` the whole chain at tt for three seeded mismatch draws, `make plots`
-and `make layout_plot` the datasheet's pictures.
+corners, `make whole_mismatch` the whole chain at tt for three seeded mismatch draws, `make logic`
+the control logic's bench and flow, `make model_rc_low` and `make rejection_offsets` the model's
+recorded runs (every R and C 20% low, and rejection at other blocker offsets), `make plots` and
+`make layout_plot` the datasheet's pictures.
 
 ## Views
 
 | View | Files |
 |---|---|
 | Leaf cells (xschem) | `xschem/lna.sch`, `efp_quad.sch`, `trim_dac.sch`, `lo_buffer.sch`, `opamp.sch` |
+| Control logic (SystemVerilog) | `rtl/devrix_ctrl.sv`, its self-checking Icarus bench in `tests/logic/`, and the stock OpenROAD flow on sky130hd in `flow/` run by `scripts/logic_flow.sh` |
+| Model and trim | `devrix/model.py` (gain, rejection, IM2 and IIP2), `devrix/blocks.py` (the block simulations it reads), `devrix/trim.py` (the trim bench), `devrix/model_bench.py` (against the transistors), `benches/im2.sp` (two-tone transient) |
 | Levels above (SPICE) | `spice/coils.spice`, `spice/tia.spice`, `spice/devrix.spice` |
 | Drawn core (Magic) | `layout/core.tcl` draws `efp_quad` and `trim_dac` into `build/layout` (`make layout`); `scripts/merge_fingers.py` merges the quad's extracted fingers (`make merged`) |
-| Sign-off benches | `benches/whole.sp`, `desense.sp`, `tia_loop.sp`, `tia_startup.sp`, `tia_startup_lo.sp`, `match.sp`, `lo_phase.sp`, the command `python3 -m devrix.noise`, and the block benches of the drawn core `quad_filter.sp` and `ladder.sp` |
+| Sign-off benches | `benches/whole.sp`, `desense.sp`, `tia_loop.sp`, `tia_startup.sp`, `tia_startup_lo.sp`, `match.sp`, `lo_phase.sp`, the commands `python3 -m devrix.noise`, `devrix.trim`, `devrix.model_bench`, `devrix.logic_sim` and `devrix.logic_flow`, and the block benches of the drawn core `quad_filter.sp` and `ladder.sp` |
 | Block decks | `benches/blocks/` |
 | Measurements | `devrix/` (tone fits, desense, settling, match, ladder, LO phase, quad filter, noise combination), tested in `tests/` |
 | Sign-off configurations | `signoff/devrix.toml` (the whole chain, with the locked limits in `signoff/devrix.limits.toml`), `signoff/core.toml` (the drawn core), `signoff/crossed.toml` (TIA stability at the crossed corners) |
@@ -121,7 +129,8 @@ and `make layout_plot` the datasheet's pictures.
 |---|---|---|---|
 | rf_p, rf_n | in | RF | antenna port, 100 ohm differential, 0 V DC from the board |
 | lo0, lo90, lo180, lo270 | in | vdd | 25% LO phases, lo90 a quarter period after lo0 |
-| trim_i[6:0], trim_q[6:0] | in | vdd | static trim codes for the I and Q quads |
+| trim_i[6:0], trim_q[6:0] | in | vdd | static trim codes for the I and Q quads, from devrix_ctrl |
+| sclk, sdata, sen, rst_n, sdo | in, out | vdd | devrix_ctrl's serial port (9-bit frames, see the datasheet) |
 | bb_ip, bb_in, bb_qp, bb_qn | out | vdd | baseband outputs at vcm, for 2 pF and 20 kohm differential |
 | ib_lna | in | vdd | 100 uA bias current, sunk |
 | ib_tia | in | vdd | 40 uA bias current for both op-amps, sunk |
