@@ -106,9 +106,9 @@ def iip2_draws(out):
 def transistor_iip2(folder, condition):
     """IIP2 of each channel from a two-tone run, referred to the input by the model bench's own transient gain."""
     data = im2.read(os.path.join(folder, "im2.dat"))
-    found = im2.blockers(data, im2.WINDOW)
+    found = im2.blockers(data)
     tone = (found["far"]["dbm"] + found["near"]["dbm"]) / 2
-    products = im2.signed_im2(data, im2.WINDOW)
+    products = im2.signed_im2(data)
     gains = dict(whole.figures(spectrum.read_columns(os.path.join(MODEL_TT, "whole", "whole.dat"), whole.COLUMNS)))
     port = abs(model.port_voltage(condition, F_LO, model.WANTED))
     return {quad: 2 * tone - model.dbm(abs(products[quad]) / 10 ** (gains[f"gain_{quad}_db"] / 20) / port)
@@ -143,7 +143,7 @@ def iip2_code(out):
 def gain_rejection(out):
     condition = blocks.read_condition(os.path.join(MODEL_TT, "corner"))
     trim = {quad: float(condition["ladders"][quad][64]) for quad in model.QUAD_PHASE}
-    offsets = np.concatenate([np.linspace(-60e6, -1e6, 60), np.linspace(1e6, 10e6, 10)])
+    offsets = np.concatenate([np.linspace(-60e6, -2e6, 59), np.linspace(2e6, 10e6, 9)])
     gains = [model.gain_db(condition, trim, F_LO, offset)["i"] for offset in offsets]
     values = whole.figures(spectrum.read_columns(os.path.join(MODEL_TT, "whole", "whole.dat"), whole.COLUMNS))
     wanted = dict(values)["gain_i_db"]

@@ -53,10 +53,23 @@ def drawn_benches(config):
     return benches
 
 
+# benches whose figures are not a simulation of the netlists alone
+VIEWS = {
+    "trim": "model of the extracted core",
+    "model": "model against the extracted core",
+    "noise": "estimate, extracted core",
+    "logic_sim": "RTL in Icarus",
+    "logic_flow": "routed logic",
+}
+
+
 def view(record, spec, drawn):
     if record["netlist"] == "layout":
         return "extracted"
-    return "extracted core" if spec["figure"].split(".")[0] in drawn else "schematic"
+    bench = spec["figure"].split(".")[0]
+    if bench in VIEWS:
+        return VIEWS[bench]
+    return "extracted core" if bench in drawn else "schematic"
 
 
 def collect(folder):

@@ -2,7 +2,8 @@
 
 Each run folder holds the deck that signoff wrote (run.sp) and ngspice's log (run.log), so a run's
 time is the log's last change less the deck's. With one ngspice thread a run and no more runs than
-cores, that is the run's CPU time.
+cores, that is the run's CPU time. A command bench's folder holds the header that signoff wrote and
+the command's log instead, and its time is taken from those two in the same way.
 
 Usage: python3 scripts/run_times.py build/signoff/devrix [build/signoff/core ...]
 """
@@ -22,6 +23,9 @@ def run_minutes(folder):
         for run in sorted(os.listdir(bench_folder)):
             deck = os.path.join(bench_folder, run, "run.sp")
             log = os.path.join(bench_folder, run, "run.log")
+            if not os.path.exists(deck):
+                deck = os.path.join(bench_folder, run, "header.spice")
+                log = os.path.join(bench_folder, run, "command.log")
             if not os.path.exists(deck):
                 continue
             if not os.path.exists(log):

@@ -101,3 +101,11 @@ def test_missing_run_fails(tmp_path, monkeypatch):
     with pytest.raises(KeyError):
         project(tmp_path / "other", monkeypatch, [("unknown_row", "tt_1v80_27c", 1.0)])
         results_table.table([str(tmp_path / "other" / "build" / "signoff" / "part")])
+
+
+def test_model_and_logic_benches_name_their_own_view():
+    record = {"netlist": "schematic"}
+    assert results_table.view(record, {"figure": "trim.iip2_pass"}, {"trim"}) == "model of the extracted core"
+    assert results_table.view(record, {"figure": "logic_sim.failures"}, set()) == "RTL in Icarus"
+    assert results_table.view(record, {"figure": "whole.gain_db"}, {"whole"}) == "extracted core"
+    assert results_table.view({"netlist": "layout"}, {"figure": "ladder.span_mv"}, set()) == "extracted"

@@ -37,3 +37,16 @@ def test_missing_log_or_run_fails(tmp_path):
     (tmp_path / "spec" / "whole" / "tt" / "run.log").unlink()
     with pytest.raises(FileNotFoundError):
         run_times.run_minutes(str(tmp_path))
+
+
+def test_a_command_bench_is_timed_from_its_header_to_its_log(tmp_path):
+    path = tmp_path / "spec" / "trim" / "tt_sample_1"
+    path.mkdir(parents=True)
+    (path / "header.spice").write_text("header\n")
+    (path / "command.log").write_text("log\n")
+    os.utime(path / "header.spice", (2000.0, 2000.0))
+    os.utime(path / "command.log", (2021.0, 2021.0))
+    assert run_times.run_minutes(str(tmp_path))["trim"] == pytest.approx([0.35])
+    (path / "command.log").unlink()
+    with pytest.raises(FileNotFoundError):
+        run_times.run_minutes(str(tmp_path))
