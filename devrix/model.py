@@ -207,28 +207,28 @@ def im2(condition, trim, f_lo, tone_dbm):
     emf = emf_of(tone_dbm)
     amplitudes = [abs(rf_voltage(condition, trim, f_lo, offset)) * emf / 2 for offset in BLOCKERS]
     beat = amplitudes[0] * amplitudes[1]
-    result = {}
+    every = {}
     for quad in QUAD_PHASE:
-        every = {}
-        for other in QUAD_PHASE:
-            for name, path in paths(condition, other, trim[other]).items():
-                through = path["rm"] / (path["ra"] + path["rm"])
-                path["square"] = -0.5 * path["beta"] * path["on"] * (1 - through ** 2) * beat
-                every[other, name] = path
-        for (other, name), path in every.items():
-            zin = interpolate(condition["tia"]["frequency"], condition["tia"][other]["zin"], IM2_OFFSET) / 2
+        zin = interpolate(condition["tia"]["frequency"], condition["tia"][quad]["zin"], IM2_OFFSET) / 2
+        for name, path in paths(condition, quad, trim[quad]).items():
+            through = path["rm"] / (path["ra"] + path["rm"])
+            path["square"] = -0.5 * path["beta"] * path["on"] * (1 - through ** 2) * beat
             drain = path["on_b"] / drain_resistance(path, zin)
             shunt = 1 / (path["rm"] + 1 / (2j * math.pi * IM2_OFFSET * path["cm"]))
             path["to_tia"] = drain / (drain + shunt)
             path["loaded"] = 1 + path["conductance"] / (drain + shunt)
+            every[quad, name] = path
+
+    result = {}
+    for quad in QUAD_PHASE:
         into_tia = {"p": 0j, "n": 0j}
         for name in PATHS:
             path = every[quad, name]
             node = [item for item in every.values() if item["rf"] == path["rf"]]
             v_node = -sum(item["square"] / item["loaded"] for item in node) / sum(
                 item["conductance"] / item["loaded"] for item in node)
-            through = (path["conductance"] * v_node + path["square"]) / path["loaded"]
-            into_tia[path["side"]] += through * path["to_tia"]
+            current = (path["conductance"] * v_node + path["square"]) / path["loaded"]
+            into_tia[path["side"]] += current * path["to_tia"]
         result[quad] = tia_output(condition, quad, IM2_OFFSET, into_tia)
     return result
 
