@@ -120,15 +120,15 @@ Worst case over f_lo of 927 and 958 MHz, at tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v
      - whole
    * - Wanted over image in I + jQ
      - 25 dB min
-     - 55.2 dB
-     - 49.2 dB
-     - 57.8 dB
+     - 56.7 dB
+     - 49.3 dB
+     - 57.7 dB
      - whole
    * - Transmit rejection at 45 MHz
      - 25 dB min
-     - 41.7 dB
-     - 43.8 dB
-     - 39.5 dB
+     - 41.6 dB
+     - 43.7 dB
+     - 39.4 dB
      - whole
    * - S11, 925 to 960 MHz
      - -10 dB max
@@ -138,8 +138,8 @@ Worst case over f_lo of 927 and 958 MHz, at tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v
      - whole
    * - Gain drop, -25 dBm blocker at f_lo - 45 MHz
      - 1 dB max
-     - 0.21 dB
-     - 0.51 dB
+     - 0.19 dB
+     - 0.45 dB
      - 0.13 dB
      - desense
    * - Power
@@ -156,7 +156,7 @@ Worst case over f_lo of 927 and 958 MHz, at tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v
      - whole
    * - DSB noise figure (estimate)
      - 5 dB max at tt
-     - 2.7 dB
+     - 3.7 dB
      -
      -
      - noise
@@ -274,14 +274,21 @@ transients (-22 dBm a tone) at codes 0, 64 and 127 (``model`` bench).
      - 63.8 (52.2)
      - 63.8 (none)
 
-None of these rows is met. The transistors' Q channel barely follows its own trim (0.28, 0.30 and
+None of these rows is met at tt. The rejection row is held at every corner, and the model reads 1.30
+and 1.36 dB below the transistors at ss, where the row is met, and 1.70 and 1.71 dB at ff. The transistors' Q channel barely follows its own trim (0.28, 0.30 and
 0.27 mV at codes 0, 64 and 127), while I does (3.3, 0.92 and 4.7 mV). The two quads share the RF
 nodes, and in the LO sequence each half of I follows the same half of Q, while each half of Q follows
 the opposite half of I, so the quads are not alike once the RF node carries charge from one window
-into the next. The model holds them alike. This is the likely cause, and it has not been traced. The model's rejection error was 2.1 to 2.2 dB at ss and ff before the last two
-corrections of the model (``doc/design_notes.rst``). Recorded runs: with Rm, Cm, Rf and Cf at 0.8 of
+into the next. The model holds them alike. This is the likely cause, and it has not been traced. Recorded runs: with Rm, Cm, Rf and Cf at 0.8 of
 nominal (``make model_rc_low``) and at blocker offsets of 25 and 65 MHz (``make rejection_offsets``),
 given below.
+
+Recorded runs, outside CI. ``make model_rc_low`` takes the model bench's block figures of each corner
+and sets Rm, Cm, Rf and Cf to 0.8 of their values (the TIA's measured transimpedance and input
+impedance scaled as an RC pair, the LNA, tank and coupling capacitors kept). The model's transmit
+rejection then reads 33.5 dB at tt, 36.2 dB at ss and 31.3 dB at ff, against 39.9, 42.4 and 37.7 dB
+nominal, so the 25 dB row keeps 6 dB with every R and C 20% low, on a model that reads about 1.7 dB
+below the transistors. REJECTION_OFFSETS
 
 .. figure:: plots/iip2_code.png
 

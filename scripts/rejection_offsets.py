@@ -3,11 +3,12 @@
 Recorded run, not in CI: `make rejection_offsets` after the model bench has run at tt (it takes the
 header, the netlist and the block figures of that run folder, given as the argument or the last
 `signoff run`'s). Each offset is one run of benches/whole.sp
-with its transmit tone moved, about 8 CPU minutes.
+with its transmit tone moved, about 10 CPU minutes, the three side by side.
 """
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from devrix import blocks, chain, model, spectrum, tones  # noqa: E402
@@ -39,13 +40,18 @@ def main(argv):
         return 1
     condition = blocks.read_condition(os.path.join(run, "corner"))
     trim = {quad: float(condition["ladders"][quad][64]) for quad in model.QUAD_PHASE}
-    status = 0
-    for offset in OFFSETS:
+    def one(offset):
         folder = os.path.join("build", "rejection_offsets", f"{int(-offset / 1e6)}mhz")
+        chain.run_bench(os.path.join(blocks.ROOT, "benches", "whole.sp"), header, netlist, folder,
+                        {"f_tx": f"{{f_lo{offset:+.0f}}}"}, minutes=60)
+        return transistor_rejection(folder, offset)
+
+    status = 0
+    with ThreadPoolExecutor(max_workers=len(OFFSETS)) as pool:
+        jobs = {offset: pool.submit(one, offset) for offset in OFFSETS}
+    for offset, job in jobs.items():
         try:
-            chain.run_bench(os.path.join(blocks.ROOT, "benches", "whole.sp"), header, netlist, folder,
-                            {"f_tx": f"{{f_lo{offset:+.0f}}}"}, minutes=60)
-            measured = transistor_rejection(folder, offset)
+            measured = job.result()
         except spectrum.MeasurementError as error:
             print(f"rejection_offsets: {int(-offset / 1e6)} MHz: {error}", file=sys.stderr)
             status = 1

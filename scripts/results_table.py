@@ -93,8 +93,8 @@ def collect(folder):
 
 
 def cell(spec, unit, values):
-    """The worst value against the row's limit, or the range where the row has both limits."""
-    if "min" in spec and "max" in spec:
+    """The worst value against the row's limit, or the range where the row has both limits or none."""
+    if ("min" in spec) == ("max" in spec):
         return f"{min(values):.4g} to {max(values):.4g} {unit}".strip()
     worst = min(values) if "min" in spec else max(values)
     return f"{worst:.4g} {unit}".strip()

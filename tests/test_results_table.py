@@ -109,3 +109,9 @@ def test_model_and_logic_benches_name_their_own_view():
     assert results_table.view(record, {"figure": "logic_sim.failures"}, set()) == "RTL in Icarus"
     assert results_table.view(record, {"figure": "whole.gain_db"}, {"whole"}) == "extracted core"
     assert results_table.view({"netlist": "layout"}, {"figure": "ladder.span_mv"}, set()) == "extracted"
+
+
+def test_a_row_without_limits_gives_its_range():
+    assert results_table.cell({}, "dBm", [62.25, 39.9, 50.0]) == "39.9 to 62.25 dBm"
+    assert results_table.cell({"min": 55}, "dBm", [62.25, 39.9]) == "39.9 dBm"
+    assert results_table.cell({"max": 1}, "dB", [0.2, 0.45]) == "0.45 dB"

@@ -23,63 +23,82 @@ trim and gives IIP2 before and after it.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit a9ac6eb (CI=true, an empty HOME),
-which runs `signoff run` on each configuration in `signoff/`, worst case over both LO frequencies (927 and 958 MHz) at each
-corner: tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v70_m30c (ss, 1.7 V, -30 C, resistors and capacitors
-high) and ff_1v90_85c (ff, 1.9 V, 85 C, resistors and capacitors low). The view column says what was
-simulated. "extracted core" means both quads and both trim ladders from their drawn layout, extracted
-with capacitance (the quad with its fingers merged), and every other block from its schematic with
-junction areas and estimated wire loads. "extracted" means the drawn cell alone. A blank cell is a
-corner that the row does not hold, and a row with both limits gives the range of its values. The
-table between the markers is written by
+Every figure below comes from `.ci/run` on a clean clone (CI=true, an empty HOME), which runs
+`signoff run` on each configuration in `signoff/`, worst case over both LO frequencies (927 and
+958 MHz) at each corner: tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v70_m30c (ss, 1.7 V, -30 C, resistors and
+capacitors high) and ff_1v90_85c (ff, 1.9 V, 85 C, resistors and capacitors low). The view column says
+what was simulated. "extracted core" means both quads and both trim ladders from their drawn layout,
+extracted with capacitance (the quad with its fingers merged), and every other block from its
+schematic with junction areas and estimated wire loads. "extracted" means the drawn cell alone. The
+model's rows come from the Python model on block simulations of the extracted core at the same
+corner. A blank cell is a corner that the row does not hold, and a row with both limits gives the
+range of its values. The table between the markers is written by
 `python3 scripts/results_table.py build/signoff/devrix build/signoff/core`. The crossed corners are
 in `doc/corners.rst`.
 
 <!-- results -->
 | Row | Limit | tt_1v80_27c | ss_1v70_m30c | ff_1v90_85c | View |
 |---|---|---|---|---|---|
-| Wanted sideband over its image in I + jQ at 2 MHz, typical (`function_tt`) | at least 30 dB | 55.25 dB |  |  | extracted core |
-| Wanted sideband over its image in I + jQ at 2 MHz (`function`) | at least 25 dB | 55.25 dB | 49.18 dB | 57.77 dB | extracted core |
-| Transmit rejection at 45 MHz offset relative to gain at 2 MHz, core extracted (`tx_rejection`) | at least 25 dB | 41.68 dB | 43.77 dB | 39.47 dB | extracted core |
-| Voltage gain at 2 MHz baseband (`gain`) | at least 30 dB | 40.3 dB | 39.89 dB | 39.63 dB | extracted core |
-| Input S11 across 925 to 960 MHz (`s11`) | at most -10 dB | -23.07 dB | -15.21 dB | -15.5 dB | extracted core |
-| Gain drop at 2 MHz with a -25 dBm CW blocker at 45 MHz offset (`desense`) | at most 1 dB | 0.2129 dB | 0.5145 dB | 0.1339 dB | extracted core |
-| Total power at the typical corner (`power`) | at most 30 mW | 27.78 mW |  |  | extracted core |
+| Wanted sideband over its image in I + jQ at 2 MHz, typical (`function_tt`) | at least 30 dB | 56.69 dB |  |  | extracted core |
+| Wanted sideband over its image in I + jQ at 2 MHz (`function`) | at least 25 dB | 56.69 dB | 49.29 dB | 57.67 dB | extracted core |
+| Transmit rejection at 45 MHz offset relative to gain at 2 MHz, core extracted (`tx_rejection`) | at least 25 dB | 41.65 dB | 43.71 dB | 39.44 dB | extracted core |
+| Voltage gain at 2 MHz baseband (`gain`) | at least 30 dB | 40.3 dB | 39.89 dB | 39.64 dB | extracted core |
+| Input S11 across 925 to 960 MHz (`s11`) | at most -10 dB | -23.06 dB | -15.21 dB | -15.5 dB | extracted core |
+| Gain drop at 2 MHz with a -25 dBm CW blocker at 45 MHz offset (`desense`) | at most 1 dB | 0.192 dB | 0.4457 dB | 0.1342 dB | extracted core |
+| Share of mismatch draws with IIP2 at 45 MHz offset of at least +55 dBm after trim, model (`iip2_trimmed`) | at least 0.95, 20 mismatch samples | 1 | 0.65 | 1 | model of the extracted core |
+| Total power at the typical corner (`power`) | at most 30 mW | 27.79 mW |  |  | extracted core |
+| Model against transistors, transmit rejection (`model_agreement`) | at most 1.5 dB | 1.765 dB | 1.363 dB | 1.708 dB | model against the extracted core |
 | TIA differential loop phase margin (`tia_stability`) | at least 45 deg | 71.18 deg | 78.11 deg | 65.44 deg | extracted core |
 | TIA common-mode feedback loop phase margin (`tia_cm_stability`) | at least 45 deg | 54.45 deg | 53.38 deg | 53.58 deg | extracted core |
 | TIA output common mode settled after a supply ramp (`tia_startup`) | at most 5 us | 2.189 us | 2.099 us | 2.234 us | extracted core |
-| DSB noise figure, an estimate from .noise (`nf_dsb`) | at most 5 dB (stretch) | 2.737 dB |  |  | extracted core |
+| Self-checking bench of the control logic, failures (`logic_bench`) | at most 0 | 0 |  |  | RTL in Icarus |
+| Outputs unknown after reset in Icarus (`logic_reset`) | at most 0 | 0 |  |  | RTL in Icarus |
+| Routing violations of the control logic (`logic_route`) | at most 0 | 0 |  |  | routed logic |
+| Worst setup slack at slow and fast corners with 5% derate (`logic_setup_slack`) | at least 0 ns | 3.272 ns |  |  | routed logic |
+| Worst hold slack at slow and fast corners with 5% derate (`logic_hold_slack`) | at least 0 ns | 0.2056 ns |  |  | routed logic |
+| DSB noise figure, an estimate from .noise (`nf_dsb`) | at most 5 dB (stretch) | 3.747 dB |  |  | estimate, extracted core |
+| IIP2 at 45 MHz offset before trim, model, worst draw (`iip2_untrimmed`) | printed (stretch), 20 mismatch samples | 39.89 to 62.25 dBm | 36.27 to 58.47 dBm | 43.04 to 65.97 dBm | model of the extracted core |
+| IIP2 at 45 MHz offset after trim, model, worst draw (`iip2_trimmed_dbm`) | at least 55 dBm (stretch), 20 mismatch samples | 75.97 dBm | 48.91 dBm | 62.22 dBm | model of the extracted core |
+| Full IM2 null of each quad in trim codes from code 64 at 27 C and 1.8 V, model, mean plus and minus 3 sigma (`trim_null`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -50.96 to 35.98 codes | -49.8 to 35.34 codes | -52.03 to 36.7 codes | model of the extracted core |
+| IIP2 at 45 MHz offset after trim for every one of 20 draws, model, a margin on the 95% yield row that 20 draws alone cannot resolve (`iip2_every_draw`) | at least 55 dBm, 20 mismatch samples | 75.97 dBm | 48.91 dBm | 62.22 dBm | model of the extracted core |
+| IM2 null of the matched chain in trim codes from code 64, extracted core, model (`trim_centre`) | at least -2 codes, at most 2 codes | -0.2408 to -0.2408 codes |  |  | model of the extracted core |
+| Model IM2 at codes 0 and 127 against two-tone transients on the extracted core, magnitude of the difference (`im2_error`) | at most 3 dB | 26.25 dB |  |  | model against the extracted core |
+| Transistor IM2 at codes 0 and 127 over the code-64 run's floor (`im2_above_floor`) | at least 20 dB | -0.9954 dB |  |  | model against the extracted core |
 | TIA input pair tail headroom over the tail's saturation voltage plus 0.1 V (`tia_tail_headroom`) | at least 0 V | 0.4229 V | 0.1833 V | 0.6729 V | extracted core |
 | TIA output common modes settled after a supply ramp, chain slice with the LO running (`tia_startup_lo_running`) | at most 5 us | 1.181 us | 1.402 us | 0.9919 us | extracted core |
 | Larger distance of a TIA output common mode from vcm, chain slice with the LO running, over mismatch (`tia_output_cm`) | at most 50 mV, 3 mismatch samples | 20.09 mV |  |  | extracted core |
-| Set-A switch imbalance of the I quad in trim codes from code 64, mean plus and minus 3 sigma (`switch_imbalance_i`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -13.12 to 13.5 codes | -10.21 to 11.23 codes | -15.3 to 15.04 codes | extracted core |
-| Set-A switch imbalance of the Q quad in trim codes from code 64, mean plus and minus 3 sigma (`switch_imbalance_q`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -11.44 to 12.49 codes | -7.068 to 8.82 codes | -15.36 to 15.74 codes | extracted core |
-| DNL of both trim ladders, lowest and highest step of every draw (`trim_dnl`) | at least -1 LSB, at most 0.5 LSB, 20 mismatch samples | -0.1907 to 0.1134 LSB | -0.2142 to 0.1156 LSB | -0.1916 to 0.1119 LSB | extracted core |
+| Set-A switch imbalance of the I quad in trim codes from code 64, mean plus and minus 3 sigma (`switch_imbalance_i`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -36.44 to 32.57 codes | -32.51 to 29.5 codes | -39.77 to 35.19 codes | extracted core |
+| Set-A switch imbalance of the Q quad in trim codes from code 64, mean plus and minus 3 sigma (`switch_imbalance_q`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -29.42 to 28.49 codes | -21.66 to 22.87 codes | -36.84 to 34.41 codes | extracted core |
+| DNL of both trim ladders, lowest and highest step of every draw (`trim_dnl`) | at least -1 LSB, at most 0.5 LSB, 20 mismatch samples | -0.1719 to 0.091 LSB | -0.198 to 0.0681 LSB | -0.1724 to 0.0901 LSB | extracted core |
 | Image rejection that the I/Q phase and duty errors of the LO at the switch gates imply, over mismatch (`lo_image_rejection`) | at least 30 dB, 20 mismatch samples | 51.81 dB | 47.93 dB | 53.64 dB | extracted core |
 | Attenuation at 45 MHz offset against 2 MHz of the quad alone, from a 2 x 50 ohm source into a low-ohmic load (`quad_rejection`) | at least 10.4 dB | 15.53 dB | 17.56 dB | 13.72 dB | extracted |
-| Trim ladder span, out minus mid from code 0 to code 127 plus one LSB, block alone (`ladder_span`) | at least 42 mV, at most 48 mV | 45.1 to 45.1 mV | 45.1 to 45.1 mV | 45.09 to 45.09 mV | extracted |
-| Trim ladder DNL, lowest and highest step of every draw, block alone (`ladder_dnl`) | at least -1 LSB, at most 0.5 LSB, 20 mismatch samples | -0.1551 to 0.1124 LSB | -0.1811 to 0.1145 LSB | -0.1561 to 0.1112 LSB | extracted |
+| Trim ladder span, out minus mid from code 0 to code 127 plus one LSB, block alone, 14.2 mV nominal (`ladder_span`) | at least 13.25 mV, at most 15.15 mV | 14.17 to 14.17 mV | 14.22 to 14.22 mV | 14.15 to 14.15 mV | extracted |
+| Trim ladder DNL, lowest and highest step of every draw, block alone (`ladder_dnl`) | at least -1 LSB, at most 0.5 LSB, 20 mismatch samples | -0.1556 to 0.0866 LSB | -0.183 to 0.0639 LSB | -0.156 to 0.0862 LSB | extracted |
 | Area of the drawn efp_quad | | 0.1738 mm2 | | | layout |
 | Area of the drawn trim_dac | | 0.0253 mm2 | | | layout |
 <!-- end of results -->
 
-The locked configuration ended `SIGNOFF OPEN`: 17 of its 24 specification items passed, and the seven
-open items (IIP2 after trim, model agreement and the five logic rows) belong to parts that are not
-built yet. They stand in `signoff/pending` with the model, the trim bench, the control logic, the
-full datasheet and the two planted faults that come with them. `signoff/core.toml` (DRC, LVS,
-extraction and the drawn cells' own rows) and `signoff/crossed.toml` ended `SIGNOFF PASS`, and both
-planted faults (the op-amp's Miller capacitor and the quad's bias return in the layout) were caught.
-Power at tt rose to 27.8 mW (the larger LO buffers and the drawn quad's gate wiring, see
-`doc/design_notes.rst`), over the plan's 25 mW budget and within the 30 mW limit.
+These figures are from commit 1372008. The locked configuration ended `SIGNOFF OPEN`: 24 of its 30
+specification items passed, the six open rows stand in `signoff/pending` with their figures and the
+attempts made, and the three planted faults of the configuration were caught. Trimmed IIP2 misses at
+ss_1v70_m30c (13 of 20 draws at 55 dBm against 95%, worst 48.9 dBm), and so does the margin row on
+every draw, because the code is found at 27 C and the null shrinks by about a fifth at -30 C. The
+model's transmit rejection agrees with the transistors within 1.36 dB at ss, but reads 1.71 and
+1.77 dB low at ff and tt against 1.5 dB. The three rows that hold the model's IM2 to the two-tone
+transients at tt miss: the transistors' Q channel barely follows its own trim, and their I null lies
+at code 52 where the model's lies at 64 (the row `null_code` prints no figure, because Q has no null
+to find). `signoff/core.toml` (DRC, LVS, extraction and the drawn cells' own rows) and
+`signoff/crossed.toml` ended `SIGNOFF PASS`, and the layout fault of the core was caught, so all four
+planted faults (the op-amp's Miller capacitor, a one-sided bleed width in the op-amp, the quad's bias
+return in the layout, and an overlong frame accepted by the control logic) are caught.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in
-transient, so the `noise` bench joins two `.noise` runs by the mixer's conversion and folding factors.
-Its own chain gain reads 43.4 dB at tt against the whole chain's 40.3 dB (the model leaves
-out the charge that the second switch set shares back into the RF node), so the back-end share of
-the estimate is low by about 3.1 dB. The crossed corners (slow and cold with low resistors and
-capacitors, fast and hot at 1.7 V, and so on) are recorded in `doc/corners.rst`, and both TIA
-stability rows are held at them in `signoff/crossed.toml`. The LNA draws 3.0 mA per side at tt from a
-0 V DC source (`whole`, `lna_current_ma`).
+transient, so the `noise` bench joins two `.noise` runs by the model's conversion and the folding of
+the LO harmonics. Its own chain gain, the model's, reads 39.31 dB at tt against the whole chain's
+40.30 dB (I) and 40.32 dB (Q) at 958 MHz, at the edge of the 1 dB that the estimate is held to. The
+crossed corners are recorded in `doc/corners.rst`, and both TIA stability rows are held at them in
+`signoff/crossed.toml`. The LNA draws 3.0 mA per side at tt from a 0 V DC source (`whole`,
+`lna_current_ma`).
 
 ## Set-up and use
 
@@ -141,32 +160,31 @@ recorded runs (every R and C 20% low, and rejection at other blocker offsets), `
 
 ## CPU time
 
-Each ngspice run uses one thread. The table gives each bench's runs in the `.ci/run` above, which ran
-on six cores (`taskset -c 2-7`) while a run pinned to two cores used the other two, so eight runs ran
-side by side. A run's time is the change of its log less the writing of its deck
+Each ngspice run uses one thread, and the model bench runs two of its transients at a time. The
+table gives each bench's runs in the `.ci/run` above, which ran on six cores (`taskset -c 2-7`)
+while a run pinned to two cores used the other two, so eight runs ran side by side. A run's time is
+the change of its log less the writing of its deck or header
 (`python3 scripts/run_times.py build/signoff/devrix build/signoff/core build/signoff/crossed`), which
-is its CPU time while no more runs than cores are active.
+is its CPU time while no more runs than cores are active. For the model bench it is the wall time of
+the command.
 
 | Bench | Runs | Minutes each | Minutes in all |
 |---|---|---|---|
-| whole (1 us full-chain transient) | 6 | 6.9 to 7.5 | 43.9 |
-| desense (one 2 us full-chain transient) | 3 | 14.0 to 15.3 | 43.8 |
-| tia_startup_lo (2.75 us chain slice with the LO running) | 6 | 5.9 to 7.2 | 39.3 |
-| match (20 draws at each corner) | 60 | 0.07 to 0.15 | 6.0 |
-| lo_phase (20 draws at each corner) | 60 | 0.07 to 0.15 | 6.1 |
-| tia_loop, tia_startup, noise | 7 | under 0.2 | 0.6 |
-| core: quad_filter and ladder (extracted cells) | 66 | 0.01 to 1.8 | 6.9 |
-| crossed: tia_loop at six corners | 6 | under 0.1 | 0.2 |
+| whole (1 us full-chain transient) | 6 | 8.2 to 9.0 | 51.2 |
+| desense (one 2 us full-chain transient) | 3 | 20.4 to 21.0 | 62.2 |
+| tia_startup_lo (2.75 us chain slice with the LO running) | 6 | 7.6 to 8.4 | 48.2 |
+| model (block figures and a whole-chain transient at each corner, three two-tone transients at tt, two at a time) | 3 | 11.0 to 20.1 | 42.1 |
+| trim (both conditions of a draw, 20 draws at each corner and one without mismatch) | 61 | 0.30 to 0.43 | 22.1 |
+| match (20 draws at each corner) | 60 | 0.09 to 0.17 | 7.7 |
+| lo_phase (20 draws at each corner) | 60 | 0.07 to 0.17 | 7.3 |
+| logic_flow (stock OpenROAD flow) and logic_sim | 2 | 4.0 and 0.02 | 4.0 |
+| tia_loop, tia_startup, noise | 7 | under 0.3 | 1.0 |
+| core: quad_filter and ladder (extracted cells) | 66 | 0.02 to 2.5 | 9.3 |
+| crossed: tia_loop at six corners | 6 | under 0.1 | 0.3 |
 
-The whole `.ci/run` took 27.4 minutes and 151 CPU minutes (user time, from `time`), with set-up,
-netlists, layout, extraction, DRC, LVS, the 82 unit tests and the planted faults. The eight-way
-times of the long transients before they were halved were 11 (whole, 2 us), 16 (desense, two
-transients) and 10 (chain slice, 5.5 us) CPU minutes on another machine of this kind. Run in pairs
-on this machine, the new decks took 44% (whole), 53% (desense) and 45% (chain slice) of the old
-decks' CPU time (`doc/design_notes.rst`).
-
-`taskset -c 0,1 make test` on a clean clone took 76.0 minutes and 148 CPU minutes, with the other
-six cores busy with the run above. That clone was the commit before two changes: `desense` then
-read the blocker after 0.3 us (a 1.8 us transient) and `lo_phase` ran its draws at tt alone. Both
-add about 5 CPU minutes, so the final commit is estimated at about 81 minutes pinned to two cores,
-under the 100 minutes that CI on a two-core machine allows for.
+The whole `.ci/run` took 49.4 minutes and 260 CPU minutes (user time, from `time`), with set-up,
+netlists, layout, extraction, DRC, LVS, the unit tests and the planted faults. That is over the
+plan's cap of 160 CPU minutes. The model and trim benches added about 70 CPU minutes, and every
+full-chain transient took longer than in the last run recorded here (whole 8.2 to 9.0 against 6.9
+to 7.5 minutes, desense 20.4 to 21.0 against 14.0 to 15.3), with the decks changed only in how the
+trim codes are set and the machine as busy. The cause was not traced. PINNED_RUN
