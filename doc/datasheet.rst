@@ -288,7 +288,29 @@ and sets Rm, Cm, Rf and Cf to 0.8 of their values (the TIA's measured transimped
 impedance scaled as an RC pair, the LNA, tank and coupling capacitors kept). The model's transmit
 rejection then reads 33.5 dB at tt, 36.2 dB at ss and 31.3 dB at ff, against 39.9, 42.4 and 37.7 dB
 nominal, so the 25 dB row keeps 6 dB with every R and C 20% low, on a model that reads about 1.7 dB
-below the transistors. REJECTION_OFFSETS
+below the transistors.
+``make rejection_offsets`` runs the whole chain at tt with the transmit tone 25, 45 and 65 MHz below
+the LO (958 MHz, extracted core) against the model at the same offsets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Blocker offset
+     - 25 MHz
+     - 45 MHz
+     - 65 MHz
+   * - Rejection, transistors
+     - 32.3 dB
+     - 41.6 dB
+     - 47.3 dB
+   * - Rejection, model
+     - 30.7 dB
+     - 39.9 dB
+     - 43.0 dB
+
+The model's error grows from 1.6 dB at 25 MHz to 4.3 dB at 65 MHz. At 45 MHz the TIA's input
+impedance, which the model takes from an ``.ac`` run with every switch off, moves the model's
+rejection more than any other figure, and its share at 65 MHz was not checked.
 
 .. figure:: plots/iip2_code.png
 

@@ -23,9 +23,10 @@ def transistor_rejection(folder, offset):
     data = spectrum.read_columns(os.path.join(folder, "whole.dat"), ("time", "rf_p", "rf_n", "bb_ip", "bb_in"))
     start = data["time"][-1] - tones.WINDOW
     wanted, blocker = F_LO + tones.WANTED_OFFSET, F_LO + offset
-    rf = sorted(set(tones.probe_tones(F_LO)) | {blocker} | set(tones.lo_harmonics(F_LO)))
+    driven = set(tones.probe_tones(F_LO)) | {blocker}
+    rf = sorted(driven | set(tones.lo_harmonics(F_LO)))
     port = dict(zip(rf, spectrum.tone_phasors(data["time"], data["rf_p"] - data["rf_n"], rf, start, tones.WINDOW)))
-    baseband = sorted({abs(tone - F_LO) for tone in rf if tone < 2 * F_LO} | set(tones.lo_harmonics(F_LO)))
+    baseband = sorted({abs(tone - F_LO) for tone in driven} | set(tones.lo_harmonics(F_LO)))
     output = dict(zip(baseband, spectrum.tone_phasors(data["time"], data["bb_ip"] - data["bb_in"], baseband,
                                                       start, tones.WINDOW)))
     return (spectrum.db(abs(output[tones.WANTED_OFFSET]) / abs(port[wanted]))
