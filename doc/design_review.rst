@@ -267,7 +267,7 @@ covered yet.
      - The model bench (a whole-chain transient at each corner and three two-tone transients at tt)
        and the trim bench (20 s a draw, 60 draws) add about 70 CPU minutes to a clean run, which then
        needs about 220 CPU minutes against the plan's 160 and about 116 minutes pinned to two cores
-       against 100.
+       against 100. Measured on the final runs: 260 CPU minutes, and 133.8 minutes pinned to two cores.
      - high
      - The two-tone transients start with the gates near their settled level and run two at a time
        within the model bench. No cut that keeps every row was found, so the run times stay on the

@@ -187,4 +187,11 @@ netlists, layout, extraction, DRC, LVS, the unit tests and the planted faults. T
 plan's cap of 160 CPU minutes. The model and trim benches added about 70 CPU minutes, and every
 full-chain transient took longer than in the last run recorded here (whole 8.2 to 9.0 against 6.9
 to 7.5 minutes, desense 20.4 to 21.0 against 14.0 to 15.3), with the decks changed only in how the
-trim codes are set and the machine as busy. The cause was not traced. PINNED_RUN
+trim codes are set and the machine as busy. The cause was not traced.
+
+`taskset -c 0,1 make test` on a clean clone of cf27b5f, with the other six cores busy with the run
+above for most of its time, took 133.8 minutes and 260 CPU minutes, over the 100 minutes that CI on
+a two-core machine allows for. That clone ended `SIGNOFF FAIL` on one planted fault alone: with the
+narrower trim span, the one-sided bleed width put the null beyond code 127 and the trim bench gave no
+figure, so the row had no value to fail. The next commit reads such a null as a code beyond the span,
+and the run of 1372008 above catches the fault. The CPU time stays on the open list.
