@@ -11,7 +11,7 @@ import re
 
 import numpy as np
 
-from devrix import match, spectrum
+from devrix import chain, match, spectrum
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MATCH_DECK = os.path.join(ROOT, "benches", "match.sp")
@@ -208,6 +208,16 @@ def lna_deck(header, netlist, conditions):
                                            load_high=LNA_LOADS[1], points=LNA_BAND[2], start=LNA_BAND[0],
                                            stop=LNA_BAND[1]) for label, temp, vdd in conditions)
     return LNA_DECK.format(header=header, netlist=netlist, root=ROOT, conditions=steps)
+
+
+def simulate(folder, header, netlist, conditions):
+    """Every condition of one draw in one ngspice run, so that the draw holds, then the LNA alone.
+
+    Returns the figures of each condition by its label.
+    """
+    chain.run_deck(deck(header, netlist, conditions), folder, "blocks", minutes=20)
+    chain.run_deck(lna_deck(header, netlist, conditions), folder, "lna", minutes=5)
+    return {label: read_condition(os.path.join(folder, label)) for label, _, _ in conditions}
 
 
 # reading one condition's folder

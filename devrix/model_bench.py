@@ -53,19 +53,21 @@ def im2_rows(condition, f_lo, transistor):
     """transistor: code -> (signed IM2 by channel, blockers)."""
     rows, errors, unresolved = [], [], False
     floor = transistor[FLOOR_CODE][0]
+    predicted = {}
+    for code in IM2_CODES:
+        found = transistor[code][1]
+        tone = (found["far"]["dbm"] + found["near"]["dbm"]) / 2
+        predicted[code] = model.im2(condition, trim.held(condition, {name: code for name in model.QUAD_PHASE}),
+                                    f_lo, tone)
+    mid = trim.held(condition, {name: trim.MID_CODE for name in model.QUAD_PHASE})
     for quad in model.QUAD_PHASE:
-        predicted = {}
         for code in IM2_CODES:
-            signed, found = transistor[code]
-            tone = (found["far"]["dbm"] + found["near"]["dbm"]) / 2
-            predicted[code] = model.im2(condition, trim.held(condition, {name: code for name in model.QUAD_PHASE}),
-                                        f_lo, tone)[quad]
-            rows += [(f"model_im2_{quad}_code_{code}_mv", 1e3 * abs(predicted[code])),
+            signed = transistor[code][0]
+            rows += [(f"model_im2_{quad}_code_{code}_mv", 1e3 * abs(predicted[code][quad])),
                      (f"transistor_im2_{quad}_code_{code}_mv", 1e3 * abs(signed[quad])),
-                     ("im2_error_db", abs(spectrum.db(abs(predicted[code]) / abs(signed[quad])))),
+                     ("im2_error_db", abs(spectrum.db(abs(predicted[code][quad]) / abs(signed[quad])))),
                      ("im2_above_floor_db", im2.above_floor_db(signed[quad], floor[quad]))]
         rows.append((f"transistor_im2_{quad}_floor_mv", 1e3 * abs(floor[quad])))
-        mid = trim.held(condition, {name: trim.MID_CODE for name in model.QUAD_PHASE})
         modelled = model.code_of(condition["ladders"][quad], condition["codes"],
                                  model.null_trim(condition, mid, quad, f_lo))
         rows.append((f"model_null_{quad}_code", modelled))
@@ -93,10 +95,7 @@ def main():
     process = settings["PROCESS"]
 
     def rows():
-        conditions = [("corner",) + corner]
-        chain.run_deck(blocks.deck(header, netlist, conditions), folder, "blocks", minutes=20)
-        chain.run_deck(blocks.lna_deck(header, netlist, conditions), folder, "lna", minutes=5)
-        condition = blocks.read_condition(os.path.join(folder, "corner"))
+        condition = blocks.simulate(folder, header, netlist, [("corner",) + corner])["corner"]
         codes = IM2_CODES + (FLOOR_CODE,) if process == TYPICAL else ()
         # the transients are independent runs of one thread each, two at a time
         with ThreadPoolExecutor(max_workers=2) as pool:

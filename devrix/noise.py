@@ -8,7 +8,7 @@ import math
 import os
 import sys
 
-from devrix import blocks, model, spectrum
+from devrix import blocks, model, spectrum, trim
 from devrix.chain import SimulationError, command_environment, read_printed, run_deck
 
 BOLTZMANN = 1.380649e-23
@@ -62,11 +62,8 @@ def combine(lna, tia, temperature, conversion):
 
 def model_conversion(folder, header, netlist, temperature, supply):
     """Gain and RF node voltage per port volt at the wanted tone, from the model at this corner."""
-    conditions = [("corner", temperature, supply)]
-    run_deck(blocks.deck(header, netlist, conditions), folder, "blocks", minutes=20)
-    run_deck(blocks.lna_deck(header, netlist, conditions), folder, "lna", minutes=5)
-    condition = blocks.read_condition(os.path.join(folder, "corner"))
-    mid = {quad: float(condition["ladders"][quad][64]) for quad in model.QUAD_PHASE}
+    condition = blocks.simulate(folder, header, netlist, [("corner", temperature, supply)])["corner"]
+    mid = trim.held(condition, {quad: trim.MID_CODE for quad in model.QUAD_PHASE})
     port = model.port_voltage(condition, F_LO, BASEBAND)
     return {"gain": model.baseband(condition, mid, F_LO, BASEBAND)["i"] / port,
             "rf_gain": model.rf_voltage(condition, mid, F_LO, BASEBAND) / port}

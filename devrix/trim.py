@@ -4,7 +4,6 @@ A die is trimmed once, at 27 C and 1.8 V, so the code is picked from the block f
 condition and then held while the same draw is run at the corner's own supply and temperature.
 """
 
-import os
 import sys
 
 from devrix import blocks, chain, model, spectrum
@@ -12,14 +11,6 @@ from devrix import blocks, chain, model, spectrum
 TONE_DBM = -28.0
 IIP2_LIMIT_DBM = 55.0
 MID_CODE = 64
-
-
-def simulate(folder, header, netlist, corner):
-    """Both conditions of one draw in one ngspice run, so that the draw holds, then the LNA alone."""
-    conditions = [("nominal", blocks.NOMINAL["temp"], blocks.NOMINAL["vdd"]), ("corner",) + corner]
-    chain.run_deck(blocks.deck(header, netlist, conditions), folder, "blocks", minutes=20)
-    chain.run_deck(blocks.lna_deck(header, netlist, conditions), folder, "lna", minutes=5)
-    return {label: blocks.read_condition(os.path.join(folder, label)) for label, _, _ in conditions}
 
 
 def held(condition, codes):
@@ -60,7 +51,8 @@ def main():
         return 1
 
     def rows():
-        conditions = simulate(folder, header, netlist, corner)
+        conditions = blocks.simulate(folder, header, netlist, [
+            ("nominal", blocks.NOMINAL["temp"], blocks.NOMINAL["vdd"]), ("corner",) + corner])
         try:
             return figures(conditions["nominal"], conditions["corner"], f_lo)
         except model.ModelError as error:
