@@ -9,6 +9,26 @@ CELLS := lna efp_quad trim_dac lo_buffer opamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 KIT := build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
 CROSSED_KIT := build/kit/ss_rclow.spice build/kit/ff_rchigh.spice build/kit/sf.spice build/kit/fs.spice
+MERGED_CELLS := efp_quad
+
+# corner of the whole-chain runs, one of the lock's; the first in the limits file is typical
+LIMITS := signoff/devrix.limits.toml
+CORNERS := $(shell awk -F'"' '/^\[\[/ {corner = ($$0 == "[[corner]]")} corner && /^name *=/ {print $$2}' $(LIMITS))
+CORNER := $(firstword $(CORNERS))
+
+ifneq ($(filter whole whole_mismatch,$(MAKECMDGOALS)),)
+ifeq ($(CORNERS),)
+$(error no corner names could be read from $(LIMITS))
+endif
+ifneq ($(words $(CORNER)) $(words $(filter $(CORNERS),$(CORNER))),1 1)
+$(error unknown corner '$(CORNER)'; the corners of $(LIMITS) are $(CORNERS))
+endif
+endif
+
+# steps build in a staging folder and move into place on success, so a failure keeps the last good
+# output; the failure shows the end of the step's log
+STAGING := build/staging
+fail = { echo "$(1) failed, last lines of $(2):"; tail -n 30 $(2); exit 1; }
 
 .PHONY: all setup netlist kit layout merged blocks crossed whole whole_mismatch logic model_rc_low rejection_offsets test plots layout_plot clean
 
@@ -20,58 +40,74 @@ kit: $(KIT)
 
 # leaf cells from xschem
 build/xschem/%.spice: xschem/%.sch
-	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $(@D)/$*.log 2>&1
-	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat $(@D)/$*.log; exit 1; }
+	@echo "netlist: $* from $< (log $(@D)/$*.log)"
+	@rm -rf $(STAGING)/xschem/$*
+	@mkdir -p $(@D) $(STAGING)/xschem/$* $(HOME)/.xschem
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(STAGING)/xschem/$* $< > $(@D)/$*.log 2>&1 \
+	  || $(call fail,netlist $*,$(@D)/$*.log)
+	@grep -q '^\.subckt $* ' $(STAGING)/xschem/$*/$*.spice || { echo "no subcircuit $* in the netlist"; $(call fail,netlist $*,$(@D)/$*.log); }
+	@mv $(STAGING)/xschem/$*/$*.spice $@ && rm -rf $(STAGING)/xschem/$*
 
 # kit corners for the block decks in benches/blocks, in the order signoff loads them
-build/kit/tt.spice: CORNER = tt
+build/kit/tt.spice: PROCESS = tt
 build/kit/tt.spice: RESCAP = nom typical__cap_typical
-build/kit/ss.spice: CORNER = ss
+build/kit/ss.spice: PROCESS = ss
 build/kit/ss.spice: RESCAP = high high__cap_high
-build/kit/ff.spice: CORNER = ff
+build/kit/ff.spice: PROCESS = ff
 build/kit/ff.spice: RESCAP = low low__cap_low
-build/kit/ss_rclow.spice: CORNER = ss
+build/kit/ss_rclow.spice: PROCESS = ss
 build/kit/ss_rclow.spice: RESCAP = low low__cap_low
-build/kit/ff_rchigh.spice: CORNER = ff
+build/kit/ff_rchigh.spice: PROCESS = ff
 build/kit/ff_rchigh.spice: RESCAP = high high__cap_high
-build/kit/sf.spice: CORNER = sf
+build/kit/sf.spice: PROCESS = sf
 build/kit/sf.spice: RESCAP = nom typical__cap_typical
-build/kit/fs.spice: CORNER = fs
+build/kit/fs.spice: PROCESS = fs
 build/kit/fs.spice: RESCAP = nom typical__cap_typical
 $(KIT) $(CROSSED_KIT): Makefile
 	@mkdir -p $(@D)
 	@set -- $(RESCAP); { \
-	  echo '* kit models at $(CORNER), written by make'; \
+	  echo '* kit models at $(PROCESS), written by make'; \
 	  echo '.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1'; \
-	  echo '.include $(COMBINED)/continuous/parameters_fet_$(CORNER).spice'; \
+	  echo '.include $(COMBINED)/continuous/parameters_fet_$(PROCESS).spice'; \
 	  echo ".include $(COMBINED)/continuous/parameters_res_$$1.spice"; \
 	  echo ".include $(COMBINED)/continuous/parameters_cap_$$1.spice"; \
 	  for m in global fet bjt diodes resistors capacitors; do echo ".include $(COMBINED)/continuous/models_$$m.spice"; done; \
-	  echo '.include $(COMBINED)/corners/$(CORNER).spice'; \
-	  echo '.include $(COMBINED)/corners/$(CORNER)/specialized_cells.spice'; \
+	  echo '.include $(COMBINED)/corners/$(PROCESS).spice'; \
+	  echo '.include $(COMBINED)/corners/$(PROCESS)/specialized_cells.spice'; \
 	  echo ".include $(COMBINED)/rescap/res_$$2.spice"; \
 	  echo ".include $(COMBINED)/rescap/res_$$2__lin.spice"; \
 	} > $@
 
-# drawn core; magic reads a cell from disk before it makes a new one, so the old views go first
+# drawn core
+# magic reads a cell from disk before it makes a new one, so the script runs in an empty staging
+# folder, where it writes build/layout of its own. Input comes from /dev/null because magic stops at
+# its prompt when the script fails.
 LAYOUTS := build/layout/efp_quad.gds build/layout/trim_dac.gds
 layout: $(LAYOUTS)
 
 $(LAYOUTS) &: layout/core.tcl
-	rm -rf build/layout
-	@mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout.log 2>&1
-	@for gds in $(LAYOUTS); do test -s $$gds || { cat build/layout.log; exit 1; }; done
+	@echo "layout: magic draws $(notdir $(LAYOUTS)) from $< (log build/layout.log)"
+	@rm -rf $(STAGING)/layout
+	@mkdir -p $(STAGING)/layout
+	@(cd $(STAGING)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl) < /dev/null > build/layout.log 2>&1 \
+	  || $(call fail,layout,build/layout.log)
+	@for gds in $(LAYOUTS); do test -s $(STAGING)/layout/$$gds || { echo "no $$gds written"; $(call fail,layout,build/layout.log); }; done
+	@rm -rf build/layout && mv $(STAGING)/layout/build/layout build/layout && rm -rf $(STAGING)/layout
 
-# finger-merged extraction of the quad, which the whole-chain benches simulate; signoff checks
-# that it matches the schematic and keeps Magic's wiring capacitance
-merged: build/merged/efp_quad.spice
+# finger-merged extraction of the cells that the whole-chain benches simulate; signoff checks
+# that each matches its schematic and keeps Magic's wiring capacitance
+merged: $(MERGED_CELLS:%=build/merged/%.spice)
 
-build/merged/efp_quad.spice: $(LAYOUTS) build/xschem/efp_quad.spice scripts/merge_fingers.py
-	signoff extract signoff/core.toml efp_quad > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
-	@mkdir -p $(@D)
-	$(PYTHON) scripts/merge_fingers.py build/extracted/efp_quad.spice $@
+build/merged/%.spice: $(LAYOUTS) build/xschem/%.spice scripts/merge_fingers.py
+	@echo "extraction: $* from build/layout/$*.gds, then its fingers merged (log build/extract_$*.log)"
+	@rm -rf $(STAGING)/extracted/$*
+	@mkdir -p $(STAGING)/extracted/$* build/extracted $(@D)
+	@signoff extract signoff/core.toml $* --to $(STAGING)/extracted/$* > build/extract_$*.log 2>&1 \
+	  || $(call fail,extraction of $*,build/extract_$*.log)
+	@$(PYTHON) scripts/merge_fingers.py $(STAGING)/extracted/$*/$*.spice $(STAGING)/extracted/$*/merged.spice >> build/extract_$*.log 2>&1 \
+	  || $(call fail,finger merge of $*,build/extract_$*.log)
+	@mv $(STAGING)/extracted/$*/merged.spice $@
+	@mv $(STAGING)/extracted/$*/* build/extracted/ && rm -rf $(STAGING)/extracted/$*
 
 # block decks at every corner, each in a run folder of its own
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
@@ -107,16 +143,22 @@ crossed: netlist $(CROSSED_KIT) build/kit/ss.spice build/kit/ff.spice
 	done; exit $$status
 
 setup:
-	bash scripts/setup.sh
+	@echo "set-up: tools, PDK, flow scripts and python packages"
+	@PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) bash scripts/setup.sh
 
-# main job: the whole chain at typical, both lo frequencies
+# progress line of the whole-chain transients
+whole_runs = @echo "whole chain at $(CORNER): $(1) transients (f_lo 927 and 958 MHz$(2)), about 5 minutes a run on one core"
+
+# main job: the whole chain at one corner, both lo frequencies
 whole: setup netlist layout merged
-	signoff sim signoff/devrix.toml whole --corner tt_1v80_27c
+	$(call whole_runs,two)
+	signoff sim signoff/devrix.toml whole --corner $(CORNER)
 
-# recorded run, not in CI: the whole chain at tt for three seeded mismatch draws, against the
-# short mismatch benches
+# recorded run, not in CI: the whole chain at one corner for three seeded mismatch draws, against
+# the short mismatch benches
 whole_mismatch: setup netlist layout merged
-	signoff sim signoff/devrix.toml whole --corner tt_1v80_27c --samples 3
+	$(call whole_runs,six, for each of three mismatch draws)
+	signoff sim signoff/devrix.toml whole --corner $(CORNER) --samples 3
 
 # control logic: the Icarus bench, then the stock flow on sky130hd
 logic: setup
