@@ -102,19 +102,41 @@ crossed corners are recorded in `doc/corners.rst`, and both TIA stability rows a
 
 ## Set-up and use
 
-Two commands, from the repository's root on a fresh machine:
+Two commands, from the repository's root on a fresh machine, do all the set-up and the main work:
 
 ```
-make whole    # installs what it needs, netlists and draws the cells, runs the whole chain at typical and prints its figures
-make test     # installs what it needs, runs the unit tests and `signoff run` on every configuration in signoff/
+make whole    # set-up, netlists, layout and extraction, then the whole chain at tt_1v80_27c and its figures
+make test     # the same set-up and build, the unit tests, then `signoff run` on every configuration in signoff/
 ```
 
-The project needs the machine's `signoff` command, ngspice 45, xschem, Magic, KLayout, Netgen, Icarus
-Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and sky130A under `$PDK_ROOT`;
-`scripts/setup.sh` installs Icarus if it is missing and fails if anything else is. `signoff` is the project's sign-off: it runs the benches at every corner,
-checks the drawn core (DRC, LVS, extraction) and holds each figure to the specification. Only a last
-line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that all that failed stands in
-`signoff/pending`, which `make test` prints. `.ci/run` calls `make test`.
+`make whole` prints each step as it starts, and before the whole-chain transients it prints their
+number and the minutes that each is expected to take. `make whole CORNER=ss_1v70_m30c` runs another
+corner of the lock, any `[[corner]]` name of `signoff/devrix.limits.toml`, and `make whole_mismatch`
+takes the same variable. An unknown name stops make at once with one line that lists the known
+corners.
+
+`scripts/setup.sh` is the first step of both commands. It installs make and Icarus Verilog with
+apt-get and the packages of `requirements.txt` with pip where they are missing, and creates
+`$HOME/.xschem`, which xschem needs. It then checks the items below, prints one line for each one
+that is missing and fails.
+
+| Item | Checked |
+|---|---|
+| Tools on PATH | python3, ngspice, xschem, magic, klayout, netgen, iverilog, vvp, yosys, openroad, signoff |
+| PDK | `$PDK_ROOT/sky130A` (`/opt/pdk` by default) with `libs.tech/combined`, the xschemrc, the Magic rc file, `libs.tech/klayout` and `libs.tech/netgen` |
+| Flow scripts | `$FLOW_HOME`, the `flow` folder of OpenROAD-flow-scripts, with its Makefile and `platforms/sky130hd` |
+| Python packages | every line of `requirements.txt` |
+
+The project needs ngspice 45, and the set-up checks that ngspice is present but not its version. The
+netlist, layout and extraction steps build in `build/staging` and move their outputs into
+`build/xschem`, `build/layout`, `build/extracted` and `build/merged` only when they succeed. A step
+that fails prints the last 30 lines of its log and leaves the outputs of the last good build in
+place.
+
+`signoff` is the project's sign-off. It runs the benches at every corner, checks the drawn core (DRC,
+LVS, extraction) and holds each figure to the specification. Only a last line of `SIGNOFF PASS` means
+signed off. `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`, which `make test`
+prints. `.ci/run` installs make with apt-get and calls `make test`.
 
 While designing, one bench runs at one corner with
 `signoff sim signoff/devrix.toml BENCH --corner tt_1v80_27c`. Other targets: `make blocks` runs the
