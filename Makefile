@@ -147,17 +147,17 @@ setup:
 	@PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) bash scripts/setup.sh
 
 # progress line of the whole-chain transients
-whole_runs = @echo "whole chain at $(CORNER): $(1) transients (f_lo 927 and 958 MHz$(2)), about 5 minutes a run on one core"
+whole_runs = @echo "whole chain at $(CORNER): $(1), about 5 minutes a run on one core"
 
 # main job: the whole chain at one corner, both lo frequencies
 whole: setup netlist layout merged
-	$(call whole_runs,two)
+	$(call whole_runs,two transients at f_lo 927 and 958 MHz)
 	signoff sim signoff/devrix.toml whole --corner $(CORNER)
 
 # recorded run, not in CI: the whole chain at one corner for three seeded mismatch draws, against
 # the short mismatch benches
 whole_mismatch: setup netlist layout merged
-	$(call whole_runs,six, for each of three mismatch draws)
+	$(call whole_runs,five transients (nominal at f_lo 927 and 958 MHz and three mismatch draws at 958 MHz))
 	signoff sim signoff/devrix.toml whole --corner $(CORNER) --samples 3
 
 # control logic: the Icarus bench, then the stock flow on sky130hd
