@@ -1,7 +1,9 @@
 """Writes the datasheet plots in doc/plots from the runs of the last `signoff run`.
 
 Generated files: doc/plots/baseband_spectrum.png, tia_loop_gain.png, iip2_draws.png, iip2_code.png,
-gain_rejection.png and s11.png, by `make plots` after `signoff run signoff/devrix.toml`.
+gain_rejection.png and s11.png, by `make plots` after `signoff run signoff/devrix.toml`. A single plot
+can be written from the folder of one `signoff sim` run, for example
+python3 scripts/plots.py build/signoff/devrix.sim.tia_loop tia_loop_gain
 """
 
 import csv
@@ -19,10 +21,19 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from devrix import blocks, im2, model, spectrum, tones, whole  # noqa: E402
 
-RUNS = "build/signoff/devrix/spec/{bench}/{folder}"
-VALUES = "build/signoff/devrix/spec/values.csv"
+RUN_ROOT = "build/signoff/devrix"
+RUNS = RUN_ROOT + "/spec/{bench}/{folder}"
+VALUES = RUN_ROOT + "/spec/values.csv"
 CORNERS = ("tt_1v80_27c", "ss_1v70_m30c", "ff_1v90_85c")
 MODEL_TT = RUNS.format(bench="model", folder="tt_1v80_27c_f_lo_958000000.0")
+PLOTS = ("baseband_spectrum", "tia_loop_gain", "iip2_draws", "iip2_code", "gain_rejection", "s11")
+
+
+def use_runs(root):
+    global RUNS, VALUES, MODEL_TT
+    RUNS = root + "/spec/{bench}/{folder}"
+    VALUES = root + "/spec/values.csv"
+    MODEL_TT = RUNS.format(bench="model", folder="tt_1v80_27c_f_lo_958000000.0")
 F_LO = 958e6
 
 
@@ -60,7 +71,7 @@ def tia_loop_gain(out):
     data = spectrum.read_wrdata(path)
     figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
     for key, label in (("dm_off", "differential, set B off"), ("dm_on", "differential, set B on"),
-                       ("cm_off", "common mode, set B off")):
+                       ("cm_off", "common mode, set B off"), ("cm_on", "common mode, set B on")):
         gain.semilogx(data["frequency"], data[f"g_{key}"], lw=0.9, label=label)
         phase.semilogx(data["frequency"], data[f"p_{key}"], lw=0.9)
     gain.axhline(0, color="k", lw=0.5)
@@ -115,6 +126,9 @@ def transistor_iip2(folder, condition):
             for quad in model.QUAD_PHASE}
 
 
+TRANSIENT_CODES = (0, 64, 127)
+
+
 def iip2_code(out):
     condition = blocks.read_condition(os.path.join(MODEL_TT, "corner"))
     codes = np.arange(0, 128)
@@ -124,12 +138,11 @@ def iip2_code(out):
         for quad, value in model.iip2_dbm(condition, trim, F_LO).items():
             curve[quad].append(min(value, 120.0))
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(codes, curve["i"], lw=1.0, label="model, both quads")
-    for code, marker in ((0, "s"), (64, "^"), (127, "D")):
-        points = transistor_iip2(os.path.join(MODEL_TT, f"im2_code_{code}"), condition)
-        for quad, colour in (("i", "C1"), ("q", "C2")):
-            axis.plot(code, points[quad], marker, color=colour, ms=5,
-                      label=f"transistors, {quad.upper()}" if code == 0 else None)
+    axis.plot(codes, curve["i"], lw=1.0, color="C0", label="model, I")
+    axis.plot(codes, curve["q"], lw=1.0, color="C0", ls=":", label="model, Q")
+    for quad, colour in (("i", "C1"), ("q", "C2")):
+        points = [transistor_iip2(os.path.join(MODEL_TT, f"im2_code_{code}"), condition)[quad] for code in TRANSIENT_CODES]
+        axis.plot(TRANSIENT_CODES, points, "o", color=colour, ms=5, label=f"transistors, {quad.upper()}")
     axis.axhline(55, color="k", lw=0.8, ls="--")
     axis.set_xlabel("trim code, both quads")
     axis.set_ylabel("IIP2 at 45 MHz offset (dBm)")
@@ -185,17 +198,19 @@ def s11(out):
     figure.savefig(os.path.join(out, "s11.png"))
 
 
-def main():
+def main(argv):
+    if argv:
+        use_runs(argv[0])
+    names = argv[1:] or PLOTS
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown:
+        raise SystemExit(f"no plot named {', '.join(unknown)}; plots are {', '.join(PLOTS)}")
     out = "doc/plots"
     os.makedirs(out, exist_ok=True)
-    baseband_spectrum(out)
-    tia_loop_gain(out)
-    iip2_draws(out)
-    iip2_code(out)
-    gain_rejection(out)
-    s11(out)
+    for name in names:
+        globals()[name](out)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

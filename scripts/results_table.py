@@ -92,32 +92,49 @@ def collect(folder):
     return rows, areas
 
 
+def ranged(spec):
+    return ("min" in spec) == ("max" in spec)
+
+
 def cell(spec, unit, values):
     """The worst value against the row's limit, or the range where the row has both limits or none."""
-    if ("min" in spec) == ("max" in spec):
+    if ranged(spec) and min(values) != max(values):
         return f"{min(values):.4g} to {max(values):.4g} {unit}".strip()
-    worst = min(values) if "min" in spec else max(values)
+    worst = max(values) if "max" in spec and "min" not in spec else min(values)
     return f"{worst:.4g} {unit}".strip()
+
+
+def label(spec, name):
+    """The row's description, which must not name a worst draw where its cells give a range."""
+    about = spec.get("about", name)
+    if ranged(spec):
+        about = about.replace("worst draw", "lowest and highest draw")
+    return about
+
+
+def limit_text(spec, unit):
+    bounds = []
+    if "min" in spec:
+        bounds.append(f"at least {spec['min']} {unit}".strip())
+    if "max" in spec:
+        bounds.append(f"at most {spec['max']} {unit}".strip())
+    limit = ", ".join(bounds) or "printed"
+    if spec.get("stretch"):
+        limit += " (stretch)"
+    if spec.get("samples"):
+        limit += f", {spec['samples']} mismatch samples"
+    return limit
 
 
 def table(folders):
     lines = ["| Row | Limit | tt_1v80_27c | ss_1v70_m30c | ff_1v90_85c | View |", "|---|---|---|---|---|---|"]
     areas = {}
+    merged = {}
     for folder in folders:
         rows, cell_areas = collect(folder)
         areas.update(cell_areas)
         for name, row in rows.items():
             spec, unit = row["spec"], row["unit"]
-            bounds = []
-            if "min" in spec:
-                bounds.append(f"at least {spec['min']} {unit}".strip())
-            if "max" in spec:
-                bounds.append(f"at most {spec['max']} {unit}".strip())
-            limit = ", ".join(bounds) or "printed"
-            if spec.get("stretch"):
-                limit += " (stretch)"
-            if spec.get("samples"):
-                limit += f", {spec['samples']} mismatch samples"
             cells = []
             for corner in CORNERS:
                 if corner in row["values"]:
@@ -126,8 +143,19 @@ def table(folders):
                     sampled_at_tt = spec.get("samples") and "corners" not in spec and corner != CORNERS[0]
                     limited = corner not in spec.get("corners", CORNERS) or sampled_at_tt
                     cells.append("" if limited else "not run")
-            lines.append(f"| {spec.get('about', name)} (`{name}`) | {limit} | " + " | ".join(cells)
-                         + f" | {row['view']} |")
+
+            # rows that judge one figure and print the same cells share a line
+            key = (spec["figure"], tuple(cells), row["view"])
+            entry = merged.setdefault(key, {"about": label(spec, name), "names": [], "limits": []})
+            entry["names"].append(name)
+            entry["limits"].append(limit_text(spec, unit))
+    for (_, cells, view_name), entry in merged.items():
+        names = ", ".join(f"`{name}`" for name in entry["names"])
+        if len(set(entry["limits"])) == 1:
+            limit = entry["limits"][0]
+        else:
+            limit = "; ".join(f"{text} (`{name}`)" for text, name in zip(entry["limits"], entry["names"]))
+        lines.append(f"| {entry['about']} ({names}) | {limit} | " + " | ".join(cells) + f" | {view_name} |")
     for name, area in sorted(areas.items()):
         lines.append(f"| Area of the drawn {name} | | {area / 1e6:.4f} mm2 | | | layout |")
     return "\n".join(lines)

@@ -115,3 +115,68 @@ def test_a_row_without_limits_gives_its_range():
     assert results_table.cell({}, "dBm", [62.25, 39.9, 50.0]) == "39.9 to 62.25 dBm"
     assert results_table.cell({"min": 55}, "dBm", [62.25, 39.9]) == "39.9 dBm"
     assert results_table.cell({"max": 1}, "dB", [0.2, 0.45]) == "0.45 dB"
+
+
+TWIN_LIMITS = """
+[[spec]]
+name = "iip2_dbm"
+about = "IIP2 after trim, model, worst draw"
+figure = "trim.iip2_dbm"
+min = 55
+stretch = true
+samples = 2
+corners = ["tt_1v80_27c"]
+[[spec]]
+name = "iip2_every"
+about = "IIP2 after trim for every draw"
+figure = "trim.iip2_dbm"
+min = 55
+samples = 2
+corners = ["tt_1v80_27c"]
+[[spec]]
+name = "iip2_before"
+about = "IIP2 before trim, model, worst draw"
+figure = "trim.iip2_before_dbm"
+samples = 2
+corners = ["tt_1v80_27c"]
+"""
+
+
+def twin_project(tmp_path, monkeypatch, rows):
+    folders = project(tmp_path, monkeypatch, [])
+    (tmp_path / "signoff" / "part.limits.toml").write_text(TWIN_LIMITS)
+    (tmp_path / "build" / "signoff" / "part" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n" + "".join(f'{row},"{where}",{value},dBm,schematic\n' for row, where, value in rows))
+    return folders
+
+
+def test_rows_on_one_figure_with_equal_cells_share_a_line(tmp_path, monkeypatch):
+    for order in ((75.9, 48.9), (48.9, 75.9)):
+        rows = [(name, f"tt_1v80_27c f_lo=958 sample {index}", value)
+                for name in ("iip2_dbm", "iip2_every") for index, value in enumerate(order)]
+        lines = results_table.table(twin_project(tmp_path / str(order[0]), monkeypatch, rows)).splitlines()
+        twins = [line for line in lines if "iip2_every" in line or "iip2_dbm" in line]
+        assert len(twins) == 1
+        assert "(`iip2_dbm`, `iip2_every`)" in twins[0] and "| 48.9 dBm |" in twins[0]
+        assert "(stretch), 2 mismatch samples (`iip2_dbm`); at least 55 dBm, 2 mismatch samples (`iip2_every`)" in twins[0]
+
+
+def test_rows_on_one_figure_with_other_cells_keep_their_lines(tmp_path, monkeypatch):
+    rows = [("iip2_dbm", "tt_1v80_27c f_lo=958 sample 0", 60.0), ("iip2_every", "tt_1v80_27c f_lo=958 sample 0", 50.0)]
+    lines = results_table.table(twin_project(tmp_path, monkeypatch, rows)).splitlines()
+    assert sum("iip2_dbm" in line for line in lines) == 1
+    assert sum("iip2_every" in line for line in lines) == 1
+
+
+def test_a_range_does_not_name_a_worst_draw(tmp_path, monkeypatch):
+    rows = [("iip2_before", "tt_1v80_27c f_lo=958 sample 0", 62.25), ("iip2_before", "tt_1v80_27c f_lo=958 sample 1", 39.89)]
+    line = next(line for line in results_table.table(twin_project(tmp_path, monkeypatch, rows)).splitlines()
+                if "iip2_before" in line)
+    assert "worst draw" not in line and "lowest and highest draw" in line
+    assert "| 39.89 to 62.25 dBm |" in line
+    assert results_table.label({"about": "IIP2, worst draw", "min": 55}, "x") == "IIP2, worst draw"
+
+
+def test_a_range_of_one_value_prints_it_once():
+    assert results_table.cell({}, "codes", [-0.2408, -0.2408]) == "-0.2408 codes"
+    assert results_table.cell({"min": -2, "max": 2}, "mV", [14.17]) == "14.17 mV"
