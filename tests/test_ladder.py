@@ -3,7 +3,7 @@ import pytest
 
 from devrix import ladder, spectrum
 
-LSB = 0.35e-3
+LSB = 0.111e-3
 CODES = np.arange(128)
 
 
@@ -25,8 +25,8 @@ def as_dict(rows):
 
 def test_ideal_ladder():
     figures = as_dict(ladder.figures(CODES, transfer_with_steps()))
-    assert figures["span_mv"][0] == pytest.approx(128 * 0.35, rel=1e-9)
-    assert figures["lsb_mv"][0] == pytest.approx(0.35, rel=1e-9)
+    assert figures["span_mv"][0] == pytest.approx(128 * LSB * 1e3, rel=1e-9)
+    assert figures["lsb_mv"][0] == pytest.approx(LSB * 1e3, rel=1e-9)
     assert figures["midscale_mv"][0] == pytest.approx(0.0, abs=1e-12)
     assert figures["dnl_lsb"] == pytest.approx([0.0, 0.0], abs=1e-9)
 
@@ -35,7 +35,7 @@ def test_wide_midscale_step():
     difference = transfer_with_steps([(63, 0.4)])
     lsb = (difference[-1] - difference[0]) / 127
     figures = as_dict(ladder.figures(CODES, difference, "_i"))
-    assert figures["lsb_i_mv"][0] == pytest.approx((127 + 0.4) / 127 * 0.35, rel=1e-9)
+    assert figures["lsb_i_mv"][0] == pytest.approx((127 + 0.4) / 127 * LSB * 1e3, rel=1e-9)
     assert figures["dnl_high_i_lsb"][0] == pytest.approx(1.4 * LSB / lsb - 1, rel=1e-9)
     assert figures["dnl_high_i_lsb"][0] == pytest.approx(0.3956, abs=1e-3)
     assert figures["dnl_low_i_lsb"][0] == pytest.approx(LSB / lsb - 1, rel=1e-9)

@@ -63,7 +63,7 @@ def path_data(rm=None):
     return columns
 
 
-def ladder_data(lsb=0.35e-3):
+def ladder_data(lsb=0.111e-3):
     return {"code": CODES.astype(float), "diff_i": transfer_with_steps(lsb=lsb), "diff_q": transfer_with_steps(lsb=2 * lsb)}
 
 
@@ -86,9 +86,9 @@ def test_known_imbalance_and_thresholds():
     assert figures["vt_i_pp_mv"] == pytest.approx(703.0, abs=1e-3)
     assert figures["vt_i_nn_mv"] == pytest.approx(698.0, abs=1e-3)
     assert figures["imbalance_i_mv"] == pytest.approx(3.0, abs=1e-3)
-    assert figures["imbalance_i_codes"] == pytest.approx(3.0 / 0.35, abs=1e-2)
+    assert figures["imbalance_i_codes"] == pytest.approx(3.0 / 0.111, abs=1e-2)
     assert figures["imbalance_q_mv"] == pytest.approx(-2.0, abs=1e-3)
-    assert figures["imbalance_q_codes"] == pytest.approx(-2.0 / 0.7, abs=1e-2)
+    assert figures["imbalance_q_codes"] == pytest.approx(-2.0 / 0.222, abs=1e-2)
 
 
 def test_swapped_halves_change_sign():

@@ -7,7 +7,7 @@ from devrix import model
 
 PERIOD = 1 / 958e6
 CODES = np.arange(128)
-LADDER = (CODES - 64) * 0.35e-3
+LADDER = (CODES - 64) * 0.111e-3
 
 
 def trapezoid(high=0.99, low=-0.36, edge=40e-12, samples=1024):
@@ -18,7 +18,7 @@ def trapezoid(high=0.99, low=-0.36, edge=40e-12, samples=1024):
     return wave - wave.mean()
 
 
-def condition(shift=None, cm=83e-12, zin=0.0):
+def condition(shift=None, cm=84e-12, zin=0.0):
     """Matched quads on ideal blocks; shift raises chosen set-A thresholds (V)."""
     shift = shift or {}
     wave = trapezoid()
@@ -99,10 +99,10 @@ def test_interpolate_takes_the_conjugate_below_the_lo():
 
 
 def test_code_of_reads_the_ladder():
-    assert model.code_of(LADDER, CODES, 0.35e-3 * 10.5) == pytest.approx(74.5)
-    assert model.code_of(LADDER, CODES, -0.35e-3 * 10.5) == pytest.approx(53.5)
-    assert model.code_of(LADDER, CODES, 0.35e-3 * 70) == pytest.approx(134.0)
-    assert model.code_of(LADDER, CODES, -0.35e-3 * 70) == pytest.approx(-6.0)
+    assert model.code_of(LADDER, CODES, 0.111e-3 * 10.5) == pytest.approx(74.5)
+    assert model.code_of(LADDER, CODES, -0.111e-3 * 10.5) == pytest.approx(53.5)
+    assert model.code_of(LADDER, CODES, 0.111e-3 * 70) == pytest.approx(134.0)
+    assert model.code_of(LADDER, CODES, -0.111e-3 * 70) == pytest.approx(-6.0)
     with pytest.raises(model.ModelError):
         model.code_of(LADDER[::-1], CODES, 0.0)
 
@@ -150,11 +150,11 @@ def test_a_larger_cm_rejects_more():
 
 
 def test_search_picks_the_code_at_the_null():
-    shifted = condition({("i", name): 10 * 0.35e-3 for name in HALF_P})
+    shifted = condition({("i", name): 10 * 0.111e-3 for name in HALF_P})
     code, looked = model.search(shifted, "i", 958e6, MATCHED)
     assert code == 74
     assert {0, 64, 127} <= set(looked)
-    shifted = condition({("i", name): -5.4 * 0.35e-3 for name in HALF_P})
+    shifted = condition({("i", name): -5.4 * 0.111e-3 for name in HALF_P})
     assert model.search(shifted, "i", 958e6, MATCHED)[0] == 59
 
 

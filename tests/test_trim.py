@@ -3,7 +3,7 @@ import pytest
 from devrix import model, trim
 from tests.test_model import HALF_P, condition
 
-LSB = 0.35e-3
+LSB = 0.111e-3
 
 
 def shifted(codes_i, codes_q):
