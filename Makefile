@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 KIT := build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
 CROSSED_KIT := build/kit/ss_rclow.spice build/kit/ff_rchigh.spice build/kit/sf.spice build/kit/fs.spice
 
-.PHONY: all setup netlist kit layout merged blocks crossed whole whole_mismatch logic model_rc_low rejection_offsets test plots layout_plot clean
+.PHONY: all setup netlist kit layout merged blocks crossed whole whole_mismatch logic model_rc_low rejection_offsets test plots layout_plot clean datasheet_runs
 
 all: netlist kit
 
@@ -152,3 +152,34 @@ layout_plot: $(LAYOUTS)
 
 clean:
 	rm -rf build
+
+# recorded run, not in CI: the datasheet's block supply currents, bias pins, LO drive and TIA response
+# at the three corners, and the LNA and TIA loop figures against their bias currents
+DATASHEET_CORNERS := tt:27:1.8 ss:-30:1.7 ff:85:1.9
+LNA_CURRENTS := 70 85 100 115 130
+TIA_CURRENTS := 14 17 20 23 26
+datasheet_runs: netlist kit layout merged
+	signoff extract signoff/core.toml trim_dac > build/extract_trim_dac.log 2>&1 || { cat build/extract_trim_dac.log; exit 1; }
+	@status=0; for entry in $(DATASHEET_CORNERS); do \
+	  set -- $$(echo $$entry | tr : ' '); corner=$$1; temp=$$2; supply=$$3; folder=build/datasheet/$$corner; \
+	  for deck in supply tia_response; do \
+	    bash scripts/block_deck.sh benches/$$deck.sp $$folder/$$deck $$corner $$temp $$supply || { echo "$$corner $$deck failed"; status=1; }; \
+	    grep -E '^[a-z0-9_]+ = ' $$folder/$$deck/$$deck.log | sed "s/^/$$corner $$deck /"; \
+	  done; \
+	  for current in $(LNA_CURRENTS); do \
+	    mkdir -p $$folder/decks; sed "s/^iib vdd ib 100u/iib vdd ib $${current}u/" benches/blocks/lna_ac.sp > $$folder/decks/lna_ac.sp; \
+	    bash scripts/block_deck.sh $$folder/decks/lna_ac.sp $$folder/lna_$$current $$corner $$temp $$supply || { echo "$$corner lna at $$current uA failed"; status=1; }; \
+	    grep -E '^(s11_db_max|gm_p_942_ms|i\(vtankp\)|v\(ib\)) +=' $$folder/lna_$$current/lna_ac.log | sed "s/^/$$corner lna_ac ib=$${current}u /"; \
+	  done; \
+	  for current in $(TIA_CURRENTS); do \
+	    run=$$folder/tia_loop_$$current; mkdir -p $$run; \
+	    { echo "devrix tia loop gain at $$current uA a tia"; \
+	      for file in build/kit/$$corner.spice build/merged/efp_quad.spice build/xschem/opamp.spice; do echo ".include $(CURDIR)/$$file"; done; \
+	      echo ".temp $$temp"; echo ".param vdd=$$supply"; \
+	      sed -e 1d -e "s#^.include spice/#.include $(CURDIR)/spice/#" -e "s/ ib_off 20u/ ib_off $${current}u/" -e "s/ ib_on 20u/ ib_on $${current}u/" benches/tia_loop.sp; \
+	    } > $$run/tia_loop.sp; \
+	    cp $(PDK_ROOT)/$(PDK)/libs.tech/combined/spinit $$run/.spiceinit; \
+	    (cd $$run && ngspice -b tia_loop.sp > tia_loop.log 2>&1) || { echo "$$corner tia_loop at $$current uA failed"; status=1; }; \
+	    grep -E '^(phase_margin_deg|cm_phase_margin_deg|tail_margin_v) +=' $$run/tia_loop.log | sed "s/^/$$corner tia_loop ib=$${current}u /"; \
+	  done; \
+	done; exit $$status

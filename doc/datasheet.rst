@@ -10,14 +10,22 @@ A control block (``devrix_ctrl``) holds the two 7-bit trim codes behind a 3-wire
 sets the gate-bias difference between the two halves of one quad, and the code is found once, at
 27 C and 1.8 V, by the trim procedure below.
 
-Every figure below comes from one run of ``signoff run`` on each configuration (``.ci/run`` on a clean
-clone), unless a recorded run is named. Both quads and both trim ladders are simulated from their
-drawn layout, extracted with capacitance (the quad with its fingers merged), and every other block
-from its schematic with junction areas and estimated wire loads. IIP2 comes from the model, whose
-parameters are block simulations of the same extracted core at the same corner.
+The rows that the specification holds come from the CI run of commit 1372008 (``.ci/run`` on a
+clean clone, ``signoff run`` on each configuration), unless another run is named. In that run both
+quads and both trim ladders are simulated from their drawn layout, extracted with capacitance (the
+quad with its fingers merged), and every other block from its schematic with junction areas and
+estimated wire loads. This view is called the extracted core below. IIP2 comes from the model, whose
+parameters are block simulations of the same extracted core at the same corner. The bias, supply,
+LO drive and TIA response tables come from the recorded run ``make datasheet_runs``, which runs the
+decks ``benches/supply.sp`` and ``benches/tia_response.sp`` at the three corners, and the sign-off
+decks ``benches/blocks/lna_ac.sp`` (schematic LNA with its coils) and ``benches/tia_loop.sp``
+(extracted quad) with the bias current stepped. Its figures below were taken on the commit that
+added the target.
 
 Ports
 -----
+
+The analog macro ``devrix`` has the ports below.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +41,7 @@ Ports
      - 25% LO phases at f_lo, rail to rail, lo90 a quarter period after lo0
    * - trim_i[6:0], trim_q[6:0]
      - in
-     - trim codes of the I and Q quads, static during reception (from ``devrix_ctrl``)
+     - trim codes of the I and Q quads, static during reception
    * - bb_ip, bb_in, bb_qp, bb_qn
      - out
      - baseband outputs at vcm, for 2 pF and 20 kohm differential
@@ -47,8 +55,26 @@ Ports
      - supply
      -
 
-``devrix_ctrl`` has the ports sclk, sdata, sen, rst_n (in), sdo (out) and trim_i[6:0], trim_q[6:0]
-(out), described under Control interface.
+The control block ``devrix_ctrl`` is placed beside the macro and drives its trim pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - sclk, sdata, sen
+     - in
+     - serial port, described under Control interface
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - sdo
+     - out
+     - read-back data
+   * - trim_i[6:0], trim_q[6:0]
+     - out
+     - held codes, to the macro's trim pins
 
 Operating conditions
 --------------------
@@ -76,26 +102,219 @@ Operating conditions
      -
      - 960
      - MHz
-   * - ib_lna, sunk
+
+Bias and references
+-------------------
+
+The bias currents are sunk by the macro from a source on the supply side, and the references are
+voltage sources. The pin voltage is the level that the bias source must reach, taken with the LO
+running at 958 MHz and both codes at 64 (``supply`` deck, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Nominal
+     - Current drawn
+     - Pin voltage tt, ss, ff
+     - Shown to hold
+   * - ib_lna
+     - 100 uA sunk
+     - 100 uA
+     - 0.81, 0.87, 0.74 V
+     - 70 to 130 uA
+   * - ib_tia (both op-amps, 20 uA each)
+     - 40 uA sunk
+     - 40 uA
+     - 0.78, 0.82, 0.75 V
+     - 28 to 52 uA
+   * - vcm
+     - 0.5 V
+     - under 0.01 uA
      -
-     - 100
+     - not characterised
+   * - vg
+     - 0.7 V
+     - 84.5, 76.0, 96.0 uA (tt, ss, ff)
      -
-     - uA
-   * - ib_tia, sunk (both op-amps)
+     - not characterised
+   * - vgb
+     - 0.7 V
+     - under 0.02 uA
      -
-     - 40
-     -
-     - uA
-   * - vcm, vg, vgb
-     -
-     - 0.5, 0.7, 0.7
-     -
-     - V
-   * - Current from vg into both trim ladders
-     -
-     - 85
-     -
-     - uA
+     - not characterised
+
+The range shown to hold for each current is the range that was stepped, and every row below holds
+over it at every corner. The LNA was stepped in its block deck (``lna_ac``, schematic LNA with its
+coils and tank into a resistive stand-in for the quads), and the TIA in the sign-off deck
+``tia_loop`` (extracted quad, both set-B states), with 14 to 26 uA in each op-amp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ib_lna
+     - 70 uA
+     - 85 uA
+     - 100 uA
+     - 115 uA
+     - 130 uA
+   * - LNA S11 over 925 to 960 MHz, worst (limit -10 dB)
+     - -13.2 dB
+     - -14.5 dB
+     - -15.4 dB
+     - -15.1 dB
+     - -14.3 dB
+   * - LNA gm at 942 MHz, lowest
+     - 90.3 mS
+     - 93.6 mS
+     - 96.0 mS
+     - 97.7 mS
+     - 99.1 mS
+   * - LNA current per side, tt
+     - 2.13 mA
+     - 2.57 mA
+     - 3.00 mA
+     - 3.44 mA
+     - 3.87 mA
+
+.. list-table::
+   :header-rows: 1
+
+   * - ib_tia (each op-amp)
+     - 28 uA (14 uA)
+     - 34 uA (17 uA)
+     - 40 uA (20 uA)
+     - 46 uA (23 uA)
+     - 52 uA (26 uA)
+   * - TIA phase margin, worse set-B state (limit 45 deg)
+     - 63.7 deg
+     - 64.6 deg
+     - 65.4 deg
+     - 66.2 deg
+     - 66.9 deg
+   * - TIA CM phase margin, worse set-B state (limit 45 deg)
+     - 53.4 deg
+     - 53.5 deg
+     - 53.4 deg
+     - 51.7 deg
+     - 50.3 deg
+   * - Tail headroom less (vdsat + 0.1 V) (limit 0 V)
+     - 0.217 V
+     - 0.197 V
+     - 0.183 V
+     - 0.175 V
+     - 0.172 V
+
+The LNA's current per side scales with ib_lna (3.0 mA per side at 100 uA), while its
+transconductance at 942 MHz moves by only a few percent over the range. The gain and the noise figure have not been run away from the nominal currents. vcm
+feeds only the gates of the CMFB reference pair, vg feeds both trim ladders, whose span is a ratio of
+vg, and vgb feeds the set-B gate bias resistors. A move of vg, vgb or vcm was not simulated.
+
+Supply current
+--------------
+
+Each block has its own supply branch in the ``supply`` deck (the top level of
+``spice/devrix.spice`` rebuilt with one branch a block), with the LO running at 958 MHz, no RF
+signal, both codes at 64, and the average taken over 96 LO periods after 0.3 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - ss
+     - ff
+   * - LNA with its tank
+     - 6.03 mA
+     - 6.07 mA
+     - 6.16 mA
+   * - Four LO buffers
+     - 6.53 mA
+     - 6.10 mA
+     - 7.06 mA
+   * - TIA I
+     - 1.38 mA
+     - 1.32 mA
+     - 1.43 mA
+   * - TIA Q
+     - 1.38 mA
+     - 1.32 mA
+     - 1.43 mA
+   * - Both trim DACs
+     - 0.8 nA
+     - 0.1 nA
+     - 89.8 nA
+   * - Total from vdd
+     - 15.45 mA
+     - 14.94 mA
+     - 16.22 mA
+   * - Power
+     - 27.8 mW
+     - 25.4 mW
+     - 30.8 mW
+
+The total includes the 140 uA of the two bias sources, which sit on vdd in this deck as in the
+sign-off benches. The quads draw nothing from vdd, and the trim DACs draw only leakage because their
+switches are static. The total at tt agrees with the ``power`` row of the CI run (27.8 mW).
+
+Lumped coils
+------------
+
+The coils are lumped models outside the drawn core (``spice/coils.spice``), each an ideal inductor
+with a series resistance that sets its Q at 942 MHz. They are placed by ``spice/devrix.spice`` and
+are not part of any layout here, so the integrator provides them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil
+     - Value
+     - Q at 942 MHz
+     - Series resistance
+     - Placed
+   * - Gate (Lg), one a side
+     - 22.6 nH
+     - 30
+     - 4.46 ohm
+     - rf_p or rf_n to the DC block at the LNA gate
+   * - Degeneration (Ls), one a side
+     - 2 nH
+     - 15
+     - 0.79 ohm
+     - LNA source to vss
+   * - Tank, one a side
+     - 21.5 nH
+     - 8
+     - 15.9 ohm
+     - vdd to the LNA drain, which reaches the quads through a 50 x 50 um MIM coupling capacitor
+
+LO drive
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Levels
+     - 0 V and vdd, rail to rail
+   * - Duty of each phase
+     - 25%, non-overlapping phases in the order lo0, lo90, lo180, lo270
+   * - Edges and source impedance in every bench
+     - 40 ps, 50 ohm
+   * - Input capacitance of each LO buffer, large signal, tt, ss, ff
+     - 16.8 to 17.1, 16.1 to 16.1, 17.9 to 18.2 fF
+   * - Gate duty at the switches, budget
+     - 24 to 26%
+   * - Gate edges at the switches, 10 to 90%, budget
+     - 60 ps max
+
+The input capacitance is the mean charge that each LO source delivers over whole periods, divided by
+twice the swing and the LO frequency (``supply`` deck). The buffers regenerate the edges. The gate duty
+and edges at the crossed corners are given in ``doc/corners.rst``, and the image rejection that the
+gate errors imply is held in sign-off by ``lo_image_rejection``. Every bench drives exactly
+25% duty with 40 ps edges. The tolerance of the macro to duty error or slower edges at its LO pins
+was not characterised.
 
 Performance
 -----------
@@ -187,6 +406,65 @@ are given for reference.
    wanted tone at +2 MHz, its image at -2 MHz and the transmit tone at -45 MHz are marked. The S11
    probe tones land at -33 MHz and -16 MHz.
 
+Baseband response and offset
+----------------------------
+
+The baseband bandwidth is set by the TIA pole (Rf of ``res_high_po`` in parallel with a MIM Cf on
+each side) and the embedded pole of the quads. The ``tia_response`` deck drives a differential test
+current into one TIA fed through one quad path held on (set B on, as in ``tia_loop``), loaded by
+2 pF and 20 kohm differential.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Transimpedance at 10 kHz, differential
+     - 8.05 kohm
+     - 8.88 kohm
+     - 7.12 kohm
+   * - Pole (-3 dB)
+     - 4.38 MHz
+     - 3.45 MHz
+     - 5.63 MHz
+   * - Drop from 2 to 45 MHz
+     - 27.8 dB
+     - 28.4 dB
+     - 27.1 dB
+
+In the chain, the wanted gain at 2 MHz and the rejection at 45 MHz in the Performance table are the
+figures of record, and the model's gain against offset is plotted above (``gain_rejection.png``).
+The chain's own -3 dB bandwidth was not run.
+
+The DC offset at the outputs comes from two benches. ``match`` prints the differential output of
+each TIA at rest over mismatch, with the LO stopped, and ``whole`` prints the mean differential
+output over its window with the LO running (``dc_offset_i_mv``, ``dc_offset_q_mv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - I
+     - Q
+     - Run
+   * - TIA output offset, 20 mismatch draws, lowest to highest (sigma)
+     - -4.3 to 3.2 mV (1.74 mV)
+     - -2.1 to 2.6 mV (1.57 mV)
+     - ``signoff sim signoff/devrix.toml match --corner tt_1v80_27c``, extracted core
+   * - Output offset of the whole chain, no mismatch, both f_lo
+     - -11.0 and -10.5 mV
+     - 4.8 and 3.3 mV
+     - ``make whole_mismatch``, extracted core (design notes)
+   * - Output offset of the whole chain, three mismatch draws, 958 MHz
+     - -14.3 to 4.4 mV
+     - 11.9 to 19.3 mV
+     - ``make whole_mismatch``, extracted core (design notes)
+
+The whole-chain figures still hold part of the I channel's DC settling in their window (about
+-10 mV on the matched chain, see R24 of the design review), so they overstate the settled I offset.
+
 IIP2 and trim
 -------------
 
@@ -226,7 +504,7 @@ the draw holds, and computes IIP2 at the corner with the code held.
      - 39.9 dBm
      - 36.3 dBm
      - 43.0 dBm
-   * - Full null, sigma over the draws
+   * - Full null at 27 C and 1.8 V, sigma over the draws (I quad)
      -
      - 1.34 mV
      - 1.32 mV
@@ -239,8 +517,10 @@ the draw holds, and computes IIP2 at the corner with the code held.
 
 The trim misses the 95% row at ss_1v70_m30c. The null of each draw shrinks to about 0.8 of its
 27 C value at -30 C and 1.7 V, while the ladder's span, a ratio of resistors from vg, holds, so a
-draw whose null is large keeps up to 0.65 mV after trim. At ff the null grows by about 1.15, but the
-IM2 per volt of residual is lower there. The row stays open with these figures.
+draw whose null is large keeps up to 0.65 mV after trim. At ff the null grows by about 1.15 (sigma 1.54 mV in I and 1.59 mV in Q at 85 C
+and 1.9 V, against 1.36 and 1.44 mV at 27 C and 1.8 V, from
+``signoff sim -j 1 signoff/devrix.toml trim --corner ff_1v90_85c``, which repeats the CI figures of
+that corner), but the IM2 per volt of residual is lower there. The row stays open with these figures.
 
 .. figure:: plots/iip2_draws.png
 
@@ -368,6 +648,39 @@ rising, so they do not move during reception.
      - 0 ns min
      - 0.21 ns
 
+The port was timed by the stock OpenROAD flow on sky130hd (``make logic``, which runs
+``scripts/logic_flow.sh`` through ``devrix/logic_flow.py``) against ``flow/constraint.sdc``, at the
+slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% derate. The host timing
+below is what the constraints assume, and the slack is what the routed block keeps on top of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - sclk frequency
+     - 20 MHz max (50 ns period, the only period timed)
+   * - sdata and rst_n at the pins
+     - change 0 to 5 ns after sclk falls, so set up at least 20 ns before and held at least 25 ns
+       after the sclk rising edge that samples them
+   * - sen
+     - moves only while sclk is low, at least 10 ns from either sclk edge
+   * - sdo
+     - changes after sclk falls and is valid at least 10 ns before the next sclk rise, and held
+       until at least 2 ns after it
+   * - Worst setup slack, slow and fast
+     - 3.27 ns (slow), 4.35 ns (fast)
+   * - Worst hold slack, slow and fast
+     - 0.48 ns (slow), 0.21 ns (fast)
+   * - Levels
+     - CMOS, 0 V and vdd, from sky130_fd_sc_hd cells on the macro's supply
+   * - Drive and load assumed
+     - sky130_fd_sc_hd__buf_2 on every input, 0.02 pF on sdo
+
+The setup and hold times that the flip-flops themselves need at the pins were not extracted from the
+flow, so the windows above are the host's guarantee, not the block's limit. A faster sclk was not
+timed.
+
 TIA
 ---
 
@@ -457,18 +770,66 @@ string are drawn 1.65 um long in their places in the row, which sets the 14.2 mV
      - 14.15 mV
    * - Ladder DNL, 20 mismatch draws
      - -1 to 0.5 LSB
-     - -0.16 to 0.11 LSB
-     - -0.18 to 0.11 LSB
-     - -0.16 to 0.11 LSB
-   * - Area, efp_quad and trim_dac
-     -
-     - 0.174 mm2, 0.025 mm2
-     -
-     -
+     - -0.16 to 0.09 LSB
+     - -0.18 to 0.06 LSB
+     - -0.16 to 0.09 LSB
 
 The quad's own limit is its share of the 28 dB rejection budget with every R and C 20% low: the TIA
 pole then moves from 3.5 to 5.5 MHz and gives 17.8 dB, and the embedded pole from 9 to 14 MHz the
 other 10.4 dB. These figures are from ``signoff/core.toml`` on the extracted cells alone.
+
+Area
+----
+
+Only the quads and the trim ladders are drawn. The LNA, the LO buffers, the TIAs, the DC blocks and
+the coupling capacitors are schematics, the coils are lumped models, and ``devrix_ctrl`` is a routed
+block of its own. The area of each block that is not drawn is an estimate from its schematic
+devices: each MIM at 1.1 times its plate area (the drawn quad, almost all MIM, takes 1.03 times its
+device area) and every transistor and resistor at 3 times its own area, W x (L + 1 um) for a
+transistor (the drawn ladder takes 2.8 times its device area).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Count
+     - Area
+     - Source
+   * - efp_quad
+     - 2
+     - 2 x 0.1738 mm2
+     - drawn core (CI run of 1372008, ``signoff/core.toml``)
+   * - trim_dac
+     - 2
+     - 2 x 0.0253 mm2
+     - drawn core (CI run of 1372008, ``signoff/core.toml``)
+   * - Cf of both TIAs, 73 x 73 um, four
+     -
+     - 0.023 mm2
+     - estimate
+   * - DC blocks, 70 x 70 um, and coupling capacitors, 50 x 50 um, two each
+     -
+     - 0.016 mm2
+     - estimate
+   * - MIMs inside the LNA and the op-amps (Miller capacitors)
+     -
+     - 0.005 mm2
+     - estimate
+   * - LNA, LO buffers, op-amps and Rf (transistors and resistors)
+     -
+     - 0.023 mm2
+     - estimate
+   * - devrix_ctrl
+     - 1
+     - 0.0081 mm2
+     - die area of the stock flow (90 x 90 um)
+   * - Whole macro with devrix_ctrl, coils left out
+     -
+     - 0.47 mm2
+     - drawn core and estimates, with no routing between blocks
+
+The coils are not included. As on-chip spirals of 22.6 and 21.5 nH they would dominate the area of
+the macro.
 
 .. figure:: plots/core_layout.png
 

@@ -85,6 +85,8 @@ DNL of -0.16 to +0.22 LSB with no mismatch
    is now ``res_high_po_0p69`` 425.6 um long (201 kohm, 8.4 times the old area), which also averages
    its mismatch. With no mismatch the DNL runs -0.08 to +0.11 LSB, and over 20 draws at every corner
    it stays between -0.19 and +0.12 LSB in ``match``. Span and LSB are unchanged (45.1 mV, 0.352 mV).
+   These are the figures of the 45 mV ladder. The resized 14.2 mV ladder (below, under Trim span
+   four times the null) has its own DNL rows in the README.
 
 Operating points of the match bench falling back to gmin stepping
    Under mismatch every operating point of the TIAs in ``match`` fell back to gmin stepping, and a run
@@ -141,8 +143,9 @@ Start-up bench over 10 CPU minutes
 
 Start-up never settled with the LO running
    The outputs carry LO ripple of about the 10 mV settling band. The settling time is now read
-   through a box filter over ten LO periods, against the final level, which must itself lie within
-   50 mV of vcm.
+   through a box filter of one LO period, which takes out the LO ripple alone, against the final
+   level, which must itself lie within 50 mV of vcm. A box of ten periods was used first and was
+   given up (R23), because its nulls at multiples of 95.8 MHz hid common-mode ringing.
 
 I and Q TIAs pulling each other's common mode
    The first op-amp sensed its inputs for the CMFB. With the LO running, the switches join the I and
@@ -251,10 +254,10 @@ Recorded run of the whole chain over mismatch
    with the offsets that ``match`` prints, because the two benches draw their mismatch on different
    netlists.
 
-Desense up from 0.14 to 0.51 dB at ss
-   With the extracted core and the larger LO buffers, ``desense`` reads 0.21 dB at tt, 0.51 dB at
-   ss and 0.13 dB at ff, against 0.08, 0.14 and 0.07 dB on the schematic before. The 1 dB row holds,
-   and ss sits at the 0.5 dB budget of the plan. The cause has not been traced yet. Transmit rejection
+Desense up from 0.14 to 0.45 dB at ss
+   With the extracted core and the larger LO buffers, ``desense`` reads 0.19 dB at tt, 0.45 dB at
+   ss and 0.13 dB at ff in the CI run of 1372008, against 0.08, 0.14 and 0.07 dB on the schematic
+   before. The 1 dB row holds, and ss sits just under the 0.5 dB budget of the plan. The cause has not been traced yet. Transmit rejection
    rose at the same time (41.7 dB at tt against 39.9 dB), so more of the blocker is turned away, and
    the blocker's DC shift, which settles with a time constant near 0.3 us, is a candidate.
 
@@ -292,9 +295,9 @@ Code-64 IM2 run at 9.6 mV in I
 
 Trim span four times the null
    Over 20 draws at each corner the model's full null (switch thresholds, Rm, set B, the TIA offsets
-   and the drawn core's own asymmetry) has a sigma of 1.35 mV at tt and ss and 1.55 mV at ff, so the
-   45 mV span covered 14 sigma each way, and its 0.35 mV step left up to 0.17 mV of residual. The
-   half-span resistors of the string were shortened to 1.65 um, which gives 14.2 mV (LSB 0.111 mV).
+   and the drawn core's own asymmetry) has a sigma of about 1.35 mV at 27 C and 1.8 V at every
+   process corner, which grows to about 1.55 mV at 85 C and 1.9 V (ff), so the 45 mV span covered
+   14 sigma each way, and its 0.35 mV step left up to 0.17 mV of residual. The half-span resistors of the string were shortened to 1.65 um, which gives 14.2 mV (LSB 0.111 mV).
    The kit's poly resistors carry a contact head of about 59 ohm that does not shrink with length, so
    the length came from a sweep and not from the ratio of lengths.
 

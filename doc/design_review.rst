@@ -134,9 +134,11 @@ covered yet.
      - The noise estimate's own chain gain read 2 dB above the whole-chain transient at tt, against
        the 1 dB that R8 asks for, so the back-end share of the noise figure is understated.
      - low
-     - Not fixed yet. The model converts as an ideal 25% mixer with the embedded pole and leaves out
-       the charge that the second switch set shares back into the RF node.
-     - ``noise`` prints ``noise_chain_gain_db``. The miss stands in ``signoff/pending``
+     - The noise estimate now converts by the model, which carries the charge that set B shares back
+       into the RF node. Its chain gain reads 39.31 dB at tt against 40.30 dB (I) and 40.32 dB (Q)
+       from the transient at 958 MHz, 0.99 and 1.01 dB apart, so the estimate sits at the edge of the
+       1 dB and stays open.
+     - ``noise`` prints ``noise_chain_gain_db``. The open item stands in ``signoff/pending``
        (``noise_chain_gain``).
    * - R17
      - The model takes IM2 from DC figures only, so a capacitance asymmetry of the drawn quad never
@@ -173,8 +175,8 @@ covered yet.
        terms), prints its sigma at every corner, and the span is resized to 4 sigma of it if that is
        narrower.
      - Rows ``switch_imbalance_i`` and ``switch_imbalance_q`` on ``match`` at 20 samples and every
-       corner (mean plus and minus 3 sigma at most 13.5 codes from code 64 at tt on the extracted
-       quad). The trim bench prints each draw's full null, row ``trim_null`` holds its mean plus and
+       (mean plus and minus 3 sigma within 36.5 codes of code 64 at tt on the extracted quad with the
+       14.2 mV span, against 13.5 codes with the old 45 mV span). The trim bench prints each draw's full null, row ``trim_null`` holds its mean plus and
        minus 3 sigma within the span at every corner, and the span was resized from 45 to 14.2 mV,
        with the trimmed IIP2 before and after in the design notes.
    * - R20
@@ -238,8 +240,8 @@ covered yet.
      - The table is measured again on the final run, eight side by side and pinned to two cores.
      - The README's CPU table.
    * - R27
-     - Over 20 draws at tt the switch imbalance's 3 sigma band is 13.5 codes against a span of 63
-       codes each way, so the row fails only if sigma grows 4.7 times. This is R19.
+     - Over 20 draws at tt the switch imbalance's 3 sigma band was 13.5 codes of the 45 mV span
+       against 63 codes each way, so the row failed only if sigma grew 4.7 times. This is R19.
      - low
      - As R19: the model's full null, then a resize of the span.
      - As R19.

@@ -29,7 +29,10 @@ Every figure below comes from `.ci/run` on a clean clone (CI=true, an empty HOME
 capacitors high) and ff_1v90_85c (ff, 1.9 V, 85 C, resistors and capacitors low). The view column says
 what was simulated. "extracted core" means both quads and both trim ladders from their drawn layout,
 extracted with capacitance (the quad with its fingers merged), and every other block from its
-schematic with junction areas and estimated wire loads. "extracted" means the drawn cell alone. The
+schematic with junction areas and estimated wire loads. "extracted" means the drawn cell alone. Note
+that signoff's own table (`spec/table.md` and `values.csv` of a run) labels every row of
+`signoff/devrix.toml` "on the schematic", although each run's `cells.spice` holds the extracted quad
+and ladder, so this column and not signoff's label gives the view. The
 model's rows come from the Python model on block simulations of the extracted core at the same
 corner. A blank cell is a corner that the row does not hold, and a row with both limits gives the
 range of its values. The table between the markers is written by
@@ -135,6 +138,7 @@ recorded runs (every R and C 20% low, and rejection at other blocker offsets), `
 | Drawn core (Magic) | `layout/core.tcl` draws `efp_quad` and `trim_dac` into `build/layout` (`make layout`); `scripts/merge_fingers.py` merges the quad's extracted fingers (`make merged`) |
 | Sign-off benches | `benches/whole.sp`, `desense.sp`, `tia_loop.sp`, `tia_startup.sp`, `tia_startup_lo.sp`, `match.sp`, `lo_phase.sp`, the commands `python3 -m devrix.noise`, `devrix.trim`, `devrix.model_bench`, `devrix.logic_sim` and `devrix.logic_flow`, and the block benches of the drawn core `quad_filter.sp` and `ladder.sp` |
 | Block decks | `benches/blocks/` |
+| Datasheet decks | `benches/supply.sp` (block supply currents, bias pins, LO drive) and `benches/tia_response.sp` (TIA transimpedance), run with the LNA and TIA bias steps by `make datasheet_runs` |
 | Measurements | `devrix/` (tone fits, desense, settling, match, ladder, LO phase, quad filter, noise combination), tested in `tests/` |
 | Sign-off configurations | `signoff/devrix.toml` (the whole chain, with the locked limits in `signoff/devrix.limits.toml`), `signoff/core.toml` (the drawn core), `signoff/crossed.toml` (TIA stability at the crossed corners) |
 | Planted faults | `tests/faults/` |
@@ -144,19 +148,24 @@ recorded runs (every R and C 20% low, and rejection at other blocker offsets), `
 
 ## Ports
 
-| Port | Direction | Domain | Description |
-|---|---|---|---|
-| rf_p, rf_n | in | RF | antenna port, 100 ohm differential, 0 V DC from the board |
-| lo0, lo90, lo180, lo270 | in | vdd | 25% LO phases, lo90 a quarter period after lo0 |
-| trim_i[6:0], trim_q[6:0] | in | vdd | static trim codes for the I and Q quads, from devrix_ctrl |
-| sclk, sdata, sen, rst_n, sdo | in, out | vdd | devrix_ctrl's serial port (9-bit frames, see the datasheet) |
-| bb_ip, bb_in, bb_qp, bb_qn | out | vdd | baseband outputs at vcm, for 2 pF and 20 kohm differential |
-| ib_lna | in | vdd | 100 uA bias current, sunk |
-| ib_tia | in | vdd | 40 uA bias current for both op-amps, sunk |
-| vcm | in | vdd | 0.5 V common mode of the TIAs and the mixer |
-| vg | in | vdd | 0.7 V set-A gate bias centre, reference of the trim DACs |
-| vgb | in | vdd | 0.7 V set-B gate bias |
-| vdd, vss | supply | | 1.7 to 1.9 V |
+The analog macro is `devrix` (`spice/devrix.spice`), and the control block `devrix_ctrl`
+(`rtl/devrix_ctrl.sv`) is placed beside it and drives its trim pins.
+
+| Port | Block | Direction | Domain | Description |
+|---|---|---|---|---|
+| rf_p, rf_n | devrix | in | RF | antenna port, 100 ohm differential, 0 V DC from the board |
+| lo0, lo90, lo180, lo270 | devrix | in | vdd | 25% LO phases, lo90 a quarter period after lo0 |
+| trim_i[6:0], trim_q[6:0] | devrix | in | vdd | static trim codes for the I and Q quads |
+| bb_ip, bb_in, bb_qp, bb_qn | devrix | out | vdd | baseband outputs at vcm, for 2 pF and 20 kohm differential |
+| ib_lna | devrix | in | vdd | 100 uA bias current, sunk |
+| ib_tia | devrix | in | vdd | 40 uA bias current for both op-amps, sunk |
+| vcm | devrix | in | vdd | 0.5 V common mode of the TIAs and the mixer |
+| vg | devrix | in | vdd | 0.7 V set-A gate bias centre, reference of the trim DACs |
+| vgb | devrix | in | vdd | 0.7 V set-B gate bias |
+| vdd, vss | devrix | supply | | 1.7 to 1.9 V |
+| sclk, sdata, sen, rst_n | devrix_ctrl | in | vdd | serial port (9-bit frames, see the datasheet) |
+| sdo | devrix_ctrl | out | vdd | read-back data |
+| trim_i[6:0], trim_q[6:0] | devrix_ctrl | out | vdd | the held codes, to the macro's trim pins |
 
 ## CPU time
 
