@@ -732,8 +732,9 @@ run, so a tail longer than the run is not mistaken for a final level.
 
 .. figure:: plots/tia_loop_gain.png
 
-   TIA loop gain by Tian's method at tt_1v80_27c (``tia_loop``, extracted core), fed through one quad path
-   held off and held on, loaded by 2 pF and 20 kohm differential.
+   TIA loop gain by Tian's method at tt_1v80_27c (``tia_loop``, extracted core), differential and
+   common mode, fed through one quad path held off and held on, loaded by 2 pF and 20 kohm
+   differential. The common-mode loop with set B on sets the 54 degree margin.
 
 Drawn core
 ----------
