@@ -1,11 +1,11 @@
 devrix trim ladder alone, out minus mid at every code
 
-.param reference=0.7
+.include benches/levels.spice
 .csparam supply={vdd}
 
 * supply, reference and bits through 1 kohm
 vdd vdd 0 {vdd}
-vg vg_src 0 {reference}
+vg vg_src 0 {bias_a}
 rg vg_src vg 10
 vb0 bit0 0 0
 vb1 bit1 0 0

@@ -2,8 +2,9 @@ devrix lo phases at the switch gates, four lo buffers driving both quads at 958 
 
 .include spice/coils.spice
 .include spice/devrix.spice
+.include benches/levels.spice
 
-.param f_lo=958e6
+.param f_lo={lo_frequency}
 .param t_lo={1/f_lo}
 .param edge=40p
 .param settle=30n
@@ -14,11 +15,11 @@ devrix lo phases at the switch gates, four lo buffers driving both quads at 958 
 
 * supplies and bias returns
 vdd vdd 0 {vdd}
-vcm vcm_src 0 0.5
+vcm vcm_src 0 {common}
 rcm vcm_src vcm 10
-vg vg_src 0 0.7
+vg vg_src 0 {bias_a}
 rg vg_src vg 10
-vgb vgb_src 0 0.7
+vgb vgb_src 0 {bias_b}
 rgb vgb_src vgb 10
 vflo flo 0 {f_lo/1e9}
 
@@ -53,9 +54,8 @@ rbb_in bb_in vcm 10
 rbb_qp bb_qp vcm 10
 rbb_qn bb_qn vcm 10
 
-* start every gate near its settled low level, vg less the gate's share of the 25% pulse,
-* because the coupling caps and bias resistors settle with a 40 ns time constant
-.param gate_start={0.7-0.21*vdd}
+* every gate starts near its settled low level, because the coupling caps and bias resistors
+* settle with a 40 ns time constant
 .ic v(xquad_i.gate_a_pp)={gate_start} v(xquad_i.gate_a_np)={gate_start} v(xquad_i.gate_a_pn)={gate_start} v(xquad_i.gate_a_nn)={gate_start}
 + v(xquad_i.gate_b_pp)={gate_start} v(xquad_i.gate_b_np)={gate_start} v(xquad_i.gate_b_pn)={gate_start} v(xquad_i.gate_b_nn)={gate_start}
 + v(xquad_q.gate_a_pp)={gate_start} v(xquad_q.gate_a_np)={gate_start} v(xquad_q.gate_a_pn)={gate_start} v(xquad_q.gate_a_nn)={gate_start}

@@ -1,6 +1,8 @@
 efp_quad alone, 45 mhz attenuation against 2 mhz into a low-ohmic baseband load
 
-.param f_lo=958e6
+.include benches/levels.spice
+
+.param f_lo={lo_frequency}
 .param t_lo={1/f_lo}
 .param f_wanted={f_lo+2e6}
 .param f_tx={f_lo-45e6}
@@ -8,10 +10,10 @@ efp_quad alone, 45 mhz attenuation against 2 mhz into a low-ohmic baseband load
 .param edge=40p
 
 * supplies and bias
-vcm vcm 0 0.5
-vg vg_src 0 0.7
+vcm vcm 0 {common}
+vg vg_src 0 {bias_a}
 rg vg_src vg 10
-vgb vgb_src 0 0.7
+vgb vgb_src 0 {bias_b}
 rgb vgb_src vgb 10
 vflo flo 0 {f_lo/1e9}
 
@@ -26,8 +28,8 @@ vwanted_p src_p tx_p sin(0 {emf/2} {f_wanted})
 vtx_p tx_p vcm sin(0 {emf/2} {f_tx})
 vwanted_n src_n tx_n sin(0 {-emf/2} {f_wanted})
 vtx_n tx_n vcm sin(0 {-emf/2} {f_tx})
-rsrc_p src_p rfp 50
-rsrc_n src_n rfn 50
+rsrc_p src_p rfp {source_resistance}
+rsrc_n src_n rfn {source_resistance}
 
 xdut rfp rfn lop lon vg vg vg vg vgb vgb bbp bbn 0 efp_quad
 

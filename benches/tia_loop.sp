@@ -1,17 +1,15 @@
 devrix tia loop gain, fed by one quad path with set b held off and held on
 
 .include spice/tia.spice
-
-.param on_gate={0.5+1.3}
-.param off_gate={0.5-0.2}
+.include benches/levels.spice
 
 * supplies and references
 vdd vdd 0 {vdd}
-vcm vcm_src 0 0.5
+vcm vcm_src 0 {common}
 rcm vcm_src vcm 10
-von on_src 0 {on_gate}
+von on_src 0 {gate_on}
 ron on_src on 10
-voff off_src 0 {off_gate}
+voff off_src 0 {gate_off}
 roff off_src off 10
 iboff vdd ib_off 20u
 ibon vdd ib_on 20u

@@ -1,6 +1,7 @@
 devrix tia start-up with its quad path and the lo stopped: bias early, bias late, and from the latch
 
 .include spice/tia.spice
+.include benches/levels.spice
 
 .param ramp=1u
 
@@ -9,13 +10,13 @@ vramp vramp 0 pwl(0 0 {ramp} {vdd})
 vup vup 0 {vdd}
 
 * bias early (present at the start of the ramp) and late (1 us after vdd is up)
-vcm vcm_src 0 0.5
+vcm vcm_src 0 {common}
 rcm vcm_src vcm 10
-vg vg_src 0 0.7
+vg vg_src 0 {bias_a}
 rg vg_src vg 10
-vlate_cm late_cm_src 0 pwl(0 0 {ramp+1u} 0 {ramp+1u+10n} 0.5)
+vlate_cm late_cm_src 0 pwl(0 0 {ramp+1u} 0 {ramp+1u+10n} {common})
 rlate_cm late_cm_src vcm_late 10
-vlate_g late_g_src 0 pwl(0 0 {ramp+1u} 0 {ramp+1u+10n} 0.7)
+vlate_g late_g_src 0 pwl(0 0 {ramp+1u} 0 {ramp+1u+10n} {bias_a})
 rlate_g late_g_src vg_late 10
 ib_stop vramp ib_stop 20u
 ib_late vramp ib_late pwl(0 0 {ramp+1u} 0 {ramp+1u+10n} 20u)

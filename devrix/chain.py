@@ -65,18 +65,29 @@ def _text(output):
     return output.decode(errors="replace") if isinstance(output, bytes) else output
 
 
-def header_parameters(path):
-    """Names that the header's .param lines set, which a deck must leave to it."""
+def parameter_values(path):
+    """Name and value text of every .param line of a file outside its subcircuits."""
     try:
         with open(path) as handle:
             lines = _statements(handle.read().splitlines())
     except OSError as error:
-        raise SimulationError(f"cannot read the header {path}: {error}") from error
-    names = set()
+        raise SimulationError(f"cannot read {path}: {error}") from error
+    values = {}
+    depth = 0
     for line in lines:
-        if _is_param(line):
-            names.update(name for name, _ in _assignments(line))
-    return names
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif _is_param(line) and depth == 0:
+            values.update(_assignments(line))
+    return values
+
+
+def header_parameters(path):
+    """Names that the header's .param lines set, which a deck must leave to it."""
+    return set(parameter_values(path))
 
 
 def compose(deck_path, header, netlist, settings=None):

@@ -4,12 +4,11 @@ import math
 import os
 import sys
 
-from devrix import chain, spectrum, tones
+from devrix import chain, levels, spectrum, tones
 
 FAR_OFFSET = tones.TX_OFFSET
 NEAR_OFFSET = FAR_OFFSET + 2e6
 BEAT = NEAR_OFFSET - FAR_OFFSET
-SOURCE_RESISTANCE = 100.0
 COLUMNS = ("time", "flo", "rf_p", "rf_n", "src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn")
 DECK = os.path.join(chain.ROOT, "benches", "im2.sp")
 
@@ -45,7 +44,7 @@ def blockers(data, window=tones.WINDOW):
                                 start, window)
     result = {}
     for name, offset, source in (("far", FAR_OFFSET, emf[0]), ("near", NEAR_OFFSET, emf[1])):
-        power = abs(source) ** 2 / (8 * SOURCE_RESISTANCE)
+        power = abs(source) ** 2 / (8 * levels.PORT_RESISTANCE)
         if power <= 0:
             raise spectrum.MeasurementError(f"no {name} blocker at the source")
         result[name] = {"port": port[f_lo + offset], "dbm": 10 * math.log10(power / 1e-3)}
@@ -129,7 +128,7 @@ def at_code(code, header, netlist, folder, minutes=30):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "im2.dat")
+    path = spectrum.data_path(argv, "im2.dat")
     return spectrum.report("im2", lambda: figures(read(path)))
 
 

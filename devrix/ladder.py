@@ -1,6 +1,5 @@
 """Span, LSB and DNL of a trim ladder from out minus mid at every code."""
 
-import os
 import sys
 
 import numpy as np
@@ -37,7 +36,7 @@ def figures(code, difference, suffix=""):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ladder.dat")
+    path = spectrum.data_path(argv, "ladder.dat")
 
     def compute():
         data = spectrum.read_columns(path, ("code", "diff"))

@@ -1,7 +1,6 @@
 """Duty, overlap, edges and I/Q errors of the four LO phases at the switch gates."""
 
 import math
-import os
 import sys
 
 import numpy as np
@@ -151,7 +150,7 @@ def figures(data):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "lo_phase.dat")
+    path = spectrum.data_path(argv, "lo_phase.dat")
     return spectrum.report("lo_phase", lambda: figures(spectrum.read_columns(path, COLUMNS)))
 
 

@@ -6,18 +6,8 @@ import sys
 import numpy as np
 
 from devrix import ladder, spectrum
+from devrix.quad import HALF_N, HALF_P, PATHS, QUADS
 
-QUADS = ("i", "q")
-
-# switch: rf side, baseband side, set-A gate port, set-B gate port, phase that holds it on
-SWITCHES = {
-    "pp": ("p", "p", "a_p_lop", "b_lon", 0),
-    "nn": ("n", "n", "a_n_lop", "b_lon", 0),
-    "np": ("n", "p", "a_p_lon", "b_lop", 1),
-    "pn": ("p", "n", "a_n_lon", "b_lop", 1),
-}
-HALF_P = ("pp", "np")
-HALF_N = ("pn", "nn")
 REST = 2
 
 
@@ -39,33 +29,39 @@ def threshold(gate_overdrive, conductance):
 
 def switch(data, quad, name):
     """Effective threshold (V), set-A and set-B on-resistance (ohm), each the mean of both injection signs."""
-    rf, baseband, gate_a, gate_b, phase = SWITCHES[name]
-    rf_node, anode = data[f"rf_{quad}{rf}"], data[f"xquad_{quad}.anode_{name}"]
-    current = -data[f"i_vf_{quad}{rf}"]
+    path = PATHS[name]
+    rf_node, anode = data[f"rf_{quad}{path.rf}"], data[f"xquad_{quad}.anode_{name}"]
+    current = -data[f"i_vf_{quad}{path.rf}"]
     thresholds, on_a, on_b = [], [], []
     for sign in (1, -1):
-        rows = rows_of(data, phase, sign)
-        if np.any(current[rows] * sign * (1 if rf == "p" else -1) <= 0):
+        rows = rows_of(data, path.lo, sign)
+        if np.any(current[rows] * sign * (1 if path.rf == "p" else -1) <= 0):
             raise spectrum.MeasurementError(f"no current of the injected sign through switch {name} of quad {quad}")
         resistance = (rf_node[rows] - anode[rows]) / current[rows]
-        overdrive = data[gate_a][rows] - (rf_node[rows] + anode[rows]) / 2
+        overdrive = data[path.gate_a][rows] - (rf_node[rows] + anode[rows]) / 2
         thresholds.append(threshold(overdrive, 1 / resistance))
         on_a.append(resistance[1])
-        on_b.extend((anode[rows] - data[f"bb_{quad}{baseband}"][rows]) / current[rows])
+        on_b.extend((anode[rows] - data[f"bb_{quad}{path.side}"][rows]) / current[rows])
     return float(np.mean(thresholds)), float(np.mean(on_a)), float(np.mean(on_b))
 
 
-def rm(data, quad, name):
-    """Real part of the a-node impedance seen through the set-A switch, with set B off."""
-    rf, _, _, _, phase = SWITCHES[name]
-    found = np.nonzero(data["phase"] == phase)[0]
+def anode_impedance(data, quad, name):
+    """Row of the path's phase in the rm data, and the a-node impedance seen through its set-A switch with set B off."""
+    path = PATHS[name]
+    found = np.nonzero(data["phase"] == path.lo)[0]
     if found.size != 1:
-        raise spectrum.MeasurementError(f"the rm data needs one point of phase {phase}")
-    anode = data[f"anode_{quad}_{name}_re"] + 1j * data[f"anode_{quad}_{name}_im"]
-    current = -(data[f"feed_{quad}{rf}_re"] + 1j * data[f"feed_{quad}{rf}_im"])
-    if current[found[0]] == 0:
+        raise spectrum.MeasurementError(f"the rm data needs one point of phase {path.lo}")
+    row = found[0]
+    anode = data[f"anode_{quad}_{name}_re"][row] + 1j * data[f"anode_{quad}_{name}_im"][row]
+    current = -(data[f"feed_{quad}{path.rf}_re"][row] + 1j * data[f"feed_{quad}{path.rf}_im"][row])
+    if current == 0:
         raise spectrum.MeasurementError(f"no ac current into switch {name} of quad {quad}")
-    return float(np.real(anode[found[0]] / current[found[0]]))
+    return row, anode / current
+
+
+def rm(data, quad, name):
+    """Real part of the a-node impedance, which is Rm with the switch's own resistance."""
+    return float(np.real(anode_impedance(data, quad, name)[1]))
 
 
 def figures(switches, paths, ladders):
@@ -77,7 +73,7 @@ def figures(switches, paths, ladders):
             if name == f"lsb_{quad}_mv":
                 lsb_mv = value
         thresholds = {}
-        for name in SWITCHES:
+        for name in PATHS:
             thresholds[name], on_a, on_b = switch(switches, quad, name)
             rows += [(f"vt_{quad}_{name}_mv", thresholds[name] * 1e3), (f"ron_a_{quad}_{name}_ohm", on_a),
                      (f"ron_b_{quad}_{name}_ohm", on_b), (f"rm_{quad}_{name}_ohm", rm(paths, quad, name))]
@@ -93,8 +89,8 @@ def figures(switches, paths, ladders):
 
 SWITCH_COLUMNS = ("phase", "gate", "sign", "a_p_lop", "a_p_lon", "a_n_lop", "a_n_lon", "b_lop", "b_lon") + tuple(
     f"{kind}_{quad}{side}" for kind in ("rf", "i_vf", "bb", "out") for quad in QUADS for side in "pn") + tuple(
-    f"xquad_{quad}.anode_{name}" for quad in QUADS for name in SWITCHES)
-PATH_COLUMNS = ("phase",) + tuple(f"anode_{quad}_{name}_{part}" for quad in QUADS for name in SWITCHES for part in ("re", "im")) + tuple(
+    f"xquad_{quad}.anode_{name}" for quad in QUADS for name in PATHS)
+PATH_COLUMNS = ("phase",) + tuple(f"anode_{quad}_{name}_{part}" for quad in QUADS for name in PATHS for part in ("re", "im")) + tuple(
     f"feed_{quad}{side}_{part}" for quad in QUADS for side in "pn" for part in ("re", "im"))
 LADDER_COLUMNS = ("code", "diff_i", "diff_q")
 

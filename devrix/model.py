@@ -17,23 +17,13 @@ import math
 
 import numpy as np
 
-SOURCE_RESISTANCE = 100.0
+from devrix import levels
+from devrix.quad import PATHS, QUAD_PHASE
+
 WIRING_CAPACITANCE = 60e-15
-SET_B_BIAS = 0.7
-GATE_B_MATCH = 1.5
 WANTED = 2e6
 BLOCKERS = (-45e6, -43e6)
 IM2_OFFSET = 2e6
-
-# quad: LO phase (quarter periods) of its lop and lon switches
-QUAD_PHASE = {"i": (0, 2), "q": (3, 1)}
-# path: rf node, baseband side, half, phase input
-PATHS = {
-    "pp": ("p", "p", "p", 0),
-    "np": ("n", "p", "p", 1),
-    "pn": ("p", "n", "n", 1),
-    "nn": ("n", "n", "n", 0),
-}
 
 
 class ModelError(Exception):
@@ -42,11 +32,11 @@ class ModelError(Exception):
 
 def dbm(emf):
     """Available power of a differential EMF amplitude from the 100 ohm source."""
-    return 10 * math.log10(emf ** 2 / (8 * SOURCE_RESISTANCE) / 1e-3)
+    return 10 * math.log10(emf ** 2 / (8 * levels.PORT_RESISTANCE) / 1e-3)
 
 
 def emf_of(power_dbm):
-    return math.sqrt(8 * SOURCE_RESISTANCE * 1e-3 * 10 ** (power_dbm / 10))
+    return math.sqrt(8 * levels.PORT_RESISTANCE * 1e-3 * 10 ** (power_dbm / 10))
 
 
 def interpolate(frequency, values, offset):
@@ -85,18 +75,19 @@ def paths(condition, quad, trim):
     rf_dc = np.mean([bb[name][side] for name in bb for side in "pn"])
     threshold_b = np.mean([figures[quad, name]["vt"] for name in PATHS])
     result = {}
-    for name, (rf, side, half, phase_input) in PATHS.items():
+    for name, path in PATHS.items():
         part = figures[quad, name]
-        channel = (rf_dc + bb[quad][side]) / 2
-        bias = condition["mid"][quad] + (trim if half == "p" else 0.0)
+        channel = (rf_dc + bb[quad][path.side]) / 2
+        bias = condition["mid"][quad] + (trim if path.side == "p" else 0.0)
         on, conductance_a = switch(waves[quad, f"gate_a_{name}"], bias, part["vt"], channel, part["beta"])
-        slope_b = 1 / (part["ron_b"] * (GATE_B_MATCH - bb[quad][side] - threshold_b))
-        on_b, conductance_b = switch(waves[quad, f"gate_b_{name}"], SET_B_BIAS, threshold_b, bb[quad][side], slope_b)
+        slope_b = 1 / (part["ron_b"] * (levels.GATE_B - bb[quad][path.side] - threshold_b))
+        on_b, conductance_b = switch(waves[quad, f"gate_b_{name}"], levels.BIAS_B, threshold_b, bb[quad][path.side],
+                                     slope_b)
         if conductance_a <= 0 or conductance_b <= 0:
             raise ModelError(f"path {name} of quad {quad} never conducts")
         result[name] = {
-            "rf": rf, "side": side, "half": half,
-            "phase": QUAD_PHASE[quad][phase_input] * math.pi / 2,
+            "rf": path.rf, "side": path.side,
+            "phase": QUAD_PHASE[quad][path.lo] * math.pi / 2,
             "on": on, "on_b": on_b, "beta": part["beta"], "conductance": conductance_a,
             "ra": on / conductance_a, "rb": on_b / conductance_b,
             "rm": part["rm"], "cm": part["cm"],

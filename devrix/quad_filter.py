@@ -1,6 +1,5 @@
 """Attenuation of the transmit tone against the wanted tone in one quad's baseband current."""
 
-import os
 import sys
 
 from devrix import spectrum, tones
@@ -34,7 +33,7 @@ def figures(data):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "quad_filter.dat")
+    path = spectrum.data_path(argv, "quad_filter.dat")
     return spectrum.report("quad_filter", lambda: figures(spectrum.read_columns(path, COLUMNS)))
 
 

@@ -1,6 +1,7 @@
 """Tone phasors from ngspice transient data, and the figures built on them."""
 
 import math
+import os
 import sys
 
 import numpy as np
@@ -48,6 +49,11 @@ def read_columns(path, names):
         if name not in data:
             raise MeasurementError(f"{path} has no column {name}")
     return data
+
+
+def data_path(argv, name):
+    """The data file named on the command line, or the bench's own file in the run folder."""
+    return argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
 
 
 def report(label, compute):

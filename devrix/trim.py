@@ -6,11 +6,11 @@ condition and then held while the same draw is run at the corner's own supply an
 
 import sys
 
-from devrix import blocks, chain, model, spectrum
+from devrix import blocks, chain, levels, model, spectrum
 
 TONE_DBM = -28.0
 IIP2_LIMIT_DBM = 55.0
-MID_CODE = 64
+MID_CODE = levels.RESET_CODE
 
 
 def held(condition, codes):

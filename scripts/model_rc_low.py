@@ -15,7 +15,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from devrix import blocks, model  # noqa: E402
+from devrix import blocks, levels, model  # noqa: E402
 
 SCALE = 0.8
 CORNERS = ("tt_1v80_27c", "ss_1v70_m30c", "ff_1v90_85c")
@@ -47,9 +47,9 @@ def main(argv):
             status = 1
             continue
         condition = blocks.read_condition(path)
-        trim = {quad: float(condition["ladders"][quad][64]) for quad in model.QUAD_PHASE}
-        nominal = model.rejection_db(condition, trim, 958e6)["i"]
-        low = model.rejection_db(scaled(condition), trim, 958e6)["i"]
+        trim = {quad: float(condition["ladders"][quad][levels.RESET_CODE]) for quad in model.QUAD_PHASE}
+        nominal = model.rejection_db(condition, trim, levels.LO_FREQUENCY)["i"]
+        low = model.rejection_db(scaled(condition), trim, levels.LO_FREQUENCY)["i"]
         print(f"{corner}: rejection {nominal:.2f} dB nominal, {low:.2f} dB with Rm, Cm, Rf and Cf at {SCALE}")
     return status
 

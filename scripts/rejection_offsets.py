@@ -11,9 +11,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from devrix import blocks, chain, model, spectrum, tones  # noqa: E402
+from devrix import blocks, chain, levels, model, spectrum, tones  # noqa: E402
 
-F_LO = 958e6
+F_LO = levels.LO_FREQUENCY
 OFFSETS = (-25e6, -45e6, -65e6)
 RUN = "build/signoff/devrix/spec/model/tt_1v80_27c_f_lo_958000000.0"
 
@@ -40,7 +40,7 @@ def main(argv):
         print(f"rejection_offsets: no model run at tt in {run}", file=sys.stderr)
         return 1
     condition = blocks.read_condition(os.path.join(run, "corner"))
-    trim = {quad: float(condition["ladders"][quad][64]) for quad in model.QUAD_PHASE}
+    trim = {quad: float(condition["ladders"][quad][levels.RESET_CODE]) for quad in model.QUAD_PHASE}
     def one(offset):
         folder = os.path.join("build", "rejection_offsets", f"{int(-offset / 1e6)}mhz")
         chain.run_bench(os.path.join(blocks.ROOT, "benches", "whole.sp"), header, netlist, folder,

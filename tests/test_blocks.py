@@ -1,15 +1,19 @@
 import math
+import os
 
 import numpy as np
 import pytest
 
-from devrix import blocks, spectrum
+from devrix import blocks, chain, levels, spectrum
+from devrix.quad import GATES
+
+LOADS = (50.0, 200.0)
 
 
 def lna_data(current, admittance):
     frequency, load, out, port = [], [], [], []
     for value in (913e6, 960e6):
-        for resistance in blocks.LNA_LOADS:
+        for resistance in LOADS:
             frequency.append(value)
             load.append(resistance)
             out.append(current / (admittance + 1 / (2 * resistance)))
@@ -42,10 +46,10 @@ def test_rf_capacitance_against_the_feed():
 
 
 def test_gate_waveforms_take_the_last_period_less_its_mean():
-    period = 1 / blocks.F_LO
+    period = 1 / levels.LO_FREQUENCY
     time = np.linspace(0, 3 * period, 3001)
     wave = 0.7 + np.where(time < 2 * period, 0.2, 0.5) * np.sin(2 * math.pi * time / period)
-    names = [f"xquad_{quad}.{gate}" for quad in "iq" for gate in blocks.GATES]
+    names = [f"xquad_{quad}.{gate}" for quad in "iq" for gate in GATES]
     found = blocks.gate_waveforms({"time": time, **{name: wave for name in names}})
     sample = found["waves"]["i", "gate_a_pp"]
     assert abs(sample.mean()) < 1e-9
@@ -54,10 +58,62 @@ def test_gate_waveforms_take_the_last_period_less_its_mean():
         blocks.gate_waveforms({"time": time[:1500], **{name: wave[:1500] for name in names}})
 
 
-def test_deck_runs_each_condition_on_one_draw():
-    text = blocks.deck("/kit/header.spice", "/cells/netlist.spice", [("nominal", 27.0, 1.8), ("corner", -30.0, 1.7)])
-    assert text.count("alterparam vdd=") == 2
-    assert text.index("option temp=27.0") < text.index("option temp=-30.0")
-    assert text.count("wrdata ladders.dat") == 2
-    assert "shell mv switches.dat" in text and "corner/" in text
-    assert text.count(".control") == 1 and text.rstrip().endswith(".end")
+def test_norton_needs_exactly_two_loads():
+    data = lna_data(0.03, 1e-3)
+    data["load"][2:] = 100.0
+    with pytest.raises(spectrum.MeasurementError):
+        blocks.norton(data)
+
+
+def path_impedances(frequency, rm=45.0, cm=83e-12):
+    """rm.dat of the match bench with the same Rm and Cm on every path, fed by 1 mA."""
+    impedance = rm + 1 / (2j * math.pi * frequency * cm)
+    columns = {"frequency": np.full(2, frequency), "phase": np.array([0.0, 1.0])}
+    for quad in "iq":
+        for side in "pn":
+            columns[f"feed_{quad}{side}_re"] = np.full(2, -1e-3)
+            columns[f"feed_{quad}{side}_im"] = np.zeros(2)
+        for name in ("pp", "np", "pn", "nn"):
+            columns[f"anode_{quad}_{name}_re"] = np.full(2, 1e-3 * impedance.real)
+            columns[f"anode_{quad}_{name}_im"] = np.full(2, 1e-3 * impedance.imag)
+    return columns
+
+
+@pytest.mark.parametrize("frequency", [100e6, 50e6])
+def test_rm_and_cm_at_the_frequency_of_the_data(frequency):
+    rm, cm = blocks.rm_cm(path_impedances(frequency), "q", "np")
+    assert rm == pytest.approx(45.0)
+    assert cm == pytest.approx(83e-12)
+
+
+def test_rm_cm_needs_a_test_frequency_and_a_capacitive_node():
+    unknown = path_impedances(100e6)
+    unknown["frequency"][:] = 0.0
+    with pytest.raises(spectrum.MeasurementError):
+        blocks.rm_cm(unknown, "i", "pp")
+    inductive = path_impedances(100e6)
+    inductive["anode_i_pp_im"] *= -1
+    with pytest.raises(spectrum.MeasurementError):
+        blocks.rm_cm(inductive, "i", "pp")
+
+
+def test_each_condition_runs_in_its_own_folder(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(chain, "run_bench", lambda deck, header, netlist, folder, settings, minutes: runs.append(
+        (os.path.basename(deck), folder, settings)))
+    monkeypatch.setattr(blocks, "read_condition", lambda folder: folder)
+    found = blocks.simulate(str(tmp_path), "/kit/header.spice", "/cells/netlist.spice",
+                            [("nominal", 27.0, 1.8), ("corner", -30.0, 1.7)])
+    assert found == {"nominal": str(tmp_path / "nominal"), "corner": str(tmp_path / "corner")}
+    assert [run[0] for run in runs] == ["model_blocks.sp", "model_lna.sp"] * 2
+    assert runs[2][1] == str(tmp_path / "corner")
+    assert runs[2][2] == {"run_temp": -30.0, "run_supply": 1.7}
+
+
+@pytest.mark.parametrize("name", ["model_blocks", "model_lna"])
+def test_decks_take_the_condition_and_leave_vdd_to_the_header(name):
+    header = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "chain_header.spice")
+    text = chain.compose(blocks.DECKS[name], header, header, {"run_temp": -30.0, "run_supply": 1.7})
+    assert ".param run_temp=-30" in text and ".param run_supply=1.7" in text
+    assert f".include {os.path.join(chain.ROOT, 'benches', 'levels.spice')}" in text
+    assert "set num_threads=1" in text

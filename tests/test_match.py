@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from devrix import match, spectrum
+from devrix.quad import PATHS, QUADS
 from tests.test_ladder import CODES, transfer_with_steps
 
 BETA = 0.05
@@ -26,21 +27,21 @@ def switch_data(thresholds, set_b=None, offsets=(0.0, 0.0), shuffle=False):
     for phase, gate, sign in points:
         row = {name: 0.5 for name in match.SWITCH_COLUMNS}
         row.update(phase=phase, gate=gate, sign=sign)
-        for quad, (offset_p, offset_n) in zip(match.QUADS, (offsets, offsets[::-1])):
+        for quad, (offset_p, offset_n) in zip(QUADS, (offsets, offsets[::-1])):
             row[f"out_{quad}p"], row[f"out_{quad}n"] = 0.5 + offset_p / 2, 0.5 - offset_p / 2
             for side in "pn":
                 row[f"i_vf_{quad}{side}"] = 0.0
-            for name, (rf, baseband, gate_a, gate_b, on_phase) in match.SWITCHES.items():
-                row[gate_a] = gate if phase == on_phase else 0.0
-                if phase != on_phase:
+            for name, path in PATHS.items():
+                row[path.gate_a] = gate if phase == path.lo else 0.0
+                if phase != path.lo:
                     continue
-                current = INJECT * sign * (1 if rf == "p" else -1)
+                current = INJECT * sign * (1 if path.rf == "p" else -1)
                 resistance_b = set_b.get((quad, name), 25.0)
-                anode = row[f"bb_{quad}{baseband}"] + current * resistance_b
+                anode = row[f"bb_{quad}{path.side}"] + current * resistance_b
                 resistance_a = on_resistance(gate, anode, current, thresholds[(quad, name)])
                 row[f"xquad_{quad}.anode_{name}"] = anode
-                row[f"rf_{quad}{rf}"] = anode + current * resistance_a
-                row[f"i_vf_{quad}{rf}"] = -current
+                row[f"rf_{quad}{path.rf}"] = anode + current * resistance_a
+                row[f"i_vf_{quad}{path.rf}"] = -current
         for name in columns:
             columns[name].append(row[name])
     order = np.random.default_rng(3).permutation(len(points)) if shuffle else np.arange(len(points))
@@ -52,14 +53,14 @@ def path_data(rm=None):
     rm = rm or {}
     columns = {name: np.zeros(2) for name in match.PATH_COLUMNS}
     columns["phase"] = np.array([0.0, 1.0])
-    for quad in match.QUADS:
-        for name, (rf, _, _, _, phase) in match.SWITCHES.items():
-            current = 1e-3 * (1 - 0.2j) * (1 if rf == "p" else -1)
+    for quad in QUADS:
+        for name, path in PATHS.items():
+            current = 1e-3 * (1 - 0.2j) * (1 if path.rf == "p" else -1)
             anode = current * (rm.get((quad, name), 45.0) - 19.0j)
-            columns[f"anode_{quad}_{name}_re"][phase] = anode.real
-            columns[f"anode_{quad}_{name}_im"][phase] = anode.imag
-            columns[f"feed_{quad}{rf}_re"][phase] = -current.real
-            columns[f"feed_{quad}{rf}_im"][phase] = -current.imag
+            columns[f"anode_{quad}_{name}_re"][path.lo] = anode.real
+            columns[f"anode_{quad}_{name}_im"][path.lo] = anode.imag
+            columns[f"feed_{quad}{path.rf}_re"][path.lo] = -current.real
+            columns[f"feed_{quad}{path.rf}_im"][path.lo] = -current.imag
     return columns
 
 
@@ -68,7 +69,7 @@ def ladder_data(lsb=0.35e-3):
 
 
 def thresholds_with(changes):
-    values = {(quad, name): 0.7 for quad in match.QUADS for name in match.SWITCHES}
+    values = {(quad, name): 0.7 for quad in QUADS for name in PATHS}
     values.update(changes)
     return values
 

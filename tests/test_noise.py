@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from devrix import noise
+from devrix import levels, noise
 
 KT4 = 4 * noise.BOLTZMANN * 300.15
 
@@ -10,7 +10,7 @@ KT4 = 4 * noise.BOLTZMANN * 300.15
 def chain(lna_excess=1.0, tia_share=0.0, harmonic=0.0):
     """A chain whose source alone gives a known baseband density, with the other terms scaled to it."""
     lna = {"rf_gain": 5.0, "port": 0.5, "harmonics": {3: harmonic, 5: 0.0, 7: 0.0}}
-    source_at_rf = KT4 * noise.SOURCE_RESISTANCE * (0.5 * 5.0) ** 2
+    source_at_rf = KT4 * levels.PORT_RESISTANCE * (0.5 * 5.0) ** 2
     lna["onoise"] = lna_excess * source_at_rf
     conversion = {"gain": 100.0, "rf_gain": 5.0}
     tia = {"onoise": tia_share * 2 * source_at_rf * (100.0 / 5.0) ** 2}
@@ -72,3 +72,15 @@ def test_missing_kit_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert noise.main() == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_printed_densities_by_harmonic():
+    text = "onoise_1 = 2.0e-09\nonoise_3 = 1.0e-09\n onoise_7 = 4.0e-10\nreal(port) = 0.5\n"
+    assert noise.printed_noise(text) == {1: pytest.approx(2e-9), 3: pytest.approx(1e-9), 7: pytest.approx(4e-10)}
+
+
+def test_printed_densities_need_the_wanted_tone():
+    with pytest.raises(noise.NoiseError):
+        noise.printed_noise("onoise_3 = 1.0e-09\n")
+    with pytest.raises(noise.NoiseError):
+        noise.printed_noise("onoise_1 = nan\n")

@@ -53,8 +53,8 @@ vbb_in bb_in vcm 0
 vbb_qp bb_qp vcm 0
 vbb_qn bb_qn vcm 0
 
-.save i(vbb_ip) i(vbb_in) i(vbb_qp) i(vbb_qn) i(vrf_p) i(vrf_n) i(vdd)
-.save v(rfp) v(rfn) v(xqi.gate_a_pp) v(xqi.gate_b_pp)
+.save i(vbb_ip) i(vbb_in) i(vbb_qp) i(vbb_qn) i(vrf_p) i(vrf_n)
+.save v(rfp) v(rfn)
 
 .control
 set num_threads=1
@@ -105,30 +105,6 @@ let rf_leak_mv = 1e3*abs(vrf_leak)*rf_scale
 let rf_cm_peak_mv = 1e3*vecmax(abs(vrf_cm_ac))
 print rf_peak_mv rf_leak_mv rf_cm_peak_mv
 
-* gate of set a, rfp to bbp path of quad i
-let gate = v(xqi.gate_a_pp)
-let gate_high = vecmax(gate)
-let gate_low = vecmin(gate)
-let gate_mid = (gate_high + gate_low)/2
-let gate_10 = gate_low + 0.1*(gate_high - gate_low)
-let gate_90 = gate_low + 0.9*(gate_high - gate_low)
-meas tran t_up when v(xqi.gate_a_pp)=$&gate_mid rise=100
-meas tran t_down when v(xqi.gate_a_pp)=$&gate_mid fall=1 from=$&t_up
-meas tran t_next when v(xqi.gate_a_pp)=$&gate_mid rise=101
-meas tran rise_ps trig v(xqi.gate_a_pp) val=$&gate_10 rise=100 targ v(xqi.gate_a_pp) val=$&gate_90 rise=100
-meas tran t_fall_start when v(xqi.gate_a_pp)=$&gate_90 fall=100
-meas tran t_fall_end when v(xqi.gate_a_pp)=$&gate_10 fall=1 from=$&t_fall_start
-let duty_pct = 100*(t_down - t_up)/(t_next - t_up)
-let rise_ps = rise_ps*1e12
-let fall_ps = (t_fall_end - t_fall_start)*1e12
-let gate_swing = gate_high - gate_low
-let gate_b = v(xqi.gate_b_pp)
-let gate_b_swing = vecmax(gate_b) - vecmin(gate_b)
-print gate_high gate_low gate_swing gate_b_swing duty_pct rise_ps fall_ps
-
-* four lo buffers
-let buffer_mw = -1e3*mean(i(vdd))*@vdd[dc]
-print buffer_mw
 rusage time totaltime
 .endc
 
