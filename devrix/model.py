@@ -21,7 +21,7 @@ from devrix import levels
 from devrix.quad import PATHS, QUAD_PHASE
 
 WIRING_CAPACITANCE = 60e-15
-WANTED = 2e6
+WANTED = levels.WANTED_OFFSET
 BLOCKERS = (-45e6, -43e6)
 IM2_OFFSET = 2e6
 
