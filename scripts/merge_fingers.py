@@ -4,9 +4,12 @@ Magic writes every finger of a multi-finger transistor, and every unit of a MIM 
 of its own, which makes the whole-chain transients several times slower. Fingers that share their
 model, length, gate, bulk and drain-source pair become one device with the summed width, nf set to
 their count and the summed junction areas. MIM units that share their model, size and plates become
-one device with m set to their count. Resistors and the wiring capacitors are kept as extracted.
+one device with m set to their count. Resistors are kept as extracted, and so are the wiring
+capacitors unless --static names the ground net: then every net of the cell is taken to be static
+while the chain runs (the trim ladder's are), so a wiring capacitor loads each of its nets as a
+grounded one, and each net gets one capacitor to ground with the sum of its wiring capacitance.
 
-Usage: python3 scripts/merge_fingers.py EXTRACTED MERGED
+Usage: python3 scripts/merge_fingers.py [--static GROUND] EXTRACTED MERGED
 """
 
 import sys
@@ -50,7 +53,7 @@ def format_number(value):
     return f"{value:.6g}"
 
 
-def merge(text):
+def merge(text, ground=None):
     lines = logical_lines(text)
     header = [line for line in lines if line.lower().startswith(".subckt")]
     if len(header) != 1 or not lines[-1].lower().startswith(".ends"):
@@ -58,9 +61,17 @@ def merge(text):
 
     transistors = {}
     capacitors = {}
+    wiring = {}
     kept = []
     for line in lines:
         words = line.split()
+        if ground is not None and words[0].lower().startswith("c"):
+            if len(words) != 4:
+                raise NetlistError(f"{words[0]} is not a two-node capacitor with a value")
+            for net in words[1:3]:
+                if net != ground:
+                    wiring[net] = wiring.get(net, 0.0) + number(words[3])
+            continue
         if not words[0].lower().startswith("x"):
             if not line.lower().startswith((".subckt", ".ends")):
                 kept.append(line)
@@ -93,7 +104,8 @@ def merge(text):
         else:
             kept.append(line)
 
-    out = [f"* {header[0].split()[1]}, extracted by Magic, fingers and MIM units merged by merge_fingers.py",
+    merged_parts = "fingers, MIM units and wiring to ground" if ground is not None else "fingers and MIM units"
+    out = [f"* {header[0].split()[1]}, extracted by Magic, {merged_parts} merged by merge_fingers.py",
            header[0]]
     for index, (key, group) in enumerate(transistors.items()):
         model, length, gate, bulk, _ = key
@@ -104,19 +116,24 @@ def merge(text):
     for index, (key, count) in enumerate(capacitors.items()):
         model, width, length, nodes = key
         out.append(f"XC{index} {' '.join(nodes)} {model} w={width} l={length} mf={count} m={count}")
+    for index, (net, value) in enumerate(wiring.items()):
+        out.append(f"CG{index} {net} {ground} {value:.6g}")
     out.extend(kept)
     out.append(".ends")
     return "\n".join(out) + "\n"
 
 
 def main(argv):
+    ground = None
+    if len(argv) == 5 and argv[1] == "--static":
+        ground, argv = argv[2], argv[:1] + argv[3:]
     if len(argv) != 3:
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
     try:
         with open(argv[1]) as handle:
             text = handle.read()
-        merged = merge(text)
+        merged = merge(text, ground)
     except (OSError, NetlistError, KeyError) as error:
         print(f"merge_fingers: {argv[1]}: {error}", file=sys.stderr)
         return 1

@@ -56,3 +56,36 @@ def test_garbled_netlists_fail(tmp_path):
         merge_fingers.merge(EXTRACTED.replace("X0 a g b vss", "X0 a g b"))
     assert merge_fingers.main(["merge", str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+LADDER = """* ladder, extracted by Magic
+.subckt ladder b0 out mid vss
+X0 out b0 leg vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.15
+X1 out mid vss sky130_fd_pr__res_high_po_0p69 l=425.6
+Cw0 out b0 2e-16
+Cw1 out vss 5e-16
+Cw2 mid leg 3e-16
+Cw3 b0 vss 1e-16
+.ends
+"""
+
+
+def test_static_wiring_is_merged_to_ground_with_each_net_whole():
+    merged = devices(merge_fingers.merge(LADDER, ground="vss"))
+    grounded = {words[1]: float(words[3]) for words in merged if words[0].startswith("CG")}
+    assert all(words[2] == "vss" for words in merged if words[0].startswith("CG"))
+    assert grounded == pytest.approx({"out": 7e-16, "b0": 3e-16, "mid": 3e-16, "leg": 3e-16})
+    assert not [words for words in merged if words[0].startswith("Cw")]
+    assert len([words for words in merged if "sky130_fd_pr__res_high_po_0p69" in words]) == 1
+
+
+def test_static_merge_refuses_a_garbled_capacitor(tmp_path):
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(LADDER.replace("Cw2 mid leg 3e-16", "Cw2 mid 3e-16"), ground="vss")
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(LADDER.replace("3e-16", "three"), ground="vss")
+    source = tmp_path / "ladder.spice"
+    source.write_text(LADDER)
+    assert merge_fingers.main(["merge", "--static", "vss", str(source), str(tmp_path / "out.spice")]) == 0
+    assert "CG0" in (tmp_path / "out.spice").read_text()
+    assert merge_fingers.main(["merge", "--static", str(source), str(tmp_path / "out.spice")]) == 2
