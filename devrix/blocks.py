@@ -19,9 +19,17 @@ NOMINAL = {"temp": 27.0, "vdd": 1.8}
 
 
 def simulate(folder, header, netlist, conditions):
-    """Runs each condition (label, temp, vdd) in a folder of its own and returns its figures by label."""
-    result = {}
+    """Runs each condition (label, temp, vdd) in a folder of its own and returns its figures by label.
+
+    A condition equal to an earlier one (the typical corner of the trim bench) takes its figures, because
+    one run holds one mismatch draw and would simulate the same circuit again.
+    """
+    result, labels = {}, {}
     for label, temp, vdd in conditions:
+        if (temp, vdd) in labels:
+            result[label] = result[labels[(temp, vdd)]]
+            continue
+        labels[(temp, vdd)] = label
         run = os.path.join(folder, label)
         settings = {"run_temp": temp, "run_supply": vdd}
         chain.run_bench(DECKS["model_blocks"], header, netlist, run, settings, minutes=20)

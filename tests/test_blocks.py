@@ -110,6 +110,18 @@ def test_each_condition_runs_in_its_own_folder(monkeypatch, tmp_path):
     assert runs[2][2] == {"run_temp": -30.0, "run_supply": 1.7}
 
 
+def test_a_repeated_condition_is_run_once(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(chain, "run_bench", lambda deck, header, netlist, folder, settings, minutes: runs.append(
+        folder))
+    monkeypatch.setattr(blocks, "read_condition", lambda folder: folder)
+    found = blocks.simulate(str(tmp_path), "/kit/header.spice", "/cells/netlist.spice",
+                            [("nominal", 27.0, 1.8), ("corner", 27.0, 1.8), ("hot", 85.0, 1.8)])
+    assert found["corner"] == found["nominal"] == str(tmp_path / "nominal")
+    assert found["hot"] == str(tmp_path / "hot")
+    assert runs == [str(tmp_path / "nominal")] * 2 + [str(tmp_path / "hot")] * 2
+
+
 @pytest.mark.parametrize("name", ["model_blocks", "model_lna"])
 def test_decks_take_the_condition_and_leave_vdd_to_the_header(name):
     header = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "chain_header.spice")
