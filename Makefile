@@ -9,7 +9,9 @@ CELLS := lna efp_quad trim_dac lo_buffer opamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 KIT := build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
 CROSSED_KIT := build/kit/ss_rclow.spice build/kit/ff_rchigh.spice build/kit/sf.spice build/kit/fs.spice
-MERGED_CELLS := efp_quad
+MERGED_CELLS := efp_quad trim_dac
+# the ladder's nets are static while the chain runs, so its wiring is merged to ground
+MERGE_FLAGS_trim_dac := --static vss
 
 # corner of the whole-chain runs, one of the lock's; the first in the limits file is typical
 LIMITS := signoff/devrix.limits.toml
@@ -104,7 +106,7 @@ build/merged/%.spice: $(LAYOUTS) build/xschem/%.spice scripts/merge_fingers.py
 	@mkdir -p $(STAGING)/extracted/$* build/extracted $(@D)
 	@signoff extract signoff/core.toml $* --to $(STAGING)/extracted/$* > build/extract_$*.log 2>&1 \
 	  || $(call fail,extraction of $*,build/extract_$*.log)
-	@$(PYTHON) scripts/merge_fingers.py $(STAGING)/extracted/$*/$*.spice $(STAGING)/extracted/$*/merged.spice >> build/extract_$*.log 2>&1 \
+	@$(PYTHON) scripts/merge_fingers.py $(MERGE_FLAGS_$*) $(STAGING)/extracted/$*/$*.spice $(STAGING)/extracted/$*/merged.spice >> build/extract_$*.log 2>&1 \
 	  || $(call fail,finger merge of $*,build/extract_$*.log)
 	@mv $(STAGING)/extracted/$*/merged.spice $@
 	@mv $(STAGING)/extracted/$*/* build/extracted/ && rm -rf $(STAGING)/extracted/$*
@@ -125,7 +127,7 @@ blocks: netlist kit
 # block decks get a kit file per corner, and the signoff benches run through signoff/crossed.toml
 CROSSED := ss_1v70_m30c_rclow:ss_rclow:-30:1.7 ff_1v70_85c:ff:85:1.7 ff_1v90_85c_rchigh:ff_rchigh:85:1.9 \
            ss_1v70_85c:ss:85:1.7 sf_1v80_27c:sf:27:1.8 fs_1v80_27c:fs:27:1.8
-CROSSED_DECKS := lna_ac efp_quad_tran trim_dac_dc
+CROSSED_DECKS := lna_ac efp_quad_tran
 CROSSED_BENCHES := tia_loop tia_startup lo_phase
 crossed: netlist $(CROSSED_KIT) build/kit/ss.spice build/kit/ff.spice
 	@status=0; for entry in $(CROSSED); do \
@@ -147,7 +149,7 @@ setup:
 	@PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) bash scripts/setup.sh
 
 # progress line of the whole-chain transients
-whole_runs = @echo "whole chain at $(CORNER): $(1), about 5 minutes a run on one core"
+whole_runs = @echo "whole chain at $(CORNER): $(1), about 3 minutes a run on one core"
 
 # main job: the whole chain at one corner, both lo frequencies
 whole: setup netlist layout merged

@@ -4,23 +4,13 @@
 vdd vdd 0 {vdd}
 ilna vdd ib_lna 100u
 itia vdd ib_tia 40u
-vcm vcm_src 0 0.5
+vcm vcm_src 0 {common}
 rcm vcm_src vcm 10
-vg vg_src 0 0.7
+vg vg_src 0 {bias_a}
 rg vg_src vg 10
-vgb vgb_src 0 0.7
+vgb vgb_src 0 {bias_b}
 rgb vgb_src vgb 10
 vflo flo 0 {f_lo/1e9}
-
-* lo phases, 25% through 50 ohm
-vlo0 lo0_src 0 pulse(0 {vdd} {0.00*t_lo} {edge} {edge} {t_lo/4-edge} {t_lo})
-vlo90 lo90_src 0 pulse(0 {vdd} {0.25*t_lo} {edge} {edge} {t_lo/4-edge} {t_lo})
-vlo180 lo180_src 0 pulse(0 {vdd} {0.50*t_lo} {edge} {edge} {t_lo/4-edge} {t_lo})
-vlo270 lo270_src 0 pulse(0 {vdd} {0.75*t_lo} {edge} {edge} {t_lo/4-edge} {t_lo})
-rlo0 lo0_src lo0 50
-rlo90 lo90_src lo90 50
-rlo180 lo180_src lo180 50
-rlo270 lo270_src lo270 50
 
 * trim codes from the deck's code_i and code_q, each bit through 1 kohm
 vti6 ti6_set 0 {vdd*(floor(code_i/64)-2*floor(code_i/128))}

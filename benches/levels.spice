@@ -19,6 +19,11 @@
 * coupling caps and bias resistors settle slowly against the fit windows
 .param gate_start={bias_a-0.21*vdd}
 
+* settled low level of a switch gate below its bias return, lo running, read from a 2 us run of
+* the matched chain at tt at the lo0 edge
+.param gate_a_drop={0.187*vdd}
+.param gate_b_drop={0.193*vdd}
+
 * baseband offset of the wanted tone
 .param wanted_offset=2e6
 
