@@ -65,6 +65,11 @@ again at these corners. The whole receive chain is not run at these corners.
 
 One run of the target took 17.3 CPU minutes with the machine shared by other work.
 
+Since this record was made, ``trim_dac_dc`` was removed because it repeated the ladder bench of
+``signoff/core.toml``, and ``efp_quad_tran`` no longer prints gate edges, which ``lo_phase`` measures.
+``make crossed`` now runs ``lna_ac`` and ``efp_quad_tran``, and the trim span and DNL rows below were
+not run again.
+
 Results
 -------
 

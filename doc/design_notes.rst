@@ -223,6 +223,86 @@ Long transients at 11 to 16 CPU minutes
    about a quarter (734 CPU seconds in a run that was not paired), and gear integration had not
    finished when that run had, so it was stopped.
 
+Clean run over two hours on two cores
+   The clean run of 939c0bc took 133.8 minutes pinned to two cores, against CI's 120. A whole-chain
+   run's step is set by the LO edges, so its cost is simulated time times devices, and most of it
+   went into settling: the ladder's R-2R output (about 200 kohm) is pushed about 0.23 V up when the
+   LO starts and relaxes with a time constant near 0.25 us at tt, and the mixer's common mode, held
+   by the Cm capacitors against the TIA feedback resistors, drifts by about 15 mV with a time constant
+   near 1 us. Four changes were made, each measured in pairs against the old deck at one corner:
+
+   - ``benches/chain_preset.spice`` starts every slow node at its settled level (each gate's low level
+     below its bias return, the ladder outputs, vcm on the a-nodes, Cm nodes and RF nodes), read
+     from 2 us runs of the matched chain at tt. Presetting the gates alone was tried first and was
+     worse than no preset: the operating point then held every switch off, the a-nodes and RF nodes
+     floated to 0.31 to 0.33 V, and the gates' bias resistors pulled the ladder output down, so gain
+     was still 0.3 dB off after 0.8 us. With every slow node preset, ``whole`` settles within 0.02 dB
+     0.25 us after its start, and runs 0.75 us in place of 1 us. ``desense`` reads its quiet window
+     from 0.25 us, switches the blocker on at 0.75 us and keeps 0.5 us of settling before its blocked
+     window (1.75 us in place of 2 us).
+   - KLU in every full-chain deck (14% less CPU, figures within 0.003 dB), and device bypass in
+     ``whole``, ``desense`` and ``quad_filter`` (21% less, figures within 0.05 dB). Bypass is kept out
+     of the start-up bench, where it moved the settling time from 1.18 to 1.39 us, out of ``tia_cm``,
+     where it moved the common mode by 0.4 mV, and out of the IM2 bench, whose millivolt products it
+     has not been checked on.
+   - The ladder's extraction passed as ``extracted`` with its wiring capacitance merged to ground on
+     each net (``make merged``), because every net of the ladder is static while the chain runs and
+     none of its nets couples to another one that moves. A whole-chain run took 9% less CPU.
+   - The output common mode over mismatch is read from a 0.4 us chain slice started at its operating
+     point with the same presets (``tia_cm``), which holds from the start within 0.1 mV between its
+     last two windows of 96 LO periods. ``tia_startup_lo`` keeps the supply-ramp start-up at each
+     corner, without its three mismatch samples.
+
+   The trim bench's two conditions are one at tt, so they are simulated once there. Figures of the
+   old and the new decks, side by side on this machine at tt on the extracted core (old: commit
+   939c0bc; new: the decks above, with the ladder's wiring merged for ``model`` and not yet for
+   ``whole`` and ``desense``):
+
+   ==================================  ======================  ======================
+   Figure at tt                        939c0bc                 New
+   ==================================  ======================  ======================
+   whole, CPU seconds a run            241                     136
+   gain (927 MHz)                      40.399, 40.421 dB       40.375, 40.354 dB
+   gain (958 MHz)                      40.304, 40.317 dB       40.280, 40.269 dB
+   tx_rejection (927 MHz)              41.846, 41.831 dB       41.865, 41.812 dB
+   tx_rejection (958 MHz)              41.647, 41.670 dB       41.662, 41.657 dB
+   s11, worst (927, 958 MHz)           -23.065, -23.163 dB     -23.059, -23.188 dB
+   power (927, 958 MHz)                27.412, 27.790 mW       27.402, 27.791 mW
+   sideband (927, 958 MHz)             56.69, 61.24 dB         56.42, 56.11 dB
+   dc_offset I, Q (958 MHz)            -11.11, 4.85 mV         -2.92, 0.76 mV
+   desense, CPU seconds                527                     332
+   desense I, Q                        0.190, 0.192 dB         0.199, 0.144 dB
+   tia_startup_lo, CPU seconds         (two runs at once)      237 (KLU)
+   settle_us                           1.177, 1.181            1.180, 1.181
+   cm_error_mv (nominal)               2.37                    2.37, and 2.75 in tia_cm
+   model, wall minutes at tt           9.2                     7.3
+   transistor gain I, Q                40.304, 40.317 dB       40.284, 40.260 dB
+   transistor rejection I, Q           41.647, 41.670 dB       41.703, 41.639 dB
+   rejection_error                     1.743 to 1.765 dB       1.734 to 1.799 dB
+   transistor IM2 I, code 0 and 127    3.333, 4.708 mV         3.400, 4.732 mV
+   transistor IM2 I floor              0.924 mV                0.936 mV
+   transistor IM2 Q, code 0 and 127    0.276, 0.266 mV         0.438, 0.266 mV
+   transistor IM2 Q floor              0.299 mV                0.299 mV
+   transistor null I                   52.18                   52.71
+   im2_error                           1.02 to 26.25 dB        0.97 to 25.99 dB
+   im2_above_floor                     -1.00 to 14.14 dB       -1.01 to 14.08 dB
+   ==================================  ======================  ======================
+
+   Every figure stays within 0.2 dB (2% where the unit is not dB) but three that measure a floor or
+   a settling residual. The sideband ratio of the matched chain measures what is left of the DC
+   settling in the window. The DC offsets of the old deck were still settling (a 2 us run of the old
+   deck reads -0.31 and 0.24 mV at its end), and the new ones carry about 2.6 mV from device bypass
+   (-0.2 mV without it); no row holds them, and the datasheet's offset over mismatch comes from
+   ``match``. The Q channel's IM2 at code 0 lies at that channel's own floor (0.30 mV at code 64),
+   which the still-charging 200 kohm port sets (R35), so it moves with any change of the numerics,
+   and the rows on it keep their figures within 0.2 dB.
+
+   At ss the new ``whole`` reads 0.18 to 0.24 dB less gain and up to 0.5 dB more rejection than the
+   old deck (39.71 against 39.89 dB at 958 MHz), and ``desense`` 0.51 and 0.53 dB against 0.42 and
+   0.45 dB. The new figures are the settled ones: the old deck with KLU run for 2.5 us at ss reads 39.89,
+   39.82, 39.75 and 39.71 dB in windows ending at 1, 1.5, 2 and 2.5 us, and the new deck run for
+   1.5 us holds 39.69 to 39.74 dB in every window from 0.75 us on, with and without bypass.
+
 Power up from 23.8 to 27.8 mW at tt
    The buffers' larger last stages, which hold the gate edges under 60 ps at ss, added about 1.5 mW,
    and the drawn quad's gate wiring (about 100 fF on each of the eight gate nets, charged at the LO

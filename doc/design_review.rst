@@ -14,7 +14,10 @@ chain slice and its settling rule, the finger-merged extraction, the match and L
 reviewed in the same way, with short seeded runs at tt, which added R22 to R27, and a check of the
 desense window at ss added R28. The error model, the trim search, the model bench and the control
 logic were read in the same way by one more reviewer with no part in them, against existing run data
-and one operating point of the ladder, which added R29 to R32. The last column names the bench, row or test that covers the finding in this repository, or says that it is not
+and one operating point of the ladder, which added R29 to R32. Eleven two-tone transients of the
+extracted chain with the two quads' codes set apart, and the run times of the last clean run, added
+R33 to R38, and one more reviewer with no part in the changed trim plan added R39 to R43, with a probe
+of the bias bypass that added R44. The last column names the bench, row or test that covers the finding in this repository, or says that it is not
 covered yet.
 
 .. list-table::
@@ -289,3 +292,84 @@ covered yet.
      - None in the rows. The null code row shows where the transistors' null lies, so a failing floor
        row can be read against it.
      - Rows ``im2_above_floor`` and ``null_code`` at tt.
+   * - R33
+     - The I output follows the sum of the two quads' codes and Q their difference (2.0 to 2.2 mV per
+       64 codes each at -22 dBm a tone), so moving both codes together leaves Q flat and a search of
+       one quad with the other held never settles.
+     - high
+     - A joint trim of both codes from (64, 64) and two split pairs, and a model that carries each
+       switch's IM2 into the next path on its RF node.
+     - Not covered yet: the trim and model benches still search each quad alone.
+   * - R34
+     - The bbp half is biased from the R-2R output (about 200 kohm) and the bbn half from a string
+       tap (about 0.5 kohm), so the blocker puts 1.0 mV (I) and 1.37 mV (Q) at 2 MHz on out minus mid,
+       most of the I channel's systematic IM2.
+     - high
+     - Both bias ports of each quad at 1 kohm or less at 2 MHz.
+     - Not covered yet.
+   * - R35
+     - The 200 kohm port still charges in the IM2 bench's window, so the (64, 64) IM2 reads 0.92 mV
+       in one window and 2.95 mV in the next.
+     - high
+     - Every slow node preset and two consecutive windows shown to agree.
+     - Not covered yet for the IM2 bench. The whole-chain benches preset their slow nodes
+       (``benches/chain_preset.spice``, R38).
+   * - R36
+     - The model's own-code lever is 2.7 times the transistors' and it has no cross term, so every
+       null and the 14.2 mV span rest on an unconfirmed model.
+     - high
+     - The model's IM2 corrected until it meets the split-pair rows, and the span sized again.
+     - Not covered yet: rows ``im2_error`` and ``null_code`` stay open.
+   * - R37
+     - The block decks and the chain draw different mismatch for one seed, so no transistor run can
+       show that the model's pick for a draw nulls that draw.
+     - medium
+     - Block decks that instantiate the top-level netlist in the chain's order.
+     - Not covered yet: open item ``im2_draws``.
+   * - R38
+     - The clean run of 939c0bc took 49.5 minutes on eight cores (about 340 CPU minutes under eight-way
+       contention) and 133.8 minutes pinned to two cores, against CI's 120 minutes.
+     - high
+     - The whole-chain benches start from preset slow nodes and run 0.25 us before their windows
+       (whole 0.75 us, desense 1.75 us), KLU and device bypass in the full-chain decks, the ladder's
+       wiring merged to ground in its extraction, and the output common mode over mismatch on a
+       0.4 us chain slice (``tia_cm``) in place of the 2.75 us start-up run. Figures old and new side
+       by side in the design notes.
+     - The README's CPU table from a clean run, and a clean run pinned to two cores.
+   * - R39
+     - A follower on the bias ports has 3.1 mV sigma of offset (10/1 um ``pfet_01v8_lvt``), which
+       fills the trim span.
+     - high
+     - No driver whose offset is left out of the null; a MIM bypass of about 80 pF per port adds none.
+     - Not covered yet.
+   * - R40
+     - A DC check of out minus mid passes a 200 kohm port, because no DC current reaches it.
+     - medium
+     - A row on the 2 MHz component of out minus mid in phase with the beat, at most 0.1 mV at -22 dBm
+       a tone.
+     - Not covered yet.
+   * - R41
+     - The model bench at tt needs about 2.2 us of chain transient, 18.5 to 36 CPU minutes, against a
+       budget of 10.
+     - medium
+     - The model bench budgeted at its measured cost (25 CPU minutes at tt).
+     - The README's CPU table.
+   * - R42
+     - With the code pair held from 27 C, both quads' drift lands in one channel, so the worse channel
+       carries the sum of both residuals.
+     - medium
+     - The held residual budgeted as that sum, and each channel's held-pair IIP2 printed.
+     - Not covered yet: rows ``iip2_trimmed`` and ``iip2_every_draw`` stay open at ss.
+   * - R43
+     - The transistors' null pair moves by up to 1.9 codes with the chord that it is projected on.
+     - low
+     - Nulls and the production solve defined as the real code pair that minimises the summed squared
+       I and Q magnitudes of the linear fit through all runs.
+     - Not covered yet.
+   * - R44
+     - With bypassed, preset ports, the (64, 64) IM2 still moves 0.5 mV between windows, because the
+       gates' own settling pushes charge into ports of about 16 us time constant.
+     - high
+     - Ports stiff at 2 MHz by a means that also settles in the bench, and every floor and null judged
+       only in a window shown to be settled.
+     - Not covered yet.

@@ -155,10 +155,10 @@ recorded runs (every R and C 20% low, and rejection at other blocker offsets), `
 |---|---|
 | Leaf cells (xschem) | `xschem/lna.sch`, `efp_quad.sch`, `trim_dac.sch`, `lo_buffer.sch`, `opamp.sch` |
 | Control logic (SystemVerilog) | `rtl/devrix_ctrl.sv`, its self-checking Icarus bench in `tests/logic/`, and the stock OpenROAD flow on sky130hd in `flow/` run by `scripts/logic_flow.sh` |
-| Model and trim | `devrix/model.py` (gain, rejection, IM2 and IIP2), `devrix/blocks.py` (the block simulations it reads), `devrix/trim.py` (the trim bench), `devrix/model_bench.py` (against the transistors), `benches/im2.sp` (two-tone transient) |
+| Model and trim | `devrix/model.py` (gain, rejection, IM2 and IIP2), `devrix/quad.py` (the quad's paths), `devrix/blocks.py` with its decks `benches/model_blocks.sp` and `model_lna.sp` (the block simulations it reads), `devrix/trim.py` (the trim bench), `devrix/model_bench.py` (against the transistors), `benches/im2.sp` (two-tone transient), `benches/noise_lna.sp` and `noise_tia.sp` (the noise estimate) |
 | Levels above (SPICE) | `spice/coils.spice`, `spice/tia.spice`, `spice/devrix.spice` |
-| Drawn core (Magic) | `layout/core.tcl` draws `efp_quad` and `trim_dac` into `build/layout` (`make layout`); `scripts/merge_fingers.py` merges the quad's extracted fingers (`make merged`) |
-| Sign-off benches | `benches/whole.sp`, `desense.sp`, `tia_loop.sp`, `tia_startup.sp`, `tia_startup_lo.sp`, `match.sp`, `lo_phase.sp`, the commands `python3 -m devrix.noise`, `devrix.trim`, `devrix.model_bench`, `devrix.logic_sim` and `devrix.logic_flow`, and the block benches of the drawn core `quad_filter.sp` and `ladder.sp` |
+| Drawn core (Magic) | `layout/core.tcl` draws `efp_quad` and `trim_dac` into `build/layout` (`make layout`); `scripts/merge_fingers.py` merges the quad's extracted fingers and the ladder's wiring capacitance (`make merged`) |
+| Sign-off benches | `benches/whole.sp`, `desense.sp` (both on `chain_fixture.spice` with the slow nodes preset by `chain_preset.spice`), `tia_loop.sp`, `tia_startup.sp`, `tia_startup_lo.sp`, `tia_cm.sp`, `match.sp` (on `match_fixture.spice` and `match_steps.spice`), `lo_phase.sp`, with the levels that they share in `levels.spice`, the commands `python3 -m devrix.noise`, `devrix.trim`, `devrix.model_bench`, `devrix.logic_sim` and `devrix.logic_flow`, and the block benches of the drawn core `quad_filter.sp` and `ladder.sp` |
 | Block decks | `benches/blocks/` |
 | Datasheet decks | `benches/supply.sp` (block supply currents, bias pins, LO drive) and `benches/tia_response.sp` (TIA transimpedance), run with the LNA and TIA bias steps by `make datasheet_runs` |
 | Measurements | `devrix/` (tone fits, desense, settling, match, ladder, LO phase, quad filter, noise combination), tested in `tests/` |
