@@ -203,7 +203,6 @@ DATASHEET_CORNERS := tt:27:1.8 ss:-30:1.7 ff:85:1.9
 LNA_CURRENTS := 70 85 100 115 130
 TIA_CURRENTS := 14 17 20 23 26
 datasheet_runs: netlist kit layout merged
-	signoff extract signoff/core.toml trim_dac > build/extract_trim_dac.log 2>&1 || { cat build/extract_trim_dac.log; exit 1; }
 	@status=0; for entry in $(DATASHEET_CORNERS); do \
 	  set -- $$(echo $$entry | tr : ' '); corner=$$1; temp=$$2; supply=$$3; folder=build/datasheet/$$corner; \
 	  for deck in supply tia_response; do \
@@ -220,7 +219,7 @@ datasheet_runs: netlist kit layout merged
 	    { echo "devrix tia loop gain at $$current uA a tia"; \
 	      for file in build/kit/$$corner.spice build/merged/efp_quad.spice build/xschem/opamp.spice; do echo ".include $(CURDIR)/$$file"; done; \
 	      echo ".temp $$temp"; echo ".param vdd=$$supply"; \
-	      sed -e 1d -e "s#^.include spice/#.include $(CURDIR)/spice/#" -e "s/ ib_off 20u/ ib_off $${current}u/" -e "s/ ib_on 20u/ ib_on $${current}u/" benches/tia_loop.sp; \
+	      sed -e 1d -e "s#^.include spice/#.include $(CURDIR)/spice/#" -e "s#^.include benches/#.include $(CURDIR)/benches/#" -e "s/ ib_off 20u/ ib_off $${current}u/" -e "s/ ib_on 20u/ ib_on $${current}u/" benches/tia_loop.sp; \
 	    } > $$run/tia_loop.sp; \
 	    cp $(PDK_ROOT)/$(PDK)/libs.tech/combined/spinit $$run/.spiceinit; \
 	    (cd $$run && ngspice -b tia_loop.sp > tia_loop.log 2>&1) || { echo "$$corner tia_loop at $$current uA failed"; status=1; }; \

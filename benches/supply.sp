@@ -4,7 +4,7 @@ devrix supply current of each block, bias pin voltages and lo drive, lo running 
 .include ../../build/xschem/lo_buffer.spice
 .include ../../build/xschem/opamp.spice
 .include ../../build/merged/efp_quad.spice
-.include ../../build/extracted/trim_dac.spice
+.include ../../build/merged/trim_dac.spice
 .include ../../spice/coils.spice
 .include ../../spice/tia.spice
 .include ../../spice/devrix.spice

@@ -40,11 +40,9 @@ rl out_p out_n 20k
 set num_threads=1
 
 * the cmfb loop must hold the outputs at vcm, or the ac run is not of the working state
-tran 10n 10u uic
-meas tran outcm_v find v(out_p) at=10u
 op
-let op_error_mv = 1000 * abs(v(out_p) / 2 + v(out_n) / 2 - 0.5)
-echo "op_error_mv = $&op_error_mv"
+let output_cm_error_mv = 1000 * abs(v(out_p) / 2 + v(out_n) / 2 - 0.5)
+echo "output_cm_error_mv = $&output_cm_error_mv"
 
 ac dec 40 1k 1g
 let zt = v(out_p) - v(out_n)

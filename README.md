@@ -146,7 +146,8 @@ While designing, one bench runs at one corner with
 block decks at the three corners, `make crossed` each block's shortest bench at the six crossed
 corners, `make whole_mismatch` the whole chain at tt for three seeded mismatch draws, `make logic`
 the control logic's bench and flow, `make model_rc_low` and `make rejection_offsets` the model's
-recorded runs (every R and C 20% low, and rejection at other blocker offsets), `make plots` and
+recorded runs (every R and C 20% low, and rejection at other blocker offsets), `make datasheet_runs`
+the datasheet's bias, supply, LO drive and TIA response figures, and `make plots` and
 `make layout_plot` the datasheet's pictures.
 
 ## Views
