@@ -1,6 +1,8 @@
 """Tone plan of the whole-chain benches."""
 
-WANTED_OFFSET = 2e6
+from devrix import levels
+
+WANTED_OFFSET = levels.WANTED_OFFSET
 TX_OFFSET = -45e6
 BAND = (925e6, 960e6)
 BAND_CENTRE = 942e6

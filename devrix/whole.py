@@ -3,9 +3,7 @@
 import os
 import sys
 
-from devrix import spectrum, tones
-
-SOURCE_RESISTANCE = 50.0
+from devrix import levels, spectrum, tones
 
 
 def window_start(data):
@@ -36,7 +34,7 @@ def port_phasors(data, start=None):
     port = data["rf_p"] - data["rf_n"]
     source = data["src_p"] - data["src_n"]
     v_port = spectrum.tone_phasors(time, port, frequencies, start, tones.WINDOW)
-    i_port = spectrum.tone_phasors(time, source - port, frequencies, start, tones.WINDOW) / (2 * SOURCE_RESISTANCE)
+    i_port = spectrum.tone_phasors(time, source - port, frequencies, start, tones.WINDOW) / levels.PORT_RESISTANCE
     return {frequency: (v, i) for frequency, v, i in zip(frequencies, v_port, i_port)}
 
 

@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from devrix import blocks, im2, model, spectrum, tones, whole  # noqa: E402
+from devrix import blocks, im2, levels, model, spectrum, tones, whole  # noqa: E402
 
 RUN_ROOT = "build/signoff/devrix"
 RUNS = RUN_ROOT + "/spec/{bench}/{folder}"
@@ -34,14 +34,14 @@ def use_runs(root):
     RUNS = root + "/spec/{bench}/{folder}"
     VALUES = root + "/spec/values.csv"
     MODEL_TT = RUNS.format(bench="model", folder="tt_1v80_27c_f_lo_958000000.0")
-F_LO = 958e6
+F_LO = levels.LO_FREQUENCY
 
 
 def baseband_spectrum(out):
     """Each baseband tone of the plan in I + jQ, at positive and negative frequency, from the tone fit."""
     path = os.path.join(RUNS.format(bench="whole", folder="tt_1v80_27c_f_lo_958000000.0"), "whole.dat")
     data = spectrum.read_wrdata(path)
-    f_lo = 958e6
+    f_lo = F_LO
     offsets = [tone for tone in tones.baseband_tones(f_lo) if tone < 100e6]
     start = data["time"][-1] - tones.WINDOW
     fits = {channel: spectrum.tone_phasors(data["time"], data[f"bb_{channel}p"] - data[f"bb_{channel}n"],
