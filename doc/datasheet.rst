@@ -10,10 +10,11 @@ A control block (``devrix_ctrl``) holds the two 7-bit trim codes behind a 3-wire
 sets the gate-bias difference between the two halves of one quad, and the code is found once, at
 27 C and 1.8 V, by the trim procedure below.
 
-The rows that the specification holds come from the CI run of commit 1372008 (``.ci/run`` on a
+The rows that the specification holds come from the clean run of commit 1bf86b6 (``.ci/run`` on a
 clean clone, ``signoff run`` on each configuration), unless another run is named. In that run both
 quads and both trim ladders are simulated from their drawn layout, extracted with capacitance (the
-quad with its fingers merged), and every other block from its schematic with junction areas and
+quad with its fingers merged, the ladder with its wiring capacitance merged to ground), and every
+other block from its schematic with junction areas and
 estimated wire loads. This view is called the extracted core below. IIP2 comes from the model, whose
 parameters are block simulations of the same extracted core at the same corner. The bias, supply,
 LO drive and TIA response tables come from the recorded run ``make datasheet_runs``, which runs the
@@ -334,37 +335,37 @@ Worst case over f_lo of 927 and 958 MHz, at tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v
    * - Voltage gain at 2 MHz
      - 30 dB min
      - 40.3 dB
-     - 39.9 dB
+     - 39.7 dB
      - 39.6 dB
      - whole
    * - Wanted over image in I + jQ
      - 25 dB min
-     - 56.7 dB
-     - 49.3 dB
-     - 57.7 dB
+     - 54.7 dB
+     - 48.5 dB
+     - 49.8 dB
      - whole
    * - Transmit rejection at 45 MHz
      - 25 dB min
      - 41.6 dB
-     - 43.7 dB
-     - 39.4 dB
+     - 44.0 dB
+     - 39.5 dB
      - whole
    * - S11, 925 to 960 MHz
      - -10 dB max
      - -23.1 dB
      - -15.2 dB
-     - -15.5 dB
+     - -15.6 dB
      - whole
    * - Gain drop, -25 dBm blocker at f_lo - 45 MHz
      - 1 dB max
-     - 0.19 dB
-     - 0.45 dB
-     - 0.13 dB
+     - 0.20 dB
+     - 0.53 dB
+     - 0.16 dB
      - desense
    * - Power
      - 30 mW max at tt
      - 27.8 mW
-     - 25.4 mW
+     - 25.3 mW
      - 30.8 mW
      - whole
    * - LNA current per side
@@ -478,8 +479,10 @@ the LO waveform at every switch gate from one ngspice run of ``benches/match.sp`
 Trim procedure. The code of each quad is found once, at 27 C and 1.8 V: IM2 at codes 0, 64 and 127,
 the code where its signed value crosses zero, and the neighbours of that crossing, of which the code
 with the least IM2 is kept. The trim bench (``python3 -m devrix.trim``) runs each draw first at
-27 C and 1.8 V and then at the corner's supply and temperature in the same ngspice process, so that
-the draw holds, and computes IIP2 at the corner with the code held.
+27 C and 1.8 V and then at the corner's supply and temperature, in two ngspice processes with the
+same seed and netlist, so that the draw holds, and computes IIP2 at the corner with the code held.
+At ss the largest and smallest nulls over the 20 draws, at both conditions, agree within 0.001 mV
+with those of the earlier bench, which ran both conditions in one process.
 
 .. list-table::
    :header-rows: 1
@@ -496,14 +499,14 @@ the draw holds, and computes IIP2 at the corner with the code held.
      - 20 of 20
    * - IIP2 after trim, worst draw
      - 55 dBm min (stretch)
-     - 76.0 dBm
-     - 48.9 dBm
+     - 75.2 dBm
+     - 47.9 dBm
      - 62.2 dBm
    * - IIP2 at code 64, worst draw
      -
      - 39.9 dBm
      - 36.3 dBm
-     - 43.0 dBm
+     - 42.9 dBm
    * - Full null at 27 C and 1.8 V, sigma over the draws (I quad)
      -
      - 1.34 mV
@@ -512,15 +515,15 @@ the draw holds, and computes IIP2 at the corner with the code held.
    * - Residual at the corner, largest
      -
      - 0.054 mV
-     - 0.65 mV
-     - 0.43 mV
+     - 0.73 mV
+     - 0.47 mV
 
 The trim misses the 95% row at ss_1v70_m30c. The null of each draw shrinks to about 0.8 of its
 27 C value at -30 C and 1.7 V, while the ladder's span, a ratio of resistors from vg, holds, so a
-draw whose null is large keeps up to 0.65 mV after trim. At ff the null grows by about 1.15 (sigma 1.54 mV in I and 1.59 mV in Q at 85 C
+draw whose null is large keeps up to 0.73 mV after trim. At ff the null grows by about 1.15 (sigma 1.54 mV in I and 1.59 mV in Q at 85 C
 and 1.9 V, against 1.36 and 1.44 mV at 27 C and 1.8 V, from
-``signoff sim -j 1 signoff/devrix.toml trim --corner ff_1v90_85c``, which repeats the CI figures of
-that corner), but the IM2 per volt of residual is lower there. The row stays open with these figures.
+``signoff sim -j 1 signoff/devrix.toml trim --corner ff_1v90_85c`` on the commit before the ladder's
+wiring was merged, which repeated the CI figures of 1372008 at that corner), but the IM2 per volt of residual is lower there. The row stays open with these figures.
 
 .. figure:: plots/iip2_draws.png
 
@@ -539,31 +542,33 @@ transients (-22 dBm a tone) at codes 0, 64 and 127 (``model`` bench).
      - Q
    * - Transmit rejection, model against the transient
      - 1.5 dB max
-     - 1.74 dB
-     - 1.76 dB
+     - 1.80 dB
+     - 1.73 dB
    * - IM2 at codes 0 and 127, model against the transients
      - 3 dB max
-     - 4.6 and 1.0 dB
-     - 26.2 and 26.0 dB
+     - 4.4 and 1.0 dB
+     - 22.2 and 26.0 dB
    * - IM2 at codes 0 and 127 over the code-64 run
      - 20 dB min
-     - 11.1 and 14.1 dB
-     - -0.7 and -1.0 dB
+     - 11.2 and 14.1 dB
+     - 3.3 and -1.0 dB
    * - Null code, model (transistors)
      - 1 code max apart
-     - 63.8 (52.2)
+     - 63.8 (52.7)
      - 63.8 (none)
 
-None of these rows is met at tt. The rejection row is held at every corner, and the model reads 1.30
-and 1.36 dB below the transistors at ss, where the row is met, and 1.70 and 1.71 dB at ff. The transistors' Q channel barely follows its own trim (0.28, 0.30 and
-0.27 mV at codes 0, 64 and 127), while I does (3.3, 0.92 and 4.7 mV). The two quads share the RF
+None of these rows is met at tt. The rejection row is held at every corner, and the model reads 1.75
+and 1.84 dB below the transistors at ss and 1.78 and 1.77 dB at ff. The row was met at ss (1.30 and
+1.36 dB) against whole-chain runs that started without their slow nodes preset and read the
+transistors' rejection there 0.4 to 0.5 dB low. The transistors' Q channel barely follows its own
+trim (0.44, 0.30 and 0.27 mV at codes 0, 64 and 127), while I does (3.4, 0.94 and 4.7 mV). The two quads share the RF
 nodes, and in the LO sequence each half of I follows the same half of Q, while each half of Q follows
 the opposite half of I, so the quads are not alike once the RF node carries charge from one window
 into the next. The model holds them alike. This is the likely cause, and it has not been traced. Recorded runs: with Rm, Cm, Rf and Cf at 0.8 of
 nominal (``make model_rc_low``) and at blocker offsets of 25 and 65 MHz (``make rejection_offsets``),
 given below.
 
-Recorded runs, outside CI. ``make model_rc_low`` takes the model bench's block figures of each corner
+Recorded runs, outside CI, made on the runs of commit 1372008. ``make model_rc_low`` takes the model bench's block figures of each corner
 and sets Rm, Cm, Rf and Cf to 0.8 of their values (the TIA's measured transimpedance and input
 impedance scaled as an RC pair, the LNA, tank and coupling capacitors kept). The model's transmit
 rejection then reads 33.5 dB at tt, 36.2 dB at ss and 31.3 dB at ff, against 39.9, 42.4 and 37.7 dB

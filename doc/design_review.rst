@@ -107,7 +107,8 @@ covered yet.
      - high
      - For each draw, pick the code at 27 C and 1.8 V with the corner's process and seed, and hold it
        while IIP2 is computed at the corner's supply and temperature.
-     - The trim bench runs both conditions on one draw in one ngspice process and holds the code found
+     - The trim bench runs both conditions on one draw, in two ngspice processes with the same seed and
+       netlist (one process at tt, where the conditions are equal), and holds the code found
        at 27 C and 1.8 V (``tests/test_trim.py``: a null that moves at the corner leaves its residual).
    * - R13
      - The model's IM2, which alone sets the binding IIP2 row, is compared with the transistors but held

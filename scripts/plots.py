@@ -27,6 +27,7 @@ VALUES = RUN_ROOT + "/spec/values.csv"
 CORNERS = ("tt_1v80_27c", "ss_1v70_m30c", "ff_1v90_85c")
 MODEL_TT = RUNS.format(bench="model", folder="tt_1v80_27c_f_lo_958000000.0")
 PLOTS = ("baseband_spectrum", "tia_loop_gain", "iip2_draws", "iip2_code", "gain_rejection", "s11")
+F_LO = levels.LO_FREQUENCY
 
 
 def use_runs(root):
@@ -34,7 +35,6 @@ def use_runs(root):
     RUNS = root + "/spec/{bench}/{folder}"
     VALUES = root + "/spec/values.csv"
     MODEL_TT = RUNS.format(bench="model", folder="tt_1v80_27c_f_lo_958000000.0")
-F_LO = levels.LO_FREQUENCY
 
 
 def baseband_spectrum(out):

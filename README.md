@@ -28,7 +28,8 @@ Every figure below comes from `.ci/run` on a clean clone (CI=true, an empty HOME
 958 MHz) at each corner: tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v70_m30c (ss, 1.7 V, -30 C, resistors and
 capacitors high) and ff_1v90_85c (ff, 1.9 V, 85 C, resistors and capacitors low). The view column says
 what was simulated. "extracted core" means both quads and both trim ladders from their drawn layout,
-extracted with capacitance (the quad with its fingers merged), and every other block from its
+extracted with capacitance (the quad with its fingers merged, the ladder with its wiring capacitance
+merged to ground on each net), and every other block from its
 schematic with junction areas and estimated wire loads. "extracted" means the drawn cell alone. Note
 that signoff's own table (`spec/table.md` and `values.csv` of a run) labels every row of
 `signoff/devrix.toml` "on the schematic", although each run's `cells.spice` holds the extracted quad
@@ -42,15 +43,15 @@ in `doc/corners.rst`.
 <!-- results -->
 | Row | Limit | tt_1v80_27c | ss_1v70_m30c | ff_1v90_85c | View |
 |---|---|---|---|---|---|
-| Wanted sideband over its image in I + jQ at 2 MHz, typical (`function_tt`) | at least 30 dB | 56.69 dB |  |  | extracted core |
-| Wanted sideband over its image in I + jQ at 2 MHz (`function`) | at least 25 dB | 56.69 dB | 49.29 dB | 57.67 dB | extracted core |
-| Transmit rejection at 45 MHz offset relative to gain at 2 MHz, core extracted (`tx_rejection`) | at least 25 dB | 41.65 dB | 43.71 dB | 39.44 dB | extracted core |
-| Voltage gain at 2 MHz baseband (`gain`) | at least 30 dB | 40.3 dB | 39.89 dB | 39.64 dB | extracted core |
-| Input S11 across 925 to 960 MHz (`s11`) | at most -10 dB | -23.06 dB | -15.21 dB | -15.5 dB | extracted core |
-| Gain drop at 2 MHz with a -25 dBm CW blocker at 45 MHz offset (`desense`) | at most 1 dB | 0.192 dB | 0.4457 dB | 0.1342 dB | extracted core |
+| Wanted sideband over its image in I + jQ at 2 MHz, typical (`function_tt`) | at least 30 dB | 54.69 dB |  |  | extracted core |
+| Wanted sideband over its image in I + jQ at 2 MHz (`function`) | at least 25 dB | 54.69 dB | 48.5 dB | 49.77 dB | extracted core |
+| Transmit rejection at 45 MHz offset relative to gain at 2 MHz, core extracted (`tx_rejection`) | at least 25 dB | 41.64 dB | 44 dB | 39.51 dB | extracted core |
+| Voltage gain at 2 MHz baseband (`gain`) | at least 30 dB | 40.26 dB | 39.71 dB | 39.58 dB | extracted core |
+| Input S11 across 925 to 960 MHz (`s11`) | at most -10 dB | -23.06 dB | -15.23 dB | -15.55 dB | extracted core |
+| Gain drop at 2 MHz with a -25 dBm CW blocker at 45 MHz offset (`desense`) | at most 1 dB | 0.2023 dB | 0.5295 dB | 0.1618 dB | extracted core |
 | Share of mismatch draws with IIP2 at 45 MHz offset of at least +55 dBm after trim, model (`iip2_trimmed`) | at least 0.95, 20 mismatch samples | 1 | 0.65 | 1 | model of the extracted core |
 | Total power at the typical corner (`power`) | at most 30 mW | 27.79 mW |  |  | extracted core |
-| Model against transistors, transmit rejection (`model_agreement`) | at most 1.5 dB | 1.765 dB | 1.363 dB | 1.708 dB | model against the extracted core |
+| Model against transistors, transmit rejection (`model_agreement`) | at most 1.5 dB | 1.799 dB | 1.845 dB | 1.776 dB | model against the extracted core |
 | TIA differential loop phase margin (`tia_stability`) | at least 45 deg | 71.18 deg | 78.11 deg | 65.44 deg | extracted core |
 | TIA common-mode feedback loop phase margin (`tia_cm_stability`) | at least 45 deg | 54.45 deg | 53.38 deg | 53.58 deg | extracted core |
 | TIA output common mode settled after a supply ramp (`tia_startup`) | at most 5 us | 2.189 us | 2.099 us | 2.234 us | extracted core |
@@ -60,45 +61,50 @@ in `doc/corners.rst`.
 | Worst setup slack at slow and fast corners with 5% derate (`logic_setup_slack`) | at least 0 ns | 3.272 ns |  |  | routed logic |
 | Worst hold slack at slow and fast corners with 5% derate (`logic_hold_slack`) | at least 0 ns | 0.2056 ns |  |  | routed logic |
 | DSB noise figure, an estimate from .noise (`nf_dsb`) | at most 5 dB (stretch) | 3.747 dB |  |  | estimate, extracted core |
-| IIP2 at 45 MHz offset before trim, model, worst draw (`iip2_untrimmed`) | printed (stretch), 20 mismatch samples | 39.89 to 62.25 dBm | 36.27 to 58.47 dBm | 43.04 to 65.97 dBm | model of the extracted core |
-| IIP2 at 45 MHz offset after trim, model, worst draw (`iip2_trimmed_dbm`) | at least 55 dBm (stretch), 20 mismatch samples | 75.97 dBm | 48.91 dBm | 62.22 dBm | model of the extracted core |
-| Full IM2 null of each quad in trim codes from code 64 at 27 C and 1.8 V, model, mean plus and minus 3 sigma (`trim_null`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -50.96 to 35.98 codes | -49.8 to 35.34 codes | -52.03 to 36.7 codes | model of the extracted core |
-| IIP2 at 45 MHz offset after trim for every one of 20 draws, model, a margin on the 95% yield row that 20 draws alone cannot resolve (`iip2_every_draw`) | at least 55 dBm, 20 mismatch samples | 75.97 dBm | 48.91 dBm | 62.22 dBm | model of the extracted core |
-| IM2 null of the matched chain in trim codes from code 64, extracted core, model (`trim_centre`) | at least -2 codes, at most 2 codes | -0.2408 to -0.2408 codes |  |  | model of the extracted core |
-| Model IM2 at codes 0 and 127 against two-tone transients on the extracted core, magnitude of the difference (`im2_error`) | at most 3 dB | 26.25 dB |  |  | model against the extracted core |
-| Transistor IM2 at codes 0 and 127 over the code-64 run's floor (`im2_above_floor`) | at least 20 dB | -0.9954 dB |  |  | model against the extracted core |
+| IIP2 at 45 MHz offset before trim, model, lowest and highest draw (`iip2_untrimmed`) | printed (stretch), 20 mismatch samples | 39.86 to 63.64 dBm | 36.29 to 62.83 dBm | 42.91 to 67.34 dBm | model of the extracted core |
+| IIP2 at 45 MHz offset after trim, model, worst draw (`iip2_trimmed_dbm`, `iip2_every_draw`) | at least 55 dBm (stretch), 20 mismatch samples (`iip2_trimmed_dbm`); at least 55 dBm, 20 mismatch samples (`iip2_every_draw`) | 75.18 dBm | 47.86 dBm | 62.18 dBm | model of the extracted core |
+| Full IM2 null of each quad in trim codes from code 64 at 27 C and 1.8 V, model, mean plus and minus 3 sigma (`trim_null`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -51.35 to 36.32 codes | -50.52 to 37.49 codes | -52.41 to 36.92 codes | model of the extracted core |
+| IM2 null of the matched chain in trim codes from code 64, extracted core, model (`trim_centre`) | at least -2 codes, at most 2 codes | -0.2394 codes |  |  | model of the extracted core |
+| Model IM2 at codes 0 and 127 against two-tone transients on the extracted core, magnitude of the difference (`im2_error`) | at most 3 dB | 25.99 dB |  |  | model against the extracted core |
+| Transistor IM2 at codes 0 and 127 over the code-64 run's floor (`im2_above_floor`) | at least 20 dB | -1.008 dB |  |  | model against the extracted core |
 | TIA input pair tail headroom over the tail's saturation voltage plus 0.1 V (`tia_tail_headroom`) | at least 0 V | 0.4229 V | 0.1833 V | 0.6729 V | extracted core |
-| TIA output common modes settled after a supply ramp, chain slice with the LO running (`tia_startup_lo_running`) | at most 5 us | 1.181 us | 1.402 us | 0.9919 us | extracted core |
-| Larger distance of a TIA output common mode from vcm, chain slice with the LO running, over mismatch (`tia_output_cm`) | at most 50 mV, 3 mismatch samples | 20.09 mV |  |  | extracted core |
-| Set-A switch imbalance of the I quad in trim codes from code 64, mean plus and minus 3 sigma (`switch_imbalance_i`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -36.44 to 32.57 codes | -32.51 to 29.5 codes | -39.77 to 35.19 codes | extracted core |
-| Set-A switch imbalance of the Q quad in trim codes from code 64, mean plus and minus 3 sigma (`switch_imbalance_q`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -29.42 to 28.49 codes | -21.66 to 22.87 codes | -36.84 to 34.41 codes | extracted core |
-| DNL of both trim ladders, lowest and highest step of every draw (`trim_dnl`) | at least -1 LSB, at most 0.5 LSB, 20 mismatch samples | -0.1719 to 0.091 LSB | -0.198 to 0.0681 LSB | -0.1724 to 0.0901 LSB | extracted core |
+| TIA output common modes settled after a supply ramp, chain slice with the LO running (`tia_startup_lo_running`) | at most 5 us | 1.181 us | 1.402 us | 0.9922 us | extracted core |
+| Larger distance of a TIA output common mode from vcm, chain slice with the LO running, over mismatch (`tia_output_cm`) | at most 50 mV, 3 mismatch samples | 20.06 mV |  |  | extracted core |
+| Set-A switch imbalance of the I quad in trim codes from code 64, mean plus and minus 3 sigma (`switch_imbalance_i`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -36.54 to 32.65 codes | -32.55 to 29.52 codes | -39.9 to 35.31 codes | extracted core |
+| Set-A switch imbalance of the Q quad in trim codes from code 64, mean plus and minus 3 sigma (`switch_imbalance_q`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -29.61 to 28.68 codes | -21.8 to 23.01 codes | -37.04 to 34.61 codes | extracted core |
+| DNL of both trim ladders, lowest and highest step of every draw (`trim_dnl`) | at least -1 LSB, at most 0.5 LSB, 20 mismatch samples | -0.2063 to 0.1206 LSB | -0.2306 to 0.0954 LSB | -0.207 to 0.12 LSB | extracted core |
 | Image rejection that the I/Q phase and duty errors of the LO at the switch gates imply, over mismatch (`lo_image_rejection`) | at least 30 dB, 20 mismatch samples | 51.81 dB | 47.93 dB | 53.64 dB | extracted core |
-| Attenuation at 45 MHz offset against 2 MHz of the quad alone, from a 2 x 50 ohm source into a low-ohmic load (`quad_rejection`) | at least 10.4 dB | 15.53 dB | 17.56 dB | 13.72 dB | extracted |
-| Trim ladder span, out minus mid from code 0 to code 127 plus one LSB, block alone, 14.2 mV nominal (`ladder_span`) | at least 13.25 mV, at most 15.15 mV | 14.17 to 14.17 mV | 14.22 to 14.22 mV | 14.15 to 14.15 mV | extracted |
+| Attenuation at 45 MHz offset against 2 MHz of the quad alone, from a 2 x 50 ohm source into a low-ohmic load (`quad_rejection`) | at least 10.4 dB | 15.54 dB | 17.57 dB | 13.72 dB | extracted |
+| Trim ladder span, out minus mid from code 0 to code 127 plus one LSB, block alone, 14.2 mV nominal (`ladder_span`) | at least 13.25 mV, at most 15.15 mV | 14.17 mV | 14.22 mV | 14.15 mV | extracted |
 | Trim ladder DNL, lowest and highest step of every draw, block alone (`ladder_dnl`) | at least -1 LSB, at most 0.5 LSB, 20 mismatch samples | -0.1556 to 0.0866 LSB | -0.183 to 0.0639 LSB | -0.156 to 0.0862 LSB | extracted |
 | Area of the drawn efp_quad | | 0.1738 mm2 | | | layout |
 | Area of the drawn trim_dac | | 0.0253 mm2 | | | layout |
 <!-- end of results -->
 
-These figures are from commit 1372008. The locked configuration ended `SIGNOFF OPEN`: 24 of its 30
+These figures are from commit 1bf86b6. The locked configuration ended `SIGNOFF OPEN`: 24 of its 30
 specification items passed, the six open rows stand in `signoff/pending` with their figures and the
 attempts made, and the three planted faults of the configuration were caught. Trimmed IIP2 misses at
-ss_1v70_m30c (13 of 20 draws at 55 dBm against 95%, worst 48.9 dBm), and so does the margin row on
+ss_1v70_m30c (13 of 20 draws at 55 dBm against 95%, worst 47.9 dBm), and so does the margin row on
 every draw, because the code is found at 27 C and the null shrinks by about a fifth at -30 C. The
-model's transmit rejection agrees with the transistors within 1.36 dB at ss, but reads 1.71 and
-1.77 dB low at ff and tt against 1.5 dB. The three rows that hold the model's IM2 to the two-tone
-transients at tt miss: the transistors' Q channel barely follows its own trim, and their I null lies
-at code 52 where the model's lies at 64 (the row `null_code` prints no figure, because Q has no null
-to find). `signoff/core.toml` (DRC, LVS, extraction and the drawn cells' own rows) and
-`signoff/crossed.toml` ended `SIGNOFF PASS`, and the layout fault of the core was caught, so all four
-planted faults (the op-amp's Miller capacitor, a one-sided bleed width in the op-amp, the quad's bias
-return in the layout, and an overlong frame accepted by the control logic) are caught.
+model's transmit rejection reads 1.73 to 1.84 dB below the transistors' against 1.5 dB at every
+corner. The three rows that hold the model's IM2 to the two-tone transients at tt miss: the
+transistors' Q channel barely follows its own trim, and their I null lies at code 53 where the
+model's lies at 64 (the row `null_code` prints no figure, because Q has no null to find).
+`signoff/core.toml` (DRC, LVS, extraction and the drawn cells' own rows) and `signoff/crossed.toml`
+ended `SIGNOFF PASS`, and the layout fault of the core was caught, so all four planted faults (the
+op-amp's Miller capacitor, a one-sided bleed width in the op-amp, the quad's bias return in the
+layout, and an overlong frame accepted by the control logic) are caught.
+
+The whole-chain benches of this run start from preset slow nodes, so their figures at ss are the
+settled ones: against the run of 1372008, gain at ss reads 39.71 dB against 39.89 dB, rejection
+44.0 dB against 43.7 dB and desense 0.53 dB against 0.45 dB. The old figures were read while the
+ladder outputs and the mixer common mode still settled (`doc/design_notes.rst`, Clean run over two
+hours on two cores).
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the `noise` bench joins two `.noise` runs by the model's conversion and the folding of
 the LO harmonics. Its own chain gain, the model's, reads 39.31 dB at tt against the whole chain's
-40.30 dB (I) and 40.32 dB (Q) at 958 MHz, at the edge of the 1 dB that the estimate is held to. The
+40.28 dB (I) and 40.26 dB (Q) at 958 MHz, at the edge of the 1 dB that the estimate is held to. The
 crossed corners are recorded in `doc/corners.rst`, and both TIA stability rows are held at them in
 `signoff/crossed.toml`. The LNA draws 3.0 mA per side at tt from a 0 V DC source (`whole`,
 `lna_current_ma`).
