@@ -297,6 +297,9 @@ Clean run over two hours on two cores
    which the still-charging 200 kohm port sets (R35), so it moves with any change of the numerics,
    and the rows on it keep their figures within 0.2 dB.
 
+   The clean ``.ci/run`` of 1bf86b6 then took 88.6 CPU minutes on six cores with eight runs side by
+   side, and 42.8 minutes pinned to two cores (the README's CPU table).
+
    At ss the new ``whole`` reads 0.18 to 0.24 dB less gain and up to 0.5 dB more rejection than the
    old deck (39.71 against 39.89 dB at 958 MHz), and ``desense`` 0.51 and 0.53 dB against 0.42 and
    0.45 dB. The new figures are the settled ones: the old deck with KLU run for 2.5 us at ss reads 39.89,

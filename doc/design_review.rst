@@ -276,9 +276,8 @@ covered yet.
        against 100. Measured on the final runs: 260 CPU minutes, and 133.8 minutes pinned to two cores.
      - high
      - The two-tone transients start with the gates near their settled level and run two at a time
-       within the model bench. No cut that keeps every row was found, so the run times stay on the
-       open list.
-     - The README's CPU table from the final run, and its pending row.
+       within the model bench. The cuts of R38 keep every row.
+     - The README's CPU table, as for R38.
    * - R31
      - The locked yield row passes at 19 of 20 draws, so a design with a true yield of 90% passes on
        39% of seed sets and one at 85% on 18%.
@@ -336,7 +335,8 @@ covered yet.
        wiring merged to ground in its extraction, and the output common mode over mismatch on a
        0.4 us chain slice (``tia_cm``) in place of the 2.75 us start-up run. Figures old and new side
        by side in the design notes.
-     - The README's CPU table from a clean run, and a clean run pinned to two cores.
+     - The README's CPU table: the clean ``.ci/run`` of 1bf86b6 took 88.6 CPU minutes with eight runs
+       side by side, and 42.8 minutes pinned to two cores.
    * - R39
      - A follower on the bias ports has 3.1 mV sigma of offset (10/1 um ``pfet_01v8_lvt``), which
        fills the trim span.

@@ -199,37 +199,38 @@ The analog macro is `devrix` (`spice/devrix.spice`), and the control block `devr
 ## CPU time
 
 Each ngspice run uses one thread, and the model bench runs two of its transients at a time. The
-table gives each bench's runs in the `.ci/run` above, which ran on six cores (`taskset -c 2-7`)
-while a run pinned to two cores used the other two, so eight runs ran side by side. A run's time is
-the change of its log less the writing of its deck or header
+table gives each bench's runs in the `.ci/run` of 1bf86b6 above, which ran on six cores
+(`taskset -c 2-7`) while the same run pinned to two cores used the other two, so eight runs ran side
+by side. A run's time is the change of its log less the writing of its deck or header
 (`python3 scripts/run_times.py build/signoff/devrix build/signoff/core build/signoff/crossed`), which
 is its CPU time while no more runs than cores are active. For the model bench it is the wall time of
 the command.
 
 | Bench | Runs | Minutes each | Minutes in all |
 |---|---|---|---|
-| whole (1 us full-chain transient) | 6 | 8.2 to 9.0 | 51.2 |
-| desense (one 2 us full-chain transient) | 3 | 20.4 to 21.0 | 62.2 |
-| tia_startup_lo (2.75 us chain slice with the LO running) | 6 | 7.6 to 8.4 | 48.2 |
-| model (block figures and a whole-chain transient at each corner, three two-tone transients at tt, two at a time) | 3 | 11.0 to 20.1 | 42.1 |
-| trim (both conditions of a draw, 20 draws at each corner and one without mismatch) | 61 | 0.30 to 0.43 | 22.1 |
-| match (20 draws at each corner) | 60 | 0.09 to 0.17 | 7.7 |
-| lo_phase (20 draws at each corner) | 60 | 0.07 to 0.17 | 7.3 |
-| logic_flow (stock OpenROAD flow) and logic_sim | 2 | 4.0 and 0.02 | 4.0 |
-| tia_loop, tia_startup, noise | 7 | under 0.3 | 1.0 |
-| core: quad_filter and ladder (extracted cells) | 66 | 0.02 to 2.5 | 9.3 |
-| crossed: tia_loop at six corners | 6 | under 0.1 | 0.3 |
+| whole (0.75 us full-chain transient from preset slow nodes) | 6 | 1.95 to 2.22 | 12.5 |
+| desense (one 1.75 us full-chain transient) | 3 | 5.19 to 5.41 | 15.8 |
+| tia_startup_lo (2.75 us chain slice from a supply ramp, LO running) | 3 | 4.61 to 4.79 | 14.1 |
+| tia_cm (0.4 us chain slice from preset slow nodes, three draws at tt) | 3 | 0.83 to 0.88 | 2.6 |
+| model (block figures and a whole-chain transient at each corner, three two-tone transients at tt, two at a time) | 3 | 2.43 to 7.37 | 12.4 |
+| trim (both conditions of a draw, 20 draws at each corner and one without mismatch) | 61 | 0.09 to 0.26 | 10.5 |
+| match (20 draws at each corner) | 60 | 0.05 to 0.11 | 4.4 |
+| lo_phase (20 draws at each corner) | 60 | 0.06 to 0.10 | 4.3 |
+| logic_flow (stock OpenROAD flow) and logic_sim | 2 | 2.96 and 0.01 | 3.0 |
+| tia_loop, tia_startup, noise | 7 | under 0.2 | 0.8 |
+| core: quad_filter and ladder (extracted cells) | 66 | 0.01 to 1.16 | 4.4 |
+| crossed: tia_loop at six corners | 6 | under 0.1 | 0.2 |
 
-The whole `.ci/run` took 49.4 minutes and 260 CPU minutes (user time, from `time`), with set-up,
-netlists, layout, extraction, DRC, LVS, the unit tests and the planted faults. That is over the
-plan's cap of 160 CPU minutes. The model and trim benches added about 70 CPU minutes, and every
-full-chain transient took longer than in the last run recorded here (whole 8.2 to 9.0 against 6.9
-to 7.5 minutes, desense 20.4 to 21.0 against 14.0 to 15.3), with the decks changed only in how the
-trim codes are set and the machine as busy. The cause was not traced.
+| Clean `.ci/run` of 1bf86b6 | Wall | CPU (user time, from `time`) |
+|---|---|---|
+| six cores (`taskset -c 2-7`), eight runs side by side | 16.8 minutes | 88.6 minutes |
+| pinned to two cores (`taskset -c 0,1`), beside the run above for its first 17 minutes | 42.8 minutes | 82.2 minutes |
 
-`taskset -c 0,1 make test` on a clean clone of cf27b5f, with the other six cores busy with the run
-above for most of its time, took 133.8 minutes and 260 CPU minutes, over the 100 minutes that CI on
-a two-core machine allows for. That clone ended `SIGNOFF FAIL` on one planted fault alone: with the
-narrower trim span, the one-sided bleed width put the null beyond code 127 and the trim bench gave no
-figure, so the row had no value to fail. The next commit reads such a null as a code beyond the span,
-and the run of 1372008 above catches the fault. The CPU time stays on the open list.
+Both runs include set-up, netlists, layout, extraction, DRC, LVS, the unit tests and the planted
+faults, and both ended as described under Results. The clean run of 939c0bc took 260 CPU minutes and
+133.8 minutes pinned to two cores. The cut comes from the whole-chain benches, which now start from
+preset slow nodes and so run 0.25 us before their windows, from KLU and device bypass in the
+full-chain decks, from the ladder's extraction with its wiring merged to ground, and from reading the
+output common mode over mismatch on a short chain slice in place of three more start-up runs
+(`doc/design_notes.rst`, Clean run over two hours on two cores). The runs were made on this
+machine with eight cores. A machine with two cores of its own was not tried.
