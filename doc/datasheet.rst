@@ -21,7 +21,8 @@ LO drive and TIA response tables come from the recorded run ``make datasheet_run
 decks ``benches/supply.sp`` and ``benches/tia_response.sp`` at the three corners, and the sign-off
 decks ``benches/blocks/lna_ac.sp`` (schematic LNA with its coils) and ``benches/tia_loop.sp``
 (extracted quad) with the bias current stepped. Its figures below were taken on the commit that
-added the target.
+added the target, and a second run with the ladder's merged extraction gave the same figures to the
+digits given.
 
 Ports
 -----
