@@ -18,9 +18,9 @@ other block from its schematic with junction areas and
 estimated wire loads. This view is called the extracted core below. IIP2 comes from the model, whose
 parameters are block simulations of the same extracted core at the same corner. The bias, supply,
 LO drive and TIA response tables come from the recorded run ``make datasheet_runs``, which runs the
-decks ``benches/supply.sp`` and ``benches/tia_response.sp`` at the three corners, and the sign-off
-decks ``benches/blocks/lna_ac.sp`` (schematic LNA with its coils) and ``benches/tia_loop.sp``
-(extracted quad) with the bias current stepped. Its figures below were taken on the commit that
+decks ``benches/supply.sp`` and ``benches/tia_response.sp`` at the three corners, and the block deck
+``benches/blocks/lna_ac.sp`` (schematic LNA with its coils) and the sign-off deck
+``benches/tia_loop.sp`` (extracted quad) with the bias current stepped. Its figures below were taken on the commit that
 added the target, and a second run with the ladder's merged extraction gave the same figures to the
 digits given.
 
