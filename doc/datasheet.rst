@@ -14,10 +14,10 @@ The rows that the specification holds come from the clean run of commit 1bf86b6 
 clean clone, ``signoff run`` on each configuration), unless another run is named. In that run both
 quads and both trim ladders are simulated from their drawn layout, extracted with capacitance (the
 quad with its fingers merged, the ladder with its wiring capacitance merged to ground), and every
-other block from its schematic with junction areas and
-estimated wire loads. The plots below are drawn from the same run by ``make plots``
-(``scripts/plots.py``), except the picture of the drawn core. This view is called the extracted core below. IIP2 comes from the model, whose
-parameters are block simulations of the same extracted core at the same corner. The bias, supply,
+other block from its schematic with junction areas and estimated wire loads. This view is called the
+extracted core below. IIP2 comes from the model, whose parameters are block simulations of the same
+extracted core at the same corner. The plots below are drawn from the same run by ``make plots``
+(``scripts/plots.py``), except the picture of the drawn core. The bias, supply,
 LO drive and TIA response tables come from the recorded run ``make datasheet_runs``, which runs the
 decks ``benches/supply.sp`` and ``benches/tia_response.sp`` at the three corners, and the block deck
 ``benches/blocks/lna_ac.sp`` (schematic LNA with its coils) and the sign-off deck
