@@ -6,7 +6,7 @@ devrix desense, wanted tone alone and then with a -25 dBm cw blocker at 45 MHz b
 .include benches/levels.spice
 
 * solver
-.option klu bypass=1
+.option klu
 
 .param f_lo={lo_frequency}
 .param t_lo={1/f_lo}

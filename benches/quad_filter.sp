@@ -3,7 +3,7 @@ efp_quad alone, 45 mhz attenuation against 2 mhz into a low-ohmic baseband load
 .include benches/levels.spice
 
 * solver
-.option klu bypass=1
+.option klu
 
 .param f_lo={lo_frequency}
 .param t_lo={1/f_lo}

@@ -6,7 +6,7 @@ devrix whole chain, wanted and transmit tones with s11 probes
 .include benches/levels.spice
 
 * solver
-.option klu bypass=1
+.option klu
 
 .param f_lo={lo_frequency}
 .param t_lo={1/f_lo}

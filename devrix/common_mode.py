@@ -10,7 +10,7 @@ import sys
 from devrix import settle, spectrum
 
 WINDOW_PERIODS = 96
-DRIFT = 1e-3
+DRIFT = 0.1e-3
 
 
 def held_level(time, common_mode, period):

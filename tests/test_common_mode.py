@@ -37,9 +37,9 @@ def test_larger_distance_is_picked_in_either_order():
 
 def test_a_drifting_common_mode_gives_no_figure():
     with pytest.raises(spectrum.MeasurementError, match="moves"):
-        common_mode.figures(slice_data(0.5, 0.5, drift=0.02))
-    values = figures(slice_data(0.5, 0.5, drift=0.002))
-    assert values["cm_drift_i_mv"] == pytest.approx(0.5, abs=0.05)
+        common_mode.figures(slice_data(0.5, 0.5, drift=0.0008))
+    values = figures(slice_data(0.5, 0.5, drift=0.0002))
+    assert values["cm_drift_i_mv"] == pytest.approx(0.05, abs=0.005)
 
 
 def test_short_or_garbled_runs_fail(tmp_path):
