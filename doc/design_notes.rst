@@ -236,15 +236,15 @@ Clean run over two hours on two cores
      from 2 us runs of the matched chain at tt. Presetting the gates alone was tried first and was
      worse than no preset: the operating point then held every switch off, the a-nodes and RF nodes
      floated to 0.31 to 0.33 V, and the gates' bias resistors pulled the ladder output down, so gain
-     was still 0.3 dB off after 0.8 us. With every slow node preset, ``whole`` settles within 0.02 dB
-     0.25 us after its start, and runs 0.75 us in place of 1 us. ``desense`` reads its quiet window
+     was still 0.3 dB off after 0.8 us. With every slow node preset, the gain of ``whole`` at tt
+     holds within 0.02 dB of its value at 1.2 us from 0.25 us after the start, and the bench runs
+     0.75 us in place of 1 us. ``desense`` reads its quiet window
      from 0.25 us, switches the blocker on at 0.75 us and keeps 0.5 us of settling before its blocked
      window (1.75 us in place of 2 us).
-   - KLU in every full-chain deck (14% less CPU, figures within 0.003 dB), and device bypass in
-     ``whole``, ``desense`` and ``quad_filter`` (21% less, figures within 0.05 dB). Bypass is kept out
-     of the start-up bench, where it moved the settling time from 1.18 to 1.39 us, out of ``tia_cm``,
-     where it moved the common mode by 0.4 mV, and out of the IM2 bench, whose millivolt products it
-     has not been checked on.
+   - KLU in every full-chain deck (14% less CPU, figures within 0.003 dB). Device bypass was tried as
+     well (21% less CPU in ``whole``) and taken out again. It moved the start-up bench's settling
+     time from 1.18 to 1.39 us and ``tia_cm``'s common mode by 0.4 mV, and in ``whole`` at ff it
+     moved the sideband ratio from 57.9 to 49.8 dB and gain by up to 0.06 dB (R46).
    - The ladder's extraction passed as ``extracted`` with its wiring capacitance merged to ground on
      each net (``make merged``), because every net of the ladder is static while the chain runs and
      none of its nets couples to another one that moves. A whole-chain run took 9% less CPU.
@@ -255,8 +255,8 @@ Clean run over two hours on two cores
 
    The trim bench's two conditions are one at tt, so they are simulated once there. Figures of the
    old and the new decks, side by side on this machine at tt on the extracted core (old: commit
-   939c0bc; new: the decks above, with the ladder's wiring merged for ``model`` and not yet for
-   ``whole`` and ``desense``):
+   939c0bc; new: the decks above with device bypass still in ``whole`` and ``desense``, and with the
+   ladder's wiring merged for ``model`` and not yet for ``whole`` and ``desense``):
 
    ==================================  ======================  ======================
    Figure at tt                        939c0bc                 New
@@ -290,21 +290,26 @@ Clean run over two hours on two cores
 
    Every figure stays within 0.2 dB (2% where the unit is not dB) but three that measure a floor or
    a settling residual. The sideband ratio of the matched chain measures what is left of the DC
-   settling in the window. The DC offsets of the old deck were still settling (a 2 us run of the old
-   deck reads -0.31 and 0.24 mV at its end), and the new ones carry about 2.6 mV from device bypass
-   (-0.2 mV without it); no row holds them, and the datasheet's offset over mismatch comes from
-   ``match``. The Q channel's IM2 at code 0 lies at that channel's own floor (0.30 mV at code 64),
+   settling in the window, and moves by up to 10 dB with the window's place in one run (R47). The DC
+   offsets of the old deck were still settling (a 2 us run of the old deck reads -0.31 and 0.24 mV at
+   its end), and the new ones carried about 2.6 mV from device bypass (-0.2 mV without it); no row
+   holds them, and the datasheet's offset over mismatch comes from ``match``. The Q channel's IM2 at code 0 lies at that channel's own floor (0.30 mV at code 64),
    which the still-charging 200 kohm port sets (R35), so it moves with any change of the numerics,
    and the rows on it keep their figures within 0.2 dB.
 
-   The clean ``.ci/run`` of 1bf86b6 then took 88.6 CPU minutes on six cores with eight runs side by
-   side, and 42.8 minutes pinned to two cores (the README's CPU table).
+   The clean ``.ci/run`` of 1bf86b6, with device bypass, took 88.6 CPU minutes on six cores with
+   eight runs side by side, and 42.8 minutes pinned to two cores. The run without bypass is the one
+   in the README's CPU table.
 
    At ss the new ``whole`` reads 0.18 to 0.24 dB less gain and up to 0.5 dB more rejection than the
    old deck (39.71 against 39.89 dB at 958 MHz), and ``desense`` 0.51 and 0.53 dB against 0.42 and
-   0.45 dB. The new figures are the settled ones: the old deck with KLU run for 2.5 us at ss reads 39.89,
-   39.82, 39.75 and 39.71 dB in windows ending at 1, 1.5, 2 and 2.5 us, and the new deck run for
-   1.5 us holds 39.69 to 39.74 dB in every window from 0.75 us on, with and without bypass.
+   0.45 dB. The new figures lie nearer the settled ones: the old deck with KLU run for 2.5 us at ss
+   reads 39.89, 39.82, 39.75 and 39.71 dB in windows ending at 1, 1.5, 2 and 2.5 us, and the new deck
+   run for 1.5 us holds 39.69 to 39.74 dB in every window from 0.75 us on, with and without bypass.
+   The presets are not the chain's end state, though (R45). Run for 1.75 us, the RF nodes rise from
+   the preset 0.500 V to 0.513 V at tt and are still rising, and out minus mid of each ladder moves
+   from 7.2 to 9.4 mV (I) at tt and from 5.9 to 4.5 mV at ss between the window and 1 us later. Between
+   those windows gain moves by at most 0.03 dB, S11 by 0.14 dB and rejection at ss by 0.08 to 0.13 dB.
 
 Power up from 23.8 to 27.8 mW at tt
    The buffers' larger last stages, which hold the gate edges under 60 ps at ss, added about 1.5 mW,

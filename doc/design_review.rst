@@ -17,7 +17,10 @@ logic were read in the same way by one more reviewer with no part in them, again
 and one operating point of the ladder, which added R29 to R32. Eleven two-tone transients of the
 extracted chain with the two quads' codes set apart, and the run times of the last clean run, added
 R33 to R38, and one more reviewer with no part in the changed trim plan added R39 to R43, with a probe
-of the bias bypass that added R44. The last column names the bench, row or test that covers the finding in this repository, or says that it is not
+of the bias bypass that added R44. The run-time changes of R38 (the presets, the solver options, the
+ladder's merged extraction and the short common-mode bench) were read by one more reviewer with no
+part in them, with four runs of ``whole`` of up to 1.75 us at tt, ss and ff and the clean run's data,
+which added R45 to R48. The last column names the bench, row or test that covers the finding in this repository, or says that it is not
 covered yet.
 
 .. list-table::
@@ -374,3 +377,38 @@ covered yet.
      - Ports stiff at 2 MHz by a means that also settles in the bench, and every floor and null judged
        only in a window shown to be settled.
      - Not covered yet.
+   * - R45
+     - The presets are not the chain's end state. Run for 1.75 us at tt, the RF nodes rise from the
+       preset 0.500 V to 0.513 V and still rise about 1.2 mV in 0.4 us, and out minus mid moves from
+       7.2 to 9.4 mV (I); at ss out minus mid moves from 5.9 to 4.5 mV. Between the sign-off window
+       and one 1 us later, gain moves by at most 0.03 dB, S11 by 0.14 dB and rejection at ss by 0.08
+       to 0.13 dB, so ``model_agreement`` at ss would read up to 0.13 dB worse.
+     - medium
+     - None yet. No row crosses its limit. The 200 kohm ladder output that drifts is the port that
+       R34 and R44 make stiff, and presets read from runs of 3 us or more at each corner would take
+       the rest. The notes, README and datasheet say that the new figures lie nearer the settled
+       ones, not that they are settled.
+     - Not covered yet.
+   * - R46
+     - Device bypass in ``whole`` moved the sideband ratio at ff, 927 MHz, from 57.9 to 49.8 dB and
+       gain by 0.06 dB, more than the 0.05 dB first claimed.
+     - low
+     - Bypass taken out of ``whole``, ``desense`` and ``quad_filter``; KLU alone is kept.
+     - The README's CPU table and results, from the clean run without bypass.
+   * - R47
+     - The sideband ratio of the matched chain moves from 48.1 to 57.8 dB with the place of its 0.5 us
+       window in one ss run (gain by about 0.03 dB), so a change of that figure between two decks
+       measures this spread and not the change.
+     - low
+     - None in the measurement. The ``function`` row keeps about 23 dB of margin, and the notes quote
+       no sideband change as a result.
+     - Row ``function``.
+   * - R48
+     - ``tia_cm`` accepted a level when its last two windows of 96 LO periods agreed within 1 mV.
+       Applied to the start-up runs after their supply ramp, that test passes while the common mode
+       is still 6.2 to 8.0 mV from its end, because the slow mode moves only about a tenth of its
+       remaining error in one window.
+     - low
+     - The two windows must agree within 0.1 mV, which keeps the level within about 1 mV of its end.
+       Seeded draws moved by 0.055 mV at most, at ss and ff, in runs of the bench alone.
+     - ``tests/test_common_mode.py`` (a drift of 0.2 mV a window must fail) and row ``tia_output_cm``.

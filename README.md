@@ -95,11 +95,12 @@ ended `SIGNOFF PASS`, and the layout fault of the core was caught, so all four p
 op-amp's Miller capacitor, a one-sided bleed width in the op-amp, the quad's bias return in the
 layout, and an overlong frame accepted by the control logic) are caught.
 
-The whole-chain benches of this run start from preset slow nodes, so their figures at ss are the
-settled ones: against the run of 1372008, gain at ss reads 39.71 dB against 39.89 dB, rejection
+The whole-chain benches of this run start from preset slow nodes, so their figures at ss lie nearer
+the settled ones: against the run of 1372008, gain at ss reads 39.71 dB against 39.89 dB, rejection
 44.0 dB against 43.7 dB and desense 0.53 dB against 0.45 dB. The old figures were read while the
-ladder outputs and the mixer common mode still settled (`doc/design_notes.rst`, Clean run over two
-hours on two cores).
+ladder outputs and the mixer common mode still settled, and the new ones still hold some of that
+settling, with gain moving by at most 0.03 dB and rejection at ss by up to 0.13 dB in a window 1 us
+later (`doc/design_notes.rst`, Clean run over two hours on two cores, and R45).
 
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the `noise` bench joins two `.noise` runs by the model's conversion and the folding of
