@@ -254,56 +254,59 @@ Clean run over two hours on two cores
      corner, without its three mismatch samples.
 
    The trim bench's two conditions are one at tt, so they are simulated once there. Figures of the
-   old and the new decks, side by side on this machine at tt on the extracted core (old: commit
-   939c0bc; new: the decks above with device bypass still in ``whole`` and ``desense``, and with the
-   ladder's wiring merged for ``model`` and not yet for ``whole`` and ``desense``):
+   old and the new decks at tt on the extracted core, side by side: 939c0bc run here, the new decks
+   with device bypass still in ``whole`` and ``desense`` run in pairs against the old ones (the
+   ladder's wiring merged for ``model`` only), and the final decks in the clean run of 6c816b0. The
+   CPU seconds are from the paired runs.
 
-   ==================================  ======================  ======================
-   Figure at tt                        939c0bc                 New
-   ==================================  ======================  ======================
-   whole, CPU seconds a run            241                     136
-   gain (927 MHz)                      40.399, 40.421 dB       40.375, 40.354 dB
-   gain (958 MHz)                      40.304, 40.317 dB       40.280, 40.269 dB
-   tx_rejection (927 MHz)              41.846, 41.831 dB       41.865, 41.812 dB
-   tx_rejection (958 MHz)              41.647, 41.670 dB       41.662, 41.657 dB
-   s11, worst (927, 958 MHz)           -23.065, -23.163 dB     -23.059, -23.188 dB
-   power (927, 958 MHz)                27.412, 27.790 mW       27.402, 27.791 mW
-   sideband (927, 958 MHz)             56.69, 61.24 dB         56.42, 56.11 dB
-   dc_offset I, Q (958 MHz)            -11.11, 4.85 mV         -2.92, 0.76 mV
-   desense, CPU seconds                527                     332
-   desense I, Q                        0.190, 0.192 dB         0.199, 0.144 dB
-   tia_startup_lo, CPU seconds         (two runs at once)      237 (KLU)
-   settle_us                           1.177, 1.181            1.180, 1.181
-   cm_error_mv (nominal)               2.37                    2.37, and 2.75 in tia_cm
-   model, wall minutes at tt           9.2                     7.3
-   transistor gain I, Q                40.304, 40.317 dB       40.284, 40.260 dB
-   transistor rejection I, Q           41.647, 41.670 dB       41.703, 41.639 dB
-   rejection_error                     1.743 to 1.765 dB       1.734 to 1.799 dB
-   transistor IM2 I, code 0 and 127    3.333, 4.708 mV         3.400, 4.732 mV
-   transistor IM2 I floor              0.924 mV                0.936 mV
-   transistor IM2 Q, code 0 and 127    0.276, 0.266 mV         0.438, 0.266 mV
-   transistor IM2 Q floor              0.299 mV                0.299 mV
-   transistor null I                   52.18                   52.71
-   im2_error                           1.02 to 26.25 dB        0.97 to 25.99 dB
-   im2_above_floor                     -1.00 to 14.14 dB       -1.01 to 14.08 dB
-   ==================================  ======================  ======================
+   ==================================  ===================  ===================  ===================
+   Figure at tt                        939c0bc              With bypass          Final (6c816b0)
+   ==================================  ===================  ===================  ===================
+   whole, CPU seconds a run            241                  136
+   gain (927 MHz)                      40.421, 40.399 dB    40.375, 40.354 dB    40.408, 40.392 dB
+   gain (958 MHz)                      40.304, 40.317 dB    40.280, 40.269 dB    40.313, 40.303 dB
+   tx_rejection (927 MHz)              41.846, 41.831 dB    41.865, 41.812 dB    41.879, 41.852 dB
+   tx_rejection (958 MHz)              41.647, 41.670 dB    41.662, 41.657 dB    41.697, 41.696 dB
+   s11, worst (927, 958 MHz)           -23.065, -23.163 dB  -23.059, -23.188 dB  -23.067, -23.188 dB
+   power (927, 958 MHz)                27.412, 27.790 mW    27.402, 27.791 mW    27.407, 27.786 mW
+   sideband (927, 958 MHz)             56.69, 61.24 dB      56.42, 56.11 dB      57.94, 63.55 dB
+   dc_offset I, Q (958 MHz)            -11.11, 4.85 mV      -2.92, 0.76 mV       -0.30, -0.03 mV
+   desense, CPU seconds                527                  332
+   desense I, Q                        0.190, 0.192 dB      0.199, 0.144 dB      0.196, 0.169 dB
+   tia_startup_lo, CPU seconds         (two runs at once)   237 (KLU)
+   settle_us                           1.177, 1.181         1.180, 1.181         1.180, 1.181
+   cm_error_mv (nominal)               2.37                 2.37, 2.75 tia_cm    2.37
+   model, wall minutes at tt           9.2                  7.3
+   transistor gain I, Q                40.304, 40.317 dB    40.284, 40.260 dB    40.313, 40.303 dB
+   transistor rejection I, Q           41.647, 41.670 dB    41.703, 41.639 dB    41.697, 41.696 dB
+   rejection_error                     1.743 to 1.765 dB    1.734 to 1.799 dB    1.791 to 1.793 dB
+   transistor IM2 I, code 0 and 127    3.333, 4.708 mV      3.400, 4.732 mV      3.400, 4.732 mV
+   transistor IM2 I floor              0.924 mV             0.936 mV             0.936 mV
+   transistor IM2 Q, code 0 and 127    0.276, 0.266 mV      0.438, 0.266 mV      0.438, 0.266 mV
+   transistor IM2 Q floor              0.299 mV             0.299 mV             0.299 mV
+   transistor null I                   52.18                52.71                52.71
+   im2_error                           1.02 to 26.25 dB     0.97 to 25.99 dB     0.97 to 25.99 dB
+   im2_above_floor                     -1.00 to 14.14 dB    -1.01 to 14.08 dB    -1.01 to 14.08 dB
+   ==================================  ===================  ===================  ===================
 
-   Every figure stays within 0.2 dB (2% where the unit is not dB) but three that measure a floor or
-   a settling residual. The sideband ratio of the matched chain measures what is left of the DC
-   settling in the window, and moves by up to 10 dB with the window's place in one run (R47). The DC
-   offsets of the old deck were still settling (a 2 us run of the old deck reads -0.31 and 0.24 mV at
-   its end), and the new ones carried about 2.6 mV from device bypass (-0.2 mV without it); no row
-   holds them, and the datasheet's offset over mismatch comes from ``match``. The Q channel's IM2 at code 0 lies at that channel's own floor (0.30 mV at code 64),
-   which the still-charging 200 kohm port sets (R35), so it moves with any change of the numerics,
-   and the rows on it keep their figures within 0.2 dB.
+   Every figure of the final decks stays within 0.2 dB (2% where the unit is not dB) of 939c0bc's
+   but three that measure a floor or a settling residual. The sideband ratio of the matched chain
+   measures what is left of the DC settling in the window, and moves by up to 10 dB with the window's
+   place in one run (R47). The DC offsets of the old deck were still settling (a 2 us run of the old
+   deck reads -0.31 and 0.24 mV at its end), and device bypass had added about 2.6 mV; no row holds
+   them, and the datasheet's offset over mismatch comes from ``match``. The Q channel's IM2 at code 0
+   lies at that channel's own floor (0.30 mV at code 64), which the still-charging 200 kohm port sets
+   (R35), so it moves with any change of the numerics (here KLU and the merged ladder, which the IM2
+   bench has without bypass), and the rows on it keep their figures within 0.2 dB.
 
    The clean ``.ci/run`` of 1bf86b6, with device bypass, took 88.6 CPU minutes on six cores with
    eight runs side by side, and 42.8 minutes pinned to two cores. The run without bypass is the one
    in the README's CPU table.
 
-   At ss the new ``whole`` reads 0.18 to 0.24 dB less gain and up to 0.5 dB more rejection than the
-   old deck (39.71 against 39.89 dB at 958 MHz), and ``desense`` 0.51 and 0.53 dB against 0.42 and
-   0.45 dB. The new figures lie nearer the settled ones: the old deck with KLU run for 2.5 us at ss
+   At ss the final ``whole`` of 6c816b0 reads 0.19 to 0.33 dB less gain and 0.4 to 0.5 dB more
+   rejection than the old deck (39.69 against 39.89 dB at 958 MHz), and ``desense`` 0.39 and 0.35 dB
+   against 0.42 and 0.45 dB (0.51 and 0.53 dB while bypass was in). The new figures lie nearer the
+   settled ones: the old deck with KLU run for 2.5 us at ss
    reads 39.89, 39.82, 39.75 and 39.71 dB in windows ending at 1, 1.5, 2 and 2.5 us, and the new deck
    run for 1.5 us holds 39.69 to 39.74 dB in every window from 0.75 us on, with and without bypass.
    The presets are not the chain's end state, though (R45). Run for 1.75 us, the RF nodes rise from

@@ -391,7 +391,8 @@ covered yet.
      - Not covered yet.
    * - R46
      - Device bypass in ``whole`` moved the sideband ratio at ff, 927 MHz, from 57.9 to 49.8 dB and
-       gain by 0.06 dB, more than the 0.05 dB first claimed.
+       gain by 0.06 dB, more than the 0.05 dB first claimed. Taken out, it also proved to have moved
+       ``desense`` at ss from 0.39 and 0.35 dB to 0.51 and 0.53 dB.
      - low
      - Bypass taken out of ``whole``, ``desense`` and ``quad_filter``; KLU alone is kept.
      - The README's CPU table and results, from the clean run without bypass.
