@@ -10,7 +10,7 @@ A control block (``devrix_ctrl``) holds the two 7-bit trim codes behind a 3-wire
 sets the gate-bias difference between the two halves of one quad, and the code is found once, at
 27 C and 1.8 V, by the trim procedure below.
 
-The rows that the specification holds come from the clean run of commit 1bf86b6 (``.ci/run`` on a
+The rows that the specification holds come from the clean run of commit 6c816b0 (``.ci/run`` on a
 clean clone, ``signoff run`` on each configuration), unless another run is named. In that run both
 quads and both trim ladders are simulated from their drawn layout, extracted with capacitance (the
 quad with its fingers merged, the ladder with its wiring capacitance merged to ground), and every
@@ -342,27 +342,27 @@ Worst case over f_lo of 927 and 958 MHz, at tt_1v80_27c (tt, 1.8 V, 27 C), ss_1v
      - whole
    * - Wanted over image in I + jQ
      - 25 dB min
-     - 54.7 dB
-     - 48.5 dB
-     - 49.8 dB
+     - 57.9 dB
+     - 50.5 dB
+     - 57.9 dB
      - whole
    * - Transmit rejection at 45 MHz
      - 25 dB min
-     - 41.6 dB
-     - 44.0 dB
+     - 41.7 dB
+     - 44.2 dB
      - 39.5 dB
      - whole
    * - S11, 925 to 960 MHz
      - -10 dB max
      - -23.1 dB
      - -15.2 dB
-     - -15.6 dB
+     - -15.5 dB
      - whole
    * - Gain drop, -25 dBm blocker at f_lo - 45 MHz
      - 1 dB max
      - 0.20 dB
-     - 0.53 dB
-     - 0.16 dB
+     - 0.39 dB
+     - 0.13 dB
      - desense
    * - Power
      - 30 mW max at tt
@@ -388,7 +388,8 @@ edge away from the LO). The noise figure is an estimate: a ``.noise`` run of the
 quads with one set-A phase held on, and one of the TIA fed through one path with set B held on, are
 joined by the model's conversion (which carries the charge that set B shares back into the RF node)
 and the 25% mixer's folding of the odd LO harmonics. Its own chain gain is the model's, 39.3 dB at tt
-against 40.3 dB from the transient. The power row holds at tt alone, and the figures at ss and ff
+against 40.3 dB from the transient (1.001 dB apart in I, just outside the 1 dB that the estimate is
+held to). The power row holds at tt alone, and the figures at ss and ff
 are given for reference.
 
 .. figure:: plots/gain_rejection.png
@@ -456,17 +457,19 @@ output over its window with the LO running (``dc_offset_i_mv``, ``dc_offset_q_mv
      - -4.3 to 3.2 mV (1.74 mV)
      - -2.1 to 2.6 mV (1.57 mV)
      - ``signoff sim signoff/devrix.toml match --corner tt_1v80_27c``, extracted core
-   * - Output offset of the whole chain, no mismatch, both f_lo
-     - -11.0 and -10.5 mV
-     - 4.8 and 3.3 mV
-     - ``make whole_mismatch``, extracted core (design notes)
+   * - Output offset of the whole chain, no mismatch, 927 and 958 MHz
+     - 0.04 and -0.30 mV
+     - -0.52 and -0.03 mV
+     - ``whole`` in the clean run of 6c816b0, extracted core
    * - Output offset of the whole chain, three mismatch draws, 958 MHz
      - -14.3 to 4.4 mV
      - 11.9 to 19.3 mV
-     - ``make whole_mismatch``, extracted core (design notes)
+     - ``make whole_mismatch`` on an earlier deck, extracted core (design notes)
 
-The whole-chain figures still hold part of the I channel's DC settling in their window (about
--10 mV on the matched chain, see R24 of the design review), so they overstate the settled I offset.
+The three-draw figures were taken before the whole-chain benches preset their slow nodes, and hold
+part of the I channel's DC settling in their window (about -10 mV on the matched chain, see R24 of
+the design review), so they overstate the settled I offset. The matched chain of the preset bench
+reads within 0.6 mV of zero. ``make whole_mismatch`` was not run again on the preset bench.
 
 IIP2 and trim
 -------------
@@ -544,8 +547,8 @@ transients (-22 dBm a tone) at codes 0, 64 and 127 (``model`` bench).
      - Q
    * - Transmit rejection, model against the transient
      - 1.5 dB max
-     - 1.80 dB
-     - 1.73 dB
+     - 1.79 dB
+     - 1.79 dB
    * - IM2 at codes 0 and 127, model against the transients
      - 3 dB max
      - 4.4 and 1.0 dB
@@ -559,8 +562,8 @@ transients (-22 dBm a tone) at codes 0, 64 and 127 (``model`` bench).
      - 63.8 (52.7)
      - 63.8 (none)
 
-None of these rows is met at tt. The rejection row is held at every corner, and the model reads 1.75
-and 1.84 dB below the transistors at ss and 1.78 and 1.77 dB at ff. The row was met at ss (1.30 and
+None of these rows is met at tt. The rejection row is held at every corner, and the model reads 1.81
+and 1.77 dB below the transistors at ss and 1.73 and 1.72 dB at ff. The row was met at ss (1.30 and
 1.36 dB) against whole-chain runs that started without their slow nodes preset and read the
 transistors' rejection there 0.4 to 0.5 dB low. The transistors' Q channel barely follows its own
 trim (0.44, 0.30 and 0.27 mV at codes 0, 64 and 127), while I does (3.4, 0.94 and 4.7 mV). The two quads share the RF

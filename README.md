@@ -43,15 +43,15 @@ in `doc/corners.rst`.
 <!-- results -->
 | Row | Limit | tt_1v80_27c | ss_1v70_m30c | ff_1v90_85c | View |
 |---|---|---|---|---|---|
-| Wanted sideband over its image in I + jQ at 2 MHz, typical (`function_tt`) | at least 30 dB | 54.69 dB |  |  | extracted core |
-| Wanted sideband over its image in I + jQ at 2 MHz (`function`) | at least 25 dB | 54.69 dB | 48.5 dB | 49.77 dB | extracted core |
-| Transmit rejection at 45 MHz offset relative to gain at 2 MHz, core extracted (`tx_rejection`) | at least 25 dB | 41.64 dB | 44 dB | 39.51 dB | extracted core |
-| Voltage gain at 2 MHz baseband (`gain`) | at least 30 dB | 40.26 dB | 39.71 dB | 39.58 dB | extracted core |
-| Input S11 across 925 to 960 MHz (`s11`) | at most -10 dB | -23.06 dB | -15.23 dB | -15.55 dB | extracted core |
-| Gain drop at 2 MHz with a -25 dBm CW blocker at 45 MHz offset (`desense`) | at most 1 dB | 0.2023 dB | 0.5295 dB | 0.1618 dB | extracted core |
+| Wanted sideband over its image in I + jQ at 2 MHz, typical (`function_tt`) | at least 30 dB | 57.94 dB |  |  | extracted core |
+| Wanted sideband over its image in I + jQ at 2 MHz (`function`) | at least 25 dB | 57.94 dB | 50.47 dB | 57.92 dB | extracted core |
+| Transmit rejection at 45 MHz offset relative to gain at 2 MHz, core extracted (`tx_rejection`) | at least 25 dB | 41.7 dB | 44.18 dB | 39.46 dB | extracted core |
+| Voltage gain at 2 MHz baseband (`gain`) | at least 30 dB | 40.3 dB | 39.69 dB | 39.64 dB | extracted core |
+| Input S11 across 925 to 960 MHz (`s11`) | at most -10 dB | -23.07 dB | -15.22 dB | -15.5 dB | extracted core |
+| Gain drop at 2 MHz with a -25 dBm CW blocker at 45 MHz offset (`desense`) | at most 1 dB | 0.1959 dB | 0.3876 dB | 0.1317 dB | extracted core |
 | Share of mismatch draws with IIP2 at 45 MHz offset of at least +55 dBm after trim, model (`iip2_trimmed`) | at least 0.95, 20 mismatch samples | 1 | 0.65 | 1 | model of the extracted core |
 | Total power at the typical corner (`power`) | at most 30 mW | 27.79 mW |  |  | extracted core |
-| Model against transistors, transmit rejection (`model_agreement`) | at most 1.5 dB | 1.799 dB | 1.845 dB | 1.776 dB | model against the extracted core |
+| Model against transistors, transmit rejection (`model_agreement`) | at most 1.5 dB | 1.793 dB | 1.814 dB | 1.73 dB | model against the extracted core |
 | TIA differential loop phase margin (`tia_stability`) | at least 45 deg | 71.18 deg | 78.11 deg | 65.44 deg | extracted core |
 | TIA common-mode feedback loop phase margin (`tia_cm_stability`) | at least 45 deg | 54.45 deg | 53.38 deg | 53.58 deg | extracted core |
 | TIA output common mode settled after a supply ramp (`tia_startup`) | at most 5 us | 2.189 us | 2.099 us | 2.234 us | extracted core |
@@ -74,19 +74,19 @@ in `doc/corners.rst`.
 | Set-A switch imbalance of the Q quad in trim codes from code 64, mean plus and minus 3 sigma (`switch_imbalance_q`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -29.61 to 28.68 codes | -21.8 to 23.01 codes | -37.04 to 34.61 codes | extracted core |
 | DNL of both trim ladders, lowest and highest step of every draw (`trim_dnl`) | at least -1 LSB, at most 0.5 LSB, 20 mismatch samples | -0.2063 to 0.1206 LSB | -0.2306 to 0.0954 LSB | -0.207 to 0.12 LSB | extracted core |
 | Image rejection that the I/Q phase and duty errors of the LO at the switch gates imply, over mismatch (`lo_image_rejection`) | at least 30 dB, 20 mismatch samples | 51.81 dB | 47.93 dB | 53.64 dB | extracted core |
-| Attenuation at 45 MHz offset against 2 MHz of the quad alone, from a 2 x 50 ohm source into a low-ohmic load (`quad_rejection`) | at least 10.4 dB | 15.54 dB | 17.57 dB | 13.72 dB | extracted |
+| Attenuation at 45 MHz offset against 2 MHz of the quad alone, from a 2 x 50 ohm source into a low-ohmic load (`quad_rejection`) | at least 10.4 dB | 15.53 dB | 17.56 dB | 13.72 dB | extracted |
 | Trim ladder span, out minus mid from code 0 to code 127 plus one LSB, block alone, 14.2 mV nominal (`ladder_span`) | at least 13.25 mV, at most 15.15 mV | 14.17 mV | 14.22 mV | 14.15 mV | extracted |
 | Trim ladder DNL, lowest and highest step of every draw, block alone (`ladder_dnl`) | at least -1 LSB, at most 0.5 LSB, 20 mismatch samples | -0.1556 to 0.0866 LSB | -0.183 to 0.0639 LSB | -0.156 to 0.0862 LSB | extracted |
 | Area of the drawn efp_quad | | 0.1738 mm2 | | | layout |
 | Area of the drawn trim_dac | | 0.0253 mm2 | | | layout |
 <!-- end of results -->
 
-These figures are from commit 1bf86b6. The locked configuration ended `SIGNOFF OPEN`: 24 of its 30
+These figures are from commit 6c816b0. The locked configuration ended `SIGNOFF OPEN`: 24 of its 30
 specification items passed, the six open rows stand in `signoff/pending` with their figures and the
 attempts made, and the three planted faults of the configuration were caught. Trimmed IIP2 misses at
 ss_1v70_m30c (13 of 20 draws at 55 dBm against 95%, worst 47.9 dBm), and so does the margin row on
 every draw, because the code is found at 27 C and the null shrinks by about a fifth at -30 C. The
-model's transmit rejection reads 1.73 to 1.84 dB below the transistors' against 1.5 dB at every
+model's transmit rejection reads 1.72 to 1.81 dB below the transistors' against 1.5 dB at every
 corner. The three rows that hold the model's IM2 to the two-tone transients at tt miss: the
 transistors' Q channel barely follows its own trim, and their I null lies at code 53 where the
 model's lies at 64 (the row `null_code` prints no figure, because Q has no null to find).
@@ -96,8 +96,8 @@ op-amp's Miller capacitor, a one-sided bleed width in the op-amp, the quad's bia
 layout, and an overlong frame accepted by the control logic) are caught.
 
 The whole-chain benches of this run start from preset slow nodes, so their figures at ss lie nearer
-the settled ones: against the run of 1372008, gain at ss reads 39.71 dB against 39.89 dB, rejection
-44.0 dB against 43.7 dB and desense 0.53 dB against 0.45 dB. The old figures were read while the
+the settled ones: against the run of 1372008, gain at ss reads 39.69 dB against 39.89 dB, rejection
+44.2 dB against 43.7 dB and desense 0.39 dB against 0.45 dB. The old figures were read while the
 ladder outputs and the mixer common mode still settled, and the new ones still hold some of that
 settling, with gain moving by at most 0.03 dB and rejection at ss by up to 0.13 dB in a window 1 us
 later (`doc/design_notes.rst`, Clean run over two hours on two cores, and R45).
@@ -105,7 +105,8 @@ later (`doc/design_notes.rst`, Clean run over two hours on two cores, and R45).
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in
 transient, so the `noise` bench joins two `.noise` runs by the model's conversion and the folding of
 the LO harmonics. Its own chain gain, the model's, reads 39.31 dB at tt against the whole chain's
-40.28 dB (I) and 40.26 dB (Q) at 958 MHz, at the edge of the 1 dB that the estimate is held to. The
+40.31 dB (I) and 40.30 dB (Q) at 958 MHz, 1.001 and 0.990 dB apart, so I lies just outside the 1 dB
+that the estimate is held to (an open item). The
 crossed corners are recorded in `doc/corners.rst`, and both TIA stability rows are held at them in
 `signoff/crossed.toml`. The LNA draws 3.0 mA per side at tt from a 0 V DC source (`whole`,
 `lna_current_ma`).
