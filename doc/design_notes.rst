@@ -300,8 +300,9 @@ Clean run over two hours on two cores
    bench has without bypass), and the rows on it keep their figures within 0.2 dB.
 
    The clean ``.ci/run`` of 1bf86b6, with device bypass, took 88.6 CPU minutes on six cores with
-   eight runs side by side, and 42.8 minutes pinned to two cores. The run without bypass is the one
-   in the README's CPU table.
+   eight runs side by side, and 42.8 minutes pinned to two cores, while other runs shared the
+   machine. The clean run of 6c816b0, without bypass, took 72.2 CPU minutes and 37.3 minutes pinned
+   to two cores (the README's CPU table).
 
    At ss the final ``whole`` of 6c816b0 reads 0.19 to 0.33 dB less gain and 0.4 to 0.5 dB more
    rejection than the old deck (39.69 against 39.89 dB at 958 MHz), and ``desense`` 0.39 and 0.35 dB

@@ -338,8 +338,8 @@ covered yet.
        wiring merged to ground in its extraction, and the output common mode over mismatch on a
        0.4 us chain slice (``tia_cm``) in place of the 2.75 us start-up run. Figures old and new side
        by side in the design notes.
-     - The README's CPU table: the clean ``.ci/run`` of 1bf86b6 took 88.6 CPU minutes with eight runs
-       side by side, and 42.8 minutes pinned to two cores.
+     - The README's CPU table: the clean ``.ci/run`` of 6c816b0 took 72.2 CPU minutes with eight runs
+       side by side, and 37.3 minutes pinned to two cores.
    * - R39
      - A follower on the bias ports has 3.1 mV sigma of offset (10/1 um ``pfet_01v8_lvt``), which
        fills the trim span.

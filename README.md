@@ -201,7 +201,7 @@ The analog macro is `devrix` (`spice/devrix.spice`), and the control block `devr
 ## CPU time
 
 Each ngspice run uses one thread, and the model bench runs two of its transients at a time. The
-table gives each bench's runs in the `.ci/run` of 1bf86b6 above, which ran on six cores
+table gives each bench's runs in the `.ci/run` of 6c816b0 above, which ran on six cores
 (`taskset -c 2-7`) while the same run pinned to two cores used the other two, so eight runs ran side
 by side. A run's time is the change of its log less the writing of its deck or header
 (`python3 scripts/run_times.py build/signoff/devrix build/signoff/core build/signoff/crossed`), which
@@ -210,29 +210,29 @@ the command.
 
 | Bench | Runs | Minutes each | Minutes in all |
 |---|---|---|---|
-| whole (0.75 us full-chain transient from preset slow nodes) | 6 | 1.95 to 2.22 | 12.5 |
-| desense (one 1.75 us full-chain transient) | 3 | 5.19 to 5.41 | 15.8 |
-| tia_startup_lo (2.75 us chain slice from a supply ramp, LO running) | 3 | 4.61 to 4.79 | 14.1 |
-| tia_cm (0.4 us chain slice from preset slow nodes, three draws at tt) | 3 | 0.83 to 0.88 | 2.6 |
-| model (block figures and a whole-chain transient at each corner, three two-tone transients at tt, two at a time) | 3 | 2.43 to 7.37 | 12.4 |
-| trim (both conditions of a draw, 20 draws at each corner and one without mismatch) | 61 | 0.09 to 0.26 | 10.5 |
-| match (20 draws at each corner) | 60 | 0.05 to 0.11 | 4.4 |
-| lo_phase (20 draws at each corner) | 60 | 0.06 to 0.10 | 4.3 |
-| logic_flow (stock OpenROAD flow) and logic_sim | 2 | 2.96 and 0.01 | 3.0 |
-| tia_loop, tia_startup, noise | 7 | under 0.2 | 0.8 |
-| core: quad_filter and ladder (extracted cells) | 66 | 0.01 to 1.16 | 4.4 |
-| crossed: tia_loop at six corners | 6 | under 0.1 | 0.2 |
+| whole (0.75 us full-chain transient from preset slow nodes) | 6 | 1.80 to 1.97 | 11.3 |
+| desense (one 1.75 us full-chain transient) | 3 | 4.79 to 5.13 | 14.9 |
+| tia_startup_lo (2.75 us chain slice from a supply ramp, LO running) | 3 | 3.50 to 3.61 | 10.7 |
+| tia_cm (0.4 us chain slice from preset slow nodes, three draws at tt) | 3 | 0.64 to 0.66 | 1.9 |
+| model (block figures and a whole-chain transient at each corner, three two-tone transients at tt, two at a time) | 3 | 2.34 to 5.67 | 10.4 |
+| trim (both conditions of a draw, 20 draws at each corner and one without mismatch) | 61 | 0.07 to 0.17 | 7.7 |
+| match (20 draws at each corner) | 60 | 0.05 to 0.06 | 3.3 |
+| lo_phase (20 draws at each corner) | 60 | 0.05 to 0.06 | 3.3 |
+| logic_flow (stock OpenROAD flow) and logic_sim | 2 | 2.02 and 0.01 | 2.0 |
+| tia_loop, tia_startup, noise | 7 | under 0.2 | 0.5 |
+| core: quad_filter and ladder (extracted cells) | 66 | 0.01 to 0.93 | 3.3 |
+| crossed: tia_loop at six corners | 6 | under 0.1 | 0.1 |
 
-| Clean `.ci/run` of 1bf86b6 | Wall | CPU (user time, from `time`) |
+| Clean `.ci/run` of 6c816b0 | Wall | CPU (user time, from `time`) |
 |---|---|---|
-| six cores (`taskset -c 2-7`), eight runs side by side | 16.8 minutes | 88.6 minutes |
-| pinned to two cores (`taskset -c 0,1`), beside the run above for its first 17 minutes | 42.8 minutes | 82.2 minutes |
+| six cores (`taskset -c 2-7`), eight runs side by side | 13.6 minutes | 72.2 minutes |
+| pinned to two cores (`taskset -c 0,1`), beside the run above for its first 14 minutes | 37.3 minutes | 72.2 minutes |
 
 Both runs include set-up, netlists, layout, extraction, DRC, LVS, the unit tests and the planted
 faults, and both ended as described under Results. The clean run of 939c0bc took 260 CPU minutes and
 133.8 minutes pinned to two cores. The cut comes from the whole-chain benches, which now start from
-preset slow nodes and so run 0.25 us before their windows, from KLU and device bypass in the
-full-chain decks, from the ladder's extraction with its wiring merged to ground, and from reading the
-output common mode over mismatch on a short chain slice in place of three more start-up runs
-(`doc/design_notes.rst`, Clean run over two hours on two cores). The runs were made on this
-machine with eight cores. A machine with two cores of its own was not tried.
+preset slow nodes and so run 0.25 us before their windows, from KLU in the full-chain decks, from the
+ladder's extraction with its wiring merged to ground, from reading the output common mode over
+mismatch on a short chain slice in place of three more start-up runs, and from one simulation of
+each trim draw at tt (`doc/design_notes.rst`, Clean run over two hours on two cores). The runs were
+made on this machine with eight cores. A machine with two cores of its own was not tried.
