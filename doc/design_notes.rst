@@ -250,7 +250,9 @@ Clean run over two hours on two cores
      none of its nets couples to another one that moves. A whole-chain run took 9% less CPU.
    - The output common mode over mismatch is read from a 0.4 us chain slice started at its operating
      point with the same presets (``tia_cm``), which holds from the start within 0.1 mV between its
-     last two windows of 96 LO periods. ``tia_startup_lo`` keeps the supply-ramp start-up at each
+     last two windows of 96 LO periods. The bench first accepted 1 mV between those windows, which
+     on the start-up runs passes a level still 6 to 8 mV from its end, because the slow mode moves
+     only a tenth of its remaining error in one window, so the bound is now 0.1 mV (R48). ``tia_startup_lo`` keeps the supply-ramp start-up at each
      corner, without its three mismatch samples.
 
    The trim bench's two conditions are one at tt, so they are simulated once there. Figures of the
