@@ -64,6 +64,18 @@ def switch(wave, bias, threshold, channel, slope):
     return above(overdrive, 0.0), slope * float(np.clip(overdrive, 0, None).mean())
 
 
+def window_phase(wave, level):
+    """LO phase of the window in which a sampled periodic wave lies above a level.
+
+    It is the angle of the window's first harmonic, so a window centred at t conducts at phase
+    -2 pi t / T, and a path at phase p takes exp(-jp) from the RF to baseband.
+    """
+    inside = np.asarray(wave) > level
+    if not inside.any():
+        return 0.0
+    return float(np.angle(np.mean(inside * np.exp(-2j * math.pi * np.arange(inside.size) / inside.size))))
+
+
 def paths(condition, quad, trim):
     """Every path of a quad at a trim voltage (out minus mid, V) across its halves.
 
@@ -79,7 +91,8 @@ def paths(condition, quad, trim):
         part = figures[quad, name]
         channel = (rf_dc + bb[quad][path.side]) / 2
         bias = condition["mid"][quad] + (trim if path.side == "p" else 0.0)
-        on, conductance_a = switch(waves[quad, f"gate_a_{name}"], bias, part["vt"], channel, part["beta"])
+        wave = waves[quad, f"gate_a_{name}"]
+        on, conductance_a = switch(wave, bias, part["vt"], channel, part["beta"])
         slope_b = 1 / (part["ron_b"] * (levels.GATE_B - bb[quad][path.side] - threshold_b))
         on_b, conductance_b = switch(waves[quad, f"gate_b_{name}"], levels.BIAS_B, threshold_b, bb[quad][path.side],
                                      slope_b)
@@ -87,7 +100,7 @@ def paths(condition, quad, trim):
             raise ModelError(f"path {name} of quad {quad} never conducts")
         result[name] = {
             "rf": path.rf, "side": path.side,
-            "phase": QUAD_PHASE[quad][path.lo] * math.pi / 2,
+            "phase": window_phase(wave, part["vt"] + channel - bias),
             "on": on, "on_b": on_b, "beta": part["beta"], "conductance": conductance_a,
             "ra": on / conductance_a, "rb": on_b / conductance_b,
             "rm": part["rm"], "cm": part["cm"],
@@ -147,15 +160,19 @@ def mixer_admittance(condition, trim, offset):
     return admittance
 
 
+def node_admittance(condition, trim, f_lo, offset):
+    """Differential admittance at the RF nodes at f_lo + offset: LNA output, both quads and node capacitance."""
+    frequency = f_lo + offset
+    output = interpolate(condition["lna"]["frequency"], condition["lna"]["admittance"], frequency)
+    node_capacitance = 2 * condition["rf_capacitance"] + WIRING_CAPACITANCE
+    return output + mixer_admittance(condition, trim, offset) + 2j * math.pi * frequency * node_capacitance / 2
+
+
 def rf_voltage(condition, trim, f_lo, offset):
     """Differential RF node voltage per volt of differential EMF at f_lo + offset."""
     lna = condition["lna"]
-    frequency = f_lo + offset
-    current = interpolate(lna["frequency"], lna["current"], frequency)
-    output = interpolate(lna["frequency"], lna["admittance"], frequency)
-    node_capacitance = 2 * condition["rf_capacitance"] + WIRING_CAPACITANCE
-    load = output + mixer_admittance(condition, trim, offset) + 2j * math.pi * frequency * node_capacitance / 2
-    return current / load
+    current = interpolate(lna["frequency"], lna["current"], f_lo + offset)
+    return current / node_admittance(condition, trim, f_lo, offset)
 
 
 def port_voltage(condition, f_lo, offset):
@@ -192,8 +209,17 @@ def im2(condition, trim, f_lo, tone_dbm):
 
     The square-law term of a set-A switch is -beta/2 (v_rf^2 - v_a^2) while its channel conducts,
     with the a-node at Rm / (Ra + Rm) of the RF node at RF. At 2 MHz each switch is its mean
-    conductance into an a-node that set B drains into the TIA beside Rm and Cm, and the currents of
-    the four switches on an RF node sum to zero, because the node has no other path at 2 MHz.
+    conductance into an a-node that set B drains into the TIA beside Rm and Cm, and the mean
+    currents of the four switches on an RF node sum to zero, because the node has no other path at
+    2 MHz.
+
+    A switch draws its current from the shared node only within its window, so the node also
+    carries that current at f_lo + 2 MHz and f_lo - 2 MHz, where the LNA tank, both quads and the
+    node capacitance load it. Every switch on the node takes the RF voltage that results back to
+    2 MHz at its own window phase. The node's impedance lies some tens of degrees off the real axis,
+    so the path a quarter period later takes part of a switch's IM2 with the sign of the switch's
+    own path and the path a quarter earlier takes it reversed. On each node the paths alternate
+    between the quads, which gives each output a term in the other quad's trim.
     """
     emf = emf_of(tone_dbm)
     amplitudes = [abs(rf_voltage(condition, trim, f_lo, offset)) * emf / 2 for offset in BLOCKERS]
@@ -204,22 +230,40 @@ def im2(condition, trim, f_lo, tone_dbm):
         for name, path in paths(condition, quad, trim[quad]).items():
             through = path["rm"] / (path["ra"] + path["rm"])
             path["square"] = -0.5 * path["beta"] * path["on"] * (1 - through ** 2) * beat
+            path["zin"] = zin
             drain = path["on_b"] / drain_resistance(path, zin)
             shunt = 1 / (path["rm"] + 1 / (2j * math.pi * IM2_OFFSET * path["cm"]))
             path["to_tia"] = drain / (drain + shunt)
             path["loaded"] = 1 + path["conductance"] / (drain + shunt)
             every[quad, name] = path
 
+    # mean currents at 2 mhz
+    currents = {}
+    for key, path in every.items():
+        node = [item for item in every.values() if item["rf"] == path["rf"]]
+        v_node = -sum(item["square"] / item["loaded"] for item in node) / sum(
+            item["conductance"] / item["loaded"] for item in node)
+        currents[key] = (path["conductance"] * v_node + path["square"]) / path["loaded"]
+
+    # the same currents within their windows, at the lo band
+    upper, lower = 0j, 0j
+    for key, path in every.items():
+        window = node_voltage(path, 1.0) * harmonic(path["on"]) * np.exp(1j * path["phase"]) / path["on"]
+        upper -= window * currents[key]
+        lower -= window * np.conj(currents[key])
+    v_upper = upper / node_admittance(condition, trim, f_lo, IM2_OFFSET)
+    v_lower = lower / node_admittance(condition, trim, f_lo, -IM2_OFFSET)
+
     result = {}
     for quad in QUAD_PHASE:
         into_tia = {"p": 0j, "n": 0j}
         for name in PATHS:
             path = every[quad, name]
-            node = [item for item in every.values() if item["rf"] == path["rf"]]
-            v_node = -sum(item["square"] / item["loaded"] for item in node) / sum(
-                item["conductance"] / item["loaded"] for item in node)
-            current = (path["conductance"] * v_node + path["square"]) / path["loaded"]
-            into_tia[path["side"]] += current * path["to_tia"]
+            first = harmonic(path["on"]) * np.exp(-1j * path["phase"])
+            down = node_voltage(path, 1.0) * (first * v_upper + np.conj(first) * np.conj(v_lower))
+            v_cm = down / (path["ra"] + path["rm"]) / cm_admittance(path, IM2_OFFSET, path["zin"])
+            carried = path["on_b"] * v_cm / drain_resistance(path, path["zin"])
+            into_tia[path["side"]] += currents[quad, name] * path["to_tia"] + carried
         result[quad] = tia_output(condition, quad, IM2_OFFSET, into_tia)
     return result
 
@@ -233,79 +277,3 @@ def iip2_dbm(condition, trim, f_lo, tone_dbm=-28.0):
         emf_im2 = abs(products[quad]) / abs(wanted[quad])
         result[quad] = 2 * tone_dbm - dbm(emf_im2) if emf_im2 > 0 else math.inf
     return result
-
-
-# trim
-
-def signed(values, axis):
-    return float(np.real(values * np.conj(axis)))
-
-
-def null_trim(condition, trim, quad, f_lo, tone_dbm=-28.0, probe=0.01, steps=4):
-    """Trim voltage of one quad that nulls its IM2, the others held, by secant steps from two probes.
-
-    The signed IM2 is its projection on the direction in which the two probes differ.
-    """
-    def product(value):
-        setting = dict(trim)
-        setting[quad] = value
-        return im2(condition, setting, f_lo, tone_dbm)[quad]
-
-    low, high = -probe, probe
-    below, over = product(low), product(high)
-    if below == over:
-        raise ModelError(f"the IM2 of quad {quad} does not move with its trim")
-    axis = (over - below) / abs(over - below)
-    s_low, s_high = signed(below, axis), signed(over, axis)
-    for _ in range(steps):
-        if s_high == s_low:
-            break
-        guess = low + (high - low) * (-s_low) / (s_high - s_low)
-        low, s_low, high, s_high = high, s_high, guess, signed(product(guess), axis)
-    return high
-
-
-def code_of(ladder, codes, trim):
-    """Fractional code at which the ladder gives a trim voltage, from its measured transfer.
-
-    Beyond either end the line through the end step is carried on, so that a null outside the span
-    reads as a code below 0 or above 127.
-    """
-    if not np.all(np.diff(ladder) > 0):
-        raise ModelError("the ladder is not monotonic")
-    if trim < ladder[0]:
-        return float(codes[0] - (ladder[0] - trim) / (ladder[1] - ladder[0]))
-    if trim > ladder[-1]:
-        return float(codes[-1] + (trim - ladder[-1]) / (ladder[-1] - ladder[-2]))
-    return float(np.interp(trim, ladder, codes))
-
-
-def search(condition, quad, f_lo, trim, tone_dbm=-28.0):
-    """Production trim of one quad: IM2 at codes 0, 64 and 127, the crossing, and its neighbours.
-
-    trim holds the other quad's trim voltage. Returns the picked code and the signed IM2 at every
-    code that was looked at.
-    """
-    ladder, codes = condition["ladders"][quad], condition["codes"]
-
-    def product(code):
-        setting = dict(trim)
-        setting[quad] = float(ladder[code])
-        return im2(condition, setting, f_lo, tone_dbm)[quad]
-
-    looked = {code: product(code) for code in (0, 64, 127)}
-    axis = (looked[127] - looked[0]) / abs(looked[127] - looked[0])
-    sides = [(low, high) for low, high in ((0, 64), (64, 127))
-             if signed(looked[low], axis) * signed(looked[high], axis) <= 0]
-    if not sides:
-        # the null lies beyond the span, so the end code nearer to it is the best the trim can do
-        end = min((0, 127), key=lambda code: abs(looked[code]))
-        looked.setdefault(abs(end - 1), product(abs(end - 1)))
-        return min(looked, key=lambda code: abs(looked[code])), looked
-    low, high = sides[0]
-    s_low, s_high = signed(looked[low], axis), signed(looked[high], axis)
-    crossing = low + (high - low) * (-s_low) / (s_high - s_low)
-    for code in range(max(0, math.floor(crossing) - 1), min(127, math.ceil(crossing) + 1) + 1):
-        looked.setdefault(code, product(code))
-    best = min((code for code in looked if abs(code - crossing) <= 2), key=lambda code: abs(looked[code]))
-    return best, looked

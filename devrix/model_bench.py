@@ -1,21 +1,23 @@
 """The model against transistor transients of the whole chain on the extracted core.
 
 At every corner the model's transmit rejection is compared with the whole-chain transient's. At tt
-the model's IM2 is compared with two-tone transients at codes 0 and 127, which must lie well above
-the code-64 run's floor, and the transistors' null code, from the signed IM2 of those two runs, is
-compared with the model's.
+the model's IM2 is compared with two-tone transients at three code pairs. The I output follows the
+sum of the codes and Q their difference, so (127, 127) drives I and (127, 0) drives Q, each judged in
+the channel it drives against that channel's IM2 at (64, 64). Both null pairs come from the same
+joint solve of the three runs.
 """
 
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from devrix import blocks, chain, im2, model, spectrum, trim, whole
+from devrix import blocks, chain, im2, joint, model, spectrum, trim, whole
 
 ROOT = blocks.ROOT
 TYPICAL = "tt"
-IM2_CODES = (0, 127)
-FLOOR_CODE = trim.MID_CODE
+FLOOR_PAIR = (trim.MID_CODE, trim.MID_CODE)
+DRIVES = {"i": (127, 127), "q": (127, 0)}
+PAIRS = (FLOOR_PAIR, DRIVES["i"], DRIVES["q"])
 
 
 def transistor_rejection(folder, header, netlist):
@@ -28,10 +30,10 @@ def transistor_rejection(folder, header, netlist):
     return gains, rejections
 
 
-def transistor_im2(folder, header, netlist, code):
-    run = os.path.join(folder, f"im2_code_{code}")
+def transistor_im2(folder, header, netlist, pair):
+    run = os.path.join(folder, "im2_codes_{}_{}".format(*pair))
     chain.run_bench(os.path.join(ROOT, "benches", "im2.sp"), header, netlist, run,
-                    settings={"code_i": code, "code_q": code}, minutes=60)
+                    settings={"code_i": pair[0], "code_q": pair[1]}, minutes=60)
     data = im2.read(os.path.join(run, "im2.dat"))
     return im2.signed_im2(data), im2.blockers(data)
 
@@ -49,40 +51,56 @@ def rejection_rows(condition, f_lo, gains, rejections):
     return rows
 
 
-def im2_rows(condition, f_lo, transistor):
-    """transistor: code -> (signed IM2 by channel, blockers)."""
-    rows, errors, unresolved = [], [], False
-    floor = transistor[FLOOR_CODE][0]
-    predicted = {}
-    for code in IM2_CODES:
-        found = transistor[code][1]
-        tone = (found["far"]["dbm"] + found["near"]["dbm"]) / 2
-        predicted[code] = model.im2(condition, trim.held(condition, {name: code for name in model.QUAD_PHASE}),
-                                    f_lo, tone)
-    mid = trim.held(condition, {name: trim.MID_CODE for name in model.QUAD_PHASE})
+def label(pair):
+    return "codes_{}_{}".format(*pair)
+
+
+def lever_rows(source, solved):
+    rows = []
     for quad in model.QUAD_PHASE:
-        for code in IM2_CODES:
-            signed = transistor[code][0]
-            rows += [(f"model_im2_{quad}_code_{code}_mv", 1e3 * abs(predicted[code][quad])),
-                     (f"transistor_im2_{quad}_code_{code}_mv", 1e3 * abs(signed[quad])),
-                     ("im2_error_db", abs(spectrum.db(abs(predicted[code][quad]) / abs(signed[quad])))),
-                     ("im2_above_floor_db", im2.above_floor_db(signed[quad], floor[quad]))]
-        rows.append((f"transistor_im2_{quad}_floor_mv", 1e3 * abs(floor[quad])))
-        modelled = model.code_of(condition["ladders"][quad], condition["codes"],
-                                 model.null_trim(condition, mid, quad, f_lo))
-        rows.append((f"model_null_{quad}_code", modelled))
-        try:
-            transistors = im2.null_code(IM2_CODES[0], transistor[IM2_CODES[0]][0][quad],
-                                        IM2_CODES[1], transistor[IM2_CODES[1]][0][quad], abs(floor[quad]))
-        except spectrum.MeasurementError as error:
-            print(f"model: no transistor null for quad {quad}: {error}", file=sys.stderr)
-            unresolved = True
-            continue
-        rows.append((f"transistor_null_{quad}_code", transistors))
-        errors.append(("null_code_error", abs(modelled - transistors)))
-    # a channel without a transistor null leaves the row null_code with no figure at all, so that it
-    # fails rather than judging the other channel alone
-    return rows + ([] if unresolved else errors)
+        for lever, code in (("b", "i"), ("c", "q")):
+            value = 64 * solved["fit"][quad][lever]
+            rows += [(f"{source}_lever_{quad}_code_{code}_mv", 1e3 * abs(value)),
+                     (f"{source}_lever_{quad}_code_{code}_real_mv", 1e3 * value.real),
+                     (f"{source}_lever_{quad}_code_{code}_imag_mv", 1e3 * value.imag)]
+    rows.append((f"{source}_lever_condition", solved["condition"]))
+    for quad, code in zip(model.QUAD_PHASE, solved["null"]):
+        rows.append((f"{source}_null_{quad}_code", code))
+    for quad in model.QUAD_PHASE:
+        rows.append((f"{source}_residual_{quad}_mv", 1e3 * abs(solved["residual"][quad])))
+    return rows
+
+
+def im2_rows(condition, f_lo, transistor):
+    """transistor: code pair -> (signed IM2 by channel, blockers)."""
+    predicted = {}
+    for pair in PAIRS:
+        found = transistor[pair][1]
+        tone = (found["far"]["dbm"] + found["near"]["dbm"]) / 2
+        predicted[pair] = model.im2(condition, trim.held(condition, dict(zip(model.QUAD_PHASE, pair))), f_lo, tone)
+    measured = {pair: transistor[pair][0] for pair in PAIRS}
+
+    rows = []
+    for pair in PAIRS:
+        for quad in model.QUAD_PHASE:
+            rows += [(f"model_im2_{quad}_{label(pair)}_mv", 1e3 * abs(predicted[pair][quad])),
+                     (f"transistor_im2_{quad}_{label(pair)}_mv", 1e3 * abs(measured[pair][quad]))]
+    for quad, pair in DRIVES.items():
+        rows += [("im2_error_db", abs(spectrum.db(abs(predicted[pair][quad]) / abs(measured[pair][quad])))),
+                 ("im2_above_floor_db", im2.above_floor_db(measured[pair][quad], measured[FLOOR_PAIR][quad]))]
+
+    modelled = joint.solve(predicted)
+    rows += lever_rows("model", modelled)
+    try:
+        transistors = joint.solve(measured)
+    except joint.JointError as error:
+        # no figure for null_code, so that the row fails
+        print(f"model: no transistor null pair: {error}", file=sys.stderr)
+        return rows
+    rows += lever_rows("transistor", transistors)
+    for ours, theirs in zip(modelled["null"], transistors["null"]):
+        rows.append(("null_code_error", abs(ours - theirs)))
+    return rows
 
 
 def main():
@@ -96,18 +114,18 @@ def main():
 
     def rows():
         condition = blocks.simulate(folder, header, netlist, [("corner",) + corner])["corner"]
-        codes = IM2_CODES + (FLOOR_CODE,) if process == TYPICAL else ()
+        pairs = PAIRS if process == TYPICAL else ()
         # the transients are independent runs of one thread each, two at a time
         with ThreadPoolExecutor(max_workers=2) as pool:
             rejection = pool.submit(transistor_rejection, folder, header, netlist)
-            products = {code: pool.submit(transistor_im2, folder, header, netlist, code) for code in codes}
+            products = {pair: pool.submit(transistor_im2, folder, header, netlist, pair) for pair in pairs}
             gains, rejections = rejection.result()
-            transistor = {code: job.result() for code, job in products.items()}
+            transistor = {pair: job.result() for pair, job in products.items()}
         try:
             result = rejection_rows(condition, f_lo, gains, rejections)
             if transistor:
                 result += im2_rows(condition, f_lo, transistor)
-        except model.ModelError as error:
+        except (model.ModelError, joint.JointError) as error:
             raise spectrum.MeasurementError(str(error)) from error
         return result
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from devrix import model
+from devrix import joint, model
 
 PERIOD = 1 / 958e6
 CODES = np.arange(128)
@@ -18,17 +18,21 @@ def trapezoid(high=0.99, low=-0.36, edge=40e-12, samples=1024):
     return wave - wave.mean()
 
 
-def condition(shift=None, cm=84e-12, zin=0.0):
-    """Matched quads on ideal blocks; shift raises chosen set-A thresholds (V)."""
+def condition(shift=None, cm=84e-12, zin=0.0, output=1e-3 - 4e-3j, order=1):
+    """Matched quads on ideal blocks; shift raises chosen set-A thresholds (V).
+
+    Each gate conducts in the quarter of the period that its LO phase names, in the order of order.
+    """
     shift = shift or {}
     wave = trapezoid()
     switches, waves = {}, {}
     for quad in model.QUAD_PHASE:
-        for name in model.PATHS:
+        for name, path in model.PATHS.items():
             switches[quad, name] = {"vt": 0.78 + shift.get((quad, name), 0.0), "beta": 0.135,
                                     "ron_b": 60.0, "rm": 45.0, "cm": cm}
-            waves[quad, f"gate_a_{name}"] = wave
-            waves[quad, f"gate_b_{name}"] = wave
+            quarter = model.QUAD_PHASE[quad][path.lo]
+            waves[quad, f"gate_a_{name}"] = np.roll(wave, order * quarter * wave.size // 4)
+            waves[quad, f"gate_b_{name}"] = np.roll(wave, order * (quarter + 2) * wave.size // 4)
     frequency = np.linspace(2e6, 45e6, 44)
     tia = {"frequency": frequency}
     for quad in model.QUAD_PHASE:
@@ -41,7 +45,7 @@ def condition(shift=None, cm=84e-12, zin=0.0):
         "rf_feedback": {quad: {"p": 4000.0, "n": 4000.0} for quad in model.QUAD_PHASE},
         "tia": tia, "rf_capacitance": 0.0,
         "lna": {"frequency": lna_frequency, "current": np.full(48, 0.03 + 0j),
-                "admittance": np.full(48, 1e-3 + 0j), "port": np.full(48, 0.5 + 0j)},
+                "admittance": np.full(48, complex(output)), "port": np.full(48, 0.5 + 0j)},
         "gates": {"time": np.linspace(0, PERIOD, 1024, endpoint=False), "period": PERIOD, "waves": waves},
     }
 
@@ -98,30 +102,9 @@ def test_interpolate_takes_the_conjugate_below_the_lo():
     assert model.interpolate(frequency, values, -2e6) == pytest.approx(2 - 2j)
 
 
-def test_code_of_reads_the_ladder():
-    assert model.code_of(LADDER, CODES, 0.111e-3 * 10.5) == pytest.approx(74.5)
-    assert model.code_of(LADDER, CODES, -0.111e-3 * 10.5) == pytest.approx(53.5)
-    assert model.code_of(LADDER, CODES, 0.111e-3 * 70) == pytest.approx(134.0)
-    assert model.code_of(LADDER, CODES, -0.111e-3 * 70) == pytest.approx(-6.0)
-    with pytest.raises(model.ModelError):
-        model.code_of(LADDER[::-1], CODES, 0.0)
-
-
 def test_matched_quads_make_no_im2():
     products = model.im2(condition(), MATCHED, 958e6, -28)
     assert abs(products["i"]) < 1e-12 and abs(products["q"]) < 1e-12
-
-
-@pytest.mark.parametrize("delta", [2e-3, -3e-3])
-def test_null_trim_cancels_a_threshold_step_of_one_half(delta):
-    shifted = condition({("i", name): delta for name in HALF_P})
-    assert model.null_trim(shifted, MATCHED, "i", 958e6) == pytest.approx(delta, rel=0.03)
-    assert model.null_trim(shifted, MATCHED, "q", 958e6) == pytest.approx(0.0, abs=1e-5)
-
-
-def test_the_other_half_moves_the_null_the_other_way():
-    shifted = condition({("i", "pn"): 2e-3, ("i", "nn"): 2e-3})
-    assert model.null_trim(shifted, MATCHED, "i", 958e6) == pytest.approx(-2e-3, rel=0.03)
 
 
 def test_im2_grows_with_the_square_of_the_tones():
@@ -149,17 +132,58 @@ def test_a_larger_cm_rejects_more():
     assert large > small + 2
 
 
-def test_search_picks_the_code_at_the_null():
-    shifted = condition({("i", name): 10 * 0.111e-3 for name in HALF_P})
-    code, looked = model.search(shifted, "i", 958e6, MATCHED)
-    assert code == 74
-    assert {0, 64, 127} <= set(looked)
-    shifted = condition({("i", name): -5.4 * 0.111e-3 for name in HALF_P})
-    assert model.search(shifted, "i", 958e6, MATCHED)[0] == 59
+def test_window_phase_is_the_angle_of_its_centre():
+    wave = np.zeros(1000)
+    wave[100:300] = 1.0
+    assert model.window_phase(wave, 0.5) == pytest.approx(-math.pi * 399 / 1000)
+    assert model.window_phase(np.roll(wave, 250), 0.5) == pytest.approx(-math.pi * 399 / 1000 - math.pi / 2)
 
 
-def test_search_takes_the_nearer_end_when_the_null_lies_outside_the_span():
-    above = condition({("i", name): 0.05 for name in HALF_P})
-    assert model.search(above, "i", 958e6, MATCHED)[0] == 127
-    below = condition({("i", name): -0.05 for name in HALF_P})
-    assert model.search(below, "i", 958e6, MATCHED)[0] == 0
+def test_paths_conduct_a_quarter_apart_in_lo_order():
+    phases = {(quad, name): path["phase"] for quad in model.QUAD_PHASE
+              for name, path in model.paths(condition(), quad, 0.0).items()}
+    for quad, name in phases:
+        quarter = model.QUAD_PHASE[quad][model.PATHS[name].lo]
+        turn = np.exp(1j * (phases[quad, name] - phases["i", "pp"]))
+        assert turn == pytest.approx(np.exp(-0.5j * math.pi * quarter), abs=1e-9)
+
+
+PAIRS = ((64, 64), (127, 127), (127, 0), (0, 127))
+
+
+def levers(setting):
+    """Own and cross lever of each output, from the model at four code pairs."""
+    runs = {pair: model.im2(setting, {"i": LADDER[pair[0]], "q": LADDER[pair[1]]}, 958e6, -22) for pair in PAIRS}
+    fitted = joint.fit(runs)
+    return {"i": (fitted["i"]["b"], fitted["i"]["c"]), "q": (fitted["q"]["c"], fitted["q"]["b"])}
+
+
+def along(value, reference):
+    """Part of a lever along another, as a share of the other."""
+    return (value * np.conj(reference)).real / abs(reference) ** 2
+
+
+def test_i_follows_the_sum_and_q_the_difference_on_an_inductive_node():
+    found = levers(condition())
+    assert along(found["i"][1], found["i"][0]) > 0.2
+    assert along(found["q"][1], found["q"][0]) < -0.2
+    assert along(found["i"][1], found["i"][0]) == pytest.approx(-along(found["q"][1], found["q"][0]), rel=0.1)
+    assert along(found["q"][0], found["i"][0]) == pytest.approx(1.0, rel=0.05)
+
+
+@pytest.mark.parametrize("setting", [condition(output=1e-3 + 8e-3j), condition(order=-1)])
+def test_a_capacitive_node_or_the_reversed_lo_order_swaps_the_pattern(setting):
+    found = levers(setting)
+    assert along(found["i"][1], found["i"][0]) < -0.2
+    assert along(found["q"][1], found["q"][0]) > 0.2
+
+
+def test_a_node_held_near_the_lo_leaves_no_cross_term():
+    setting = condition()
+    lna = setting["lna"]
+    lna["admittance"] = np.where(lna["frequency"] > 950e6, 10.0, lna["admittance"])
+    found = levers(setting)
+    plain = levers(condition())
+    for quad in model.QUAD_PHASE:
+        assert abs(found[quad][1]) < 0.02 * abs(found[quad][0])
+        assert abs(found[quad][0]) > abs(plain[quad][0])

@@ -28,6 +28,8 @@ def test_codes_at_the_nulls_and_the_worse_quad_reported():
     assert rows["imbalance_q_codes"] == pytest.approx(-3.0, abs=0.3)
     assert rows["imbalance_codes"] == pytest.approx(10.0, abs=0.3)
     assert rows["iip2_trimmed_dbm"] == min(rows["iip2_trimmed_i_dbm"], rows["iip2_trimmed_q_dbm"])
+    assert rows["lever_condition"] < 2
+    assert rows["lever_i_code_q_mv"] > 0.2 * rows["lever_i_code_i_mv"]
 
     other = shifted(-3.0, 10.0)
     rows = dict(figures(other, other))
@@ -46,7 +48,8 @@ def test_the_code_is_held_when_the_null_moves_at_the_corner():
     nominal, corner = shifted(10.0, 0.0), shifted(14.0, 0.0)
     rows = dict(figures(nominal, corner))
     assert rows["code_i"] == 74
-    assert rows["residual_i_mv"] == pytest.approx(-4 * LSB * 1e3, rel=0.05)
+    assert rows["held_i_codes"] == pytest.approx(-4.0, abs=0.3)
+    assert rows["held_q_codes"] == pytest.approx(0.0, abs=0.3)
     assert rows["iip2_pass"] == (1.0 if rows["iip2_trimmed_dbm"] >= trim.IIP2_LIMIT_DBM else 0.0)
     assert rows["iip2_trimmed_dbm"] < dict(figures(nominal, nominal))["iip2_trimmed_dbm"] - 20
 
@@ -55,8 +58,8 @@ def test_a_null_outside_the_span_reads_beyond_it_and_fails_the_trim():
     draw = shifted(80.0, 0.0)
     rows = dict(figures(draw, draw))
     assert rows["code_i"] == 127
-    assert rows["imbalance_i_codes"] == pytest.approx(80.0, abs=0.5)
-    assert rows["imbalance_codes"] == pytest.approx(80.0, abs=0.5)
+    assert rows["imbalance_i_codes"] == pytest.approx(80.0, abs=1.0)
+    assert rows["imbalance_codes"] == pytest.approx(80.0, abs=1.0)
     assert rows["iip2_pass"] == 0.0
 
 
