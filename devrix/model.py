@@ -1,16 +1,20 @@
 """Model of the receive chain: gain, transmit rejection and IM2, from block figures at one corner.
 
 Each quad is taken as four paths on each RF node. A set-A switch charges its Cm through Rm in its
-own part of the LO period, and set B drains Cm into the TIA in the opposite part. Each part is
-the share of the period in which that gate is above its switch's threshold, from the gate's own
-LO waveform. The
-baseband state of a path is the voltage on its Cm, so the embedded filter, the RF input impedance
-that the LNA sees and the charge that set B shares back into the RF node all follow from one
-equation per path. IM2 comes from the conductance of each set-A switch, which the RF voltage on its
-own channel modulates: in the quarter where a switch conducts, its current carries a term in the
-square of the RF voltage, weighted by the part of the period in which the gate is above threshold.
-The two halves of a quad cancel that term when their gate levels cross their thresholds at the
-same instants, and the trim shifts one half's gate bias against the other's to make them do so.
+own part of the LO period, and set B drains Cm into the TIA in the opposite part. Each part is the
+share of the period in which that gate is above its switch's threshold, and its phase is the
+centre of that window, both from the gate's own LO waveform. The baseband state of a path is the
+voltage on its Cm, so the embedded filter, the RF input impedance that the LNA sees and the charge
+that set B shares back into the RF node all follow from one equation per path.
+
+IM2 comes from the conductance of each set-A switch, which the RF voltage on its own channel
+modulates: in the quarter where a switch conducts, its current carries a term in the square of the
+RF voltage. The two halves of a quad cancel that term when their gate levels cross their
+thresholds at the same instants, and the trim shifts one half's gate bias against the other's to
+make them do so. Both quads draw that current from the same RF nodes in turn (on rfp the I bbp
+half, the Q bbn half, the I bbn half, the Q bbp half), and the node turns each window's current
+into an RF voltage that every path on it takes back to baseband. Each output then also follows the
+other quad's trim, I with the sign of its own and Q with the opposite sign.
 """
 
 import math

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from devrix import joint, model
+from devrix import joint, model, model_bench
 
 PERIOD = 1 / 958e6
 CODES = np.arange(128)
@@ -187,3 +187,38 @@ def test_a_node_held_near_the_lo_leaves_no_cross_term():
     for quad in model.QUAD_PHASE:
         assert abs(found[quad][1]) < 0.02 * abs(found[quad][0])
         assert abs(found[quad][0]) > abs(plain[quad][0])
+
+
+def bench_runs(setting, scale=None):
+    """Transistor runs that the model itself would give, each output scaled as asked."""
+    scale = scale or {}
+    blockers = {"far": {"dbm": -22.0}, "near": {"dbm": -22.0}}
+    runs = {}
+    for pair in model_bench.PAIRS:
+        products = model.im2(setting, {"i": LADDER[pair[0]], "q": LADDER[pair[1]]}, 958e6, -22)
+        runs[pair] = ({quad: value * scale.get(quad, 1.0) for quad, value in products.items()}, blockers)
+    return runs
+
+
+def rows_named(rows, name):
+    return [value for key, value in rows if key == name]
+
+
+def test_the_model_bench_judges_each_channel_at_the_pair_that_drives_it():
+    setting = condition({("i", name): 5 * 0.111e-3 for name in HALF_P})
+    rows = model_bench.im2_rows(setting, 958e6, bench_runs(setting, {"q": 2.0}))
+    assert rows_named(rows, "im2_error_db") == pytest.approx([0.0, 20 * math.log10(2)], abs=1e-9)
+    assert rows_named(rows, "null_code_error") == pytest.approx([0.0, 0.0], abs=0.01)
+    assert dict(rows)["transistor_null_i_code"] == pytest.approx(69.0, abs=0.5)
+    floors = rows_named(rows, "im2_above_floor_db")
+    assert len(floors) == 2 and floors[0] > 20
+
+
+def test_the_model_bench_gives_no_null_for_an_ill_posed_transistor_pair():
+    setting = condition({("i", name): 5 * 0.111e-3 for name in HALF_P})
+    runs = bench_runs(setting)
+    for pair, (products, blockers) in runs.items():
+        products["q"] = products["i"]
+    rows = model_bench.im2_rows(setting, 958e6, runs)
+    assert rows_named(rows, "null_code_error") == []
+    assert len(rows_named(rows, "im2_error_db")) == 2
