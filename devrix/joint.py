@@ -26,14 +26,17 @@ def checked(runs):
         raise JointError("the runs must map code pairs to the IM2 of both outputs")
     result = []
     for pair, products in runs.items():
-        if len(pair) != 2 or any(code != int(code) for code in pair):
-            raise JointError(f"{pair} is not a pair of codes")
-        if not all(channel in products for channel in CHANNELS):
-            raise JointError(f"the run at {pair} lacks an output")
-        values = {channel: complex(products[channel]) for channel in CHANNELS}
+        try:
+            codes = tuple(int(code) for code in pair)
+            whole = len(codes) == 2 and all(code == float(value) for code, value in zip(codes, pair))
+            values = {channel: complex(products[channel]) for channel in CHANNELS}
+        except (TypeError, ValueError, KeyError) as error:
+            raise JointError(f"the run at {pair!r} cannot be read: {error!r}") from error
+        if not whole:
+            raise JointError(f"{pair!r} is not a pair of codes")
         if not all(math.isfinite(value.real) and math.isfinite(value.imag) for value in values.values()):
             raise JointError(f"the run at {pair} holds a value that is not finite")
-        result.append((tuple(int(code) for code in pair), values))
+        result.append((codes, values))
     if len(result) < 3:
         raise JointError(f"{len(result)} runs cannot fix an offset and two levers")
     return result

@@ -99,6 +99,9 @@ def test_a_null_outside_the_span_keeps_the_pick_inside():
     {(64, 64): linear(64, 64), (127, 127): linear(127, 127), (127, 0): {"i": math.nan, "q": 0j}},
     {(64, 64): linear(64, 64), (127, 127): linear(127, 127), (127.5, 0): linear(127, 0)},
     [((64, 64), linear(64, 64))],
+    {"64, 64": linear(64, 64), (127, 127): linear(127, 127), (127, 0): linear(127, 0)},
+    {(64, 64): None, (127, 127): linear(127, 127), (127, 0): linear(127, 0)},
+    {(64, 64, 0): linear(64, 64), (127, 127): linear(127, 127), (127, 0): linear(127, 0)},
 ])
 def test_runs_that_cannot_be_fitted_fail(broken):
     with pytest.raises(joint.JointError):
