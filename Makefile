@@ -7,6 +7,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS := lna efp_quad trim_dac lo_buffer opamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+BLOCK_TOP := build/top/devrix_blocks.spice
 KIT := build/kit/tt.spice build/kit/ss.spice build/kit/ff.spice
 CROSSED_KIT := build/kit/ss_rclow.spice build/kit/ff_rchigh.spice build/kit/sf.spice build/kit/fs.spice
 MERGED_CELLS := efp_quad trim_dac
@@ -36,7 +37,7 @@ fail = { echo "$(1) failed, last lines of $(2):"; tail -n 30 $(2); exit 1; }
 
 all: netlist kit
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(BLOCK_TOP)
 
 kit: $(KIT)
 
@@ -49,6 +50,12 @@ build/xschem/%.spice: xschem/%.sch
 	  || $(call fail,netlist $*,$(@D)/$*.log)
 	@grep -q '^\.subckt $* ' $(STAGING)/xschem/$*/$*.spice || { echo "no subcircuit $* in the netlist"; $(call fail,netlist $*,$(@D)/$*.log); }
 	@mv $(STAGING)/xschem/$*/$*.spice $@ && rm -rf $(STAGING)/xschem/$*
+
+# the chain's top level with its blocks apart, for the plain match deck; the model's block decks
+# derive it again at run time, and the match bench fails when this copy is stale
+$(BLOCK_TOP): spice/devrix.spice devrix/match.py devrix/blocks.py
+	@mkdir -p $(@D)
+	@$(PYTHON) -m devrix.blocks $@
 
 # kit corners for the block decks in benches/blocks, in the order signoff loads them
 build/kit/tt.spice: PROCESS = tt

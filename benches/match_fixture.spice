@@ -1,4 +1,4 @@
-* devrix match bench: both quads, both trim ladders and both tias, with their sources
+* devrix match bench: the whole chain with its blocks apart, and their sources
 
 * about 50 uA a path through the 2 kohm feeds
 .param inject=0.1
@@ -9,6 +9,9 @@
 
 * with set b off, cm only adds reactance, so the real part of the a-node impedance is rm
 .param f_rm=100meg
+
+* lna load of the match runs, the lower of the model's two
+.param rf_load=50
 .csparam supply={vdd}
 .csparam common={common}
 .csparam inject={inject}
@@ -16,6 +19,7 @@
 .csparam gate_high={gate_high}
 .csparam gate_b={gate_b}
 .csparam f_rm={f_rm}
+.csparam rf_load={rf_load}
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -24,6 +28,7 @@ rcm vcm_src vcm 10
 vg vg_src 0 {bias_a}
 rg vg_src vg 10
 ib vdd ib 40u
+ilna vdd ib_lna 100u
 
 * lo phases through 50 ohm and the lo buffers; every analysis here is at dc, where
 * the buffers sit still and each gate rests at its own bias return
@@ -37,10 +42,15 @@ rlo0 lo0_src lo0 50
 rlo90 lo90_src lo90 50
 rlo180 lo180_src lo180 50
 rlo270 lo270_src lo270 50
-xbuf0 lo0 lop_i vdd 0 lo_buffer
-xbuf180 lo180 lon_i vdd 0 lo_buffer
-xbuf270 lo270 lop_q vdd 0 lo_buffer
-xbuf90 lo90 lon_q vdd 0 lo_buffer
+
+* antenna port and the lna's own load at its rf nodes; the lna shares no node with the quads
+vsrc_p src_p 0 dc 0 ac 0.5
+vsrc_n src_n 0 dc 0 ac -0.5
+rsrc_p src_p rf_p {source_resistance}
+rsrc_n src_n rf_n {source_resistance}
+vlna_cm lna_cm 0 {common}
+rload_p rfp lna_cm {rf_load}
+rload_n rfn lna_cm {rf_load}
 
 * gate bias returns, set a per switch and phase, set b per phase
 va_p_lop a_p_lop_src 0 0
@@ -89,15 +99,13 @@ rbq4 bit4 tq4 1k
 rbq5 bit5 tq5 1k
 rbq6 bit6 tq6 1k
 
-* trim dacs; out and mid see only gate bias resistors in the chain, which draw no dc current
-xdac_i ti0 ti1 ti2 ti3 ti4 ti5 ti6 vg trim_out_i trim_mid_i vdd 0 trim_dac
-xdac_q tq0 tq1 tq2 tq3 tq4 tq5 tq6 vg trim_out_q trim_mid_q vdd 0 trim_dac
-
-* quads and tias as in the chain
-xquad_i rf_ip rf_in lop_i lon_i a_p_lop a_p_lon a_n_lop a_n_lon b_lop b_lon bb_ip bb_in 0 efp_quad
-xquad_q rf_qp rf_qn lop_q lon_q a_p_lop a_p_lon a_n_lop a_n_lon b_lop b_lon bb_qp bb_qn 0 efp_quad
-xtia_i bb_ip bb_in out_ip out_in vcm ib vdd 0 tia
-xtia_q bb_qp bb_qn out_qp out_qn vcm ib vdd 0 tia
+* the chain's top level with its blocks apart, so that a seed draws the chain's mismatch; the
+* ladder outputs see only gate bias resistors in the chain, which draw no dc current
+xdut rf_p rf_n lo0 lo90 lo180 lo270
++ ti6 ti5 ti4 ti3 ti2 ti1 ti0 tq6 tq5 tq4 tq3 tq2 tq1 tq0
++ out_ip out_in out_qp out_qn ib_lna ib vcm vg 0 vdd 0
++ rfp rfn rf_ip rf_in rf_qp rf_qn a_p_lop a_p_lon a_n_lop a_n_lon b_lop b_lon
++ bb_ip bb_in bb_qp bb_qn trim_out_i trim_mid_i trim_out_q trim_mid_q devrix_blocks
 
 * next stage
 cl_ip out_ip 0 2p
@@ -110,14 +118,14 @@ rl_q out_qp out_qn 20k
 * tia nodes start near their levels: without these, every operating point of a mismatch draw
 * falls back on gmin stepping, which makes the run ten times longer
 .nodeset v(bb_ip)=0.5 v(bb_in)=0.5 v(bb_qp)=0.5 v(bb_qn)=0.5 v(out_ip)=0.5 v(out_in)=0.5 v(out_qp)=0.5 v(out_qn)=0.5
-.nodeset v(xtia_i.xamp.first_p)=0.72 v(xtia_i.xamp.first_n)=0.72 v(xtia_i.xamp.cmfb)=0.79 v(xtia_i.xamp.cmref)=0.79
-+ v(xtia_i.xamp.cs)=1.2 v(xtia_i.xamp.cs_cm)=1.49 v(xtia_i.xamp.pbias)=0.59
-.nodeset v(xtia_q.xamp.first_p)=0.72 v(xtia_q.xamp.first_n)=0.72 v(xtia_q.xamp.cmfb)=0.79 v(xtia_q.xamp.cmref)=0.79
-+ v(xtia_q.xamp.cs)=1.2 v(xtia_q.xamp.cs_cm)=1.49 v(xtia_q.xamp.pbias)=0.59
+.nodeset v(xdut.xtia_i.xamp.first_p)=0.72 v(xdut.xtia_i.xamp.first_n)=0.72 v(xdut.xtia_i.xamp.cmfb)=0.79 v(xdut.xtia_i.xamp.cmref)=0.79
++ v(xdut.xtia_i.xamp.cs)=1.2 v(xdut.xtia_i.xamp.cs_cm)=1.49 v(xdut.xtia_i.xamp.pbias)=0.59
+.nodeset v(xdut.xtia_q.xamp.first_p)=0.72 v(xdut.xtia_q.xamp.first_n)=0.72 v(xdut.xtia_q.xamp.cmfb)=0.79 v(xdut.xtia_q.xamp.cmref)=0.79
++ v(xdut.xtia_q.xamp.cs)=1.2 v(xdut.xtia_q.xamp.cs_cm)=1.49 v(xdut.xtia_q.xamp.pbias)=0.59
 
 .save v(src_ip) v(src_in) v(src_qp) v(src_qn) v(rf_ip) v(rf_in) v(rf_qp) v(rf_qn)
 + i(vf_ip) i(vf_in) i(vf_qp) i(vf_qn) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 + v(a_p_lop) v(a_p_lon) v(a_n_lop) v(a_n_lon) v(b_lop) v(b_lon)
-+ v(xquad_i.anode_pp) v(xquad_i.anode_np) v(xquad_i.anode_pn) v(xquad_i.anode_nn)
-+ v(xquad_q.anode_pp) v(xquad_q.anode_np) v(xquad_q.anode_pn) v(xquad_q.anode_nn)
++ v(xdut.xquad_i.anode_pp) v(xdut.xquad_i.anode_np) v(xdut.xquad_i.anode_pn) v(xdut.xquad_i.anode_nn)
++ v(xdut.xquad_q.anode_pp) v(xdut.xquad_q.anode_np) v(xdut.xquad_q.anode_pn) v(xdut.xquad_q.anode_nn)
 + v(out_ip) v(out_in) v(out_qp) v(out_qn) v(trim_out_i) v(trim_mid_i) v(trim_out_q) v(trim_mid_q)

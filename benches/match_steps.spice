@@ -38,8 +38,8 @@ while index < 9
   wrdata switches.dat phase gate sign v(src_ip) v(src_in) v(src_qp) v(src_qn) i(vf_ip) i(vf_in) i(vf_qp) i(vf_qn)
   + v(rf_ip) v(rf_in) v(rf_qp) v(rf_qn) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
   + v(a_p_lop) v(a_p_lon) v(a_n_lop) v(a_n_lon) v(b_lop) v(b_lon)
-  + v(xquad_i.anode_pp) v(xquad_i.anode_np) v(xquad_i.anode_pn) v(xquad_i.anode_nn)
-  + v(xquad_q.anode_pp) v(xquad_q.anode_np) v(xquad_q.anode_pn) v(xquad_q.anode_nn)
+  + v(xdut.xquad_i.anode_pp) v(xdut.xquad_i.anode_np) v(xdut.xquad_i.anode_pn) v(xdut.xquad_i.anode_nn)
+  + v(xdut.xquad_q.anode_pp) v(xdut.xquad_q.anode_np) v(xdut.xquad_q.anode_pn) v(xdut.xquad_q.anode_nn)
   + v(out_ip) v(out_in) v(out_qp) v(out_qn)
   set appendwrite
   unset wr_vecnames
@@ -67,22 +67,22 @@ while index < 2
   alter vf_qn dc = $&common
   ac lin 1 $&f_rm $&f_rm
   let phase = now_phase
-  let anode_i_pp_re = real(v(xquad_i.anode_pp))
-  let anode_i_pp_im = imag(v(xquad_i.anode_pp))
-  let anode_i_np_re = real(v(xquad_i.anode_np))
-  let anode_i_np_im = imag(v(xquad_i.anode_np))
-  let anode_i_pn_re = real(v(xquad_i.anode_pn))
-  let anode_i_pn_im = imag(v(xquad_i.anode_pn))
-  let anode_i_nn_re = real(v(xquad_i.anode_nn))
-  let anode_i_nn_im = imag(v(xquad_i.anode_nn))
-  let anode_q_pp_re = real(v(xquad_q.anode_pp))
-  let anode_q_pp_im = imag(v(xquad_q.anode_pp))
-  let anode_q_np_re = real(v(xquad_q.anode_np))
-  let anode_q_np_im = imag(v(xquad_q.anode_np))
-  let anode_q_pn_re = real(v(xquad_q.anode_pn))
-  let anode_q_pn_im = imag(v(xquad_q.anode_pn))
-  let anode_q_nn_re = real(v(xquad_q.anode_nn))
-  let anode_q_nn_im = imag(v(xquad_q.anode_nn))
+  let anode_i_pp_re = real(v(xdut.xquad_i.anode_pp))
+  let anode_i_pp_im = imag(v(xdut.xquad_i.anode_pp))
+  let anode_i_np_re = real(v(xdut.xquad_i.anode_np))
+  let anode_i_np_im = imag(v(xdut.xquad_i.anode_np))
+  let anode_i_pn_re = real(v(xdut.xquad_i.anode_pn))
+  let anode_i_pn_im = imag(v(xdut.xquad_i.anode_pn))
+  let anode_i_nn_re = real(v(xdut.xquad_i.anode_nn))
+  let anode_i_nn_im = imag(v(xdut.xquad_i.anode_nn))
+  let anode_q_pp_re = real(v(xdut.xquad_q.anode_pp))
+  let anode_q_pp_im = imag(v(xdut.xquad_q.anode_pp))
+  let anode_q_np_re = real(v(xdut.xquad_q.anode_np))
+  let anode_q_np_im = imag(v(xdut.xquad_q.anode_np))
+  let anode_q_pn_re = real(v(xdut.xquad_q.anode_pn))
+  let anode_q_pn_im = imag(v(xdut.xquad_q.anode_pn))
+  let anode_q_nn_re = real(v(xdut.xquad_q.anode_nn))
+  let anode_q_nn_im = imag(v(xdut.xquad_q.anode_nn))
   let feed_ip_re = real(i(vf_ip))
   let feed_ip_im = imag(i(vf_ip))
   let feed_in_re = real(i(vf_in))

@@ -1,12 +1,15 @@
 """Block simulations that the model takes its parameters from, one ngspice process a condition.
 
 The match bench is run with the model's probes (each switch gate's LO waveform, the TIA
-transimpedance and input impedance, the RF node capacitance of a quad), and the LNA with its coils
-and tank as a Norton source. Every condition of a draw runs on the same seed, so on the same draw.
+transimpedance and input impedance, the RF node capacitance of a quad, and the LNA with its coils
+and tank as a Norton source). Its netlist is the chain's own top level with the blocks apart, so a
+seed draws the same mismatch as in a chain transient. Every condition of a draw runs on the same
+seed, so on the same draw.
 """
 
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -14,8 +17,18 @@ from devrix import chain, levels, match, spectrum
 from devrix.quad import GATES, PATHS, QUADS
 
 ROOT = chain.ROOT
-DECKS = {name: os.path.join(ROOT, "benches", f"{name}.sp") for name in ("model_blocks", "model_lna")}
+DECKS = {"model_blocks": os.path.join(ROOT, "benches", "model_blocks.sp")}
 NOMINAL = {"temp": 27.0, "vdd": 1.8}
+
+
+def block_netlist(folder, netlist):
+    """A netlist for the block decks: the cells, then the chain's top level with its blocks apart."""
+    top = match.block_top()
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "blocks_netlist.spice")
+    with open(path, "w") as handle:
+        handle.write(f"* cells and the chain's top level with its blocks apart\n.include {os.path.abspath(netlist)}\n{top}")
+    return path
 
 
 def simulate(folder, header, netlist, conditions):
@@ -32,8 +45,8 @@ def simulate(folder, header, netlist, conditions):
         labels[(temp, vdd)] = label
         run = os.path.join(folder, label)
         settings = {"run_temp": temp, "run_supply": vdd}
-        chain.run_bench(DECKS["model_blocks"], header, netlist, run, settings, minutes=20)
-        chain.run_bench(DECKS["model_lna"], header, netlist, run, settings, minutes=5)
+        chain.run_bench(DECKS["model_blocks"], header, block_netlist(run, netlist), run, settings, minutes=20)
+        match.check_presets(os.path.join(run, "model_blocks.log"))
         result[label] = read_condition(run)
     return result
 
@@ -51,7 +64,7 @@ def read_condition(folder):
     lna = spectrum.read_columns(os.path.join(folder, "lna.dat"), ("frequency", "load", "out_re", "out_im",
                                                                    "port_re", "port_im"))
     gates = spectrum.read_columns(os.path.join(folder, "gates.dat"), ("time",) + tuple(
-        f"xquad_{quad}.{gate}" for quad in QUADS for gate in GATES))
+        f"xdut.xquad_{quad}.{gate}" for quad in QUADS for gate in GATES))
     return {
         "switches": switch_figures(switches, paths),
         "ladders": {quad: np.asarray(ladders[f"diff_{quad}"]) for quad in QUADS},
@@ -81,7 +94,7 @@ def switch_figures(switches, paths):
 def threshold_line(data, quad, name):
     """Effective threshold and conductance slope (A/V^2) of a set-A switch, means over both signs."""
     path = PATHS[name]
-    rf_node, anode = data[f"rf_{quad}{path.rf}"], data[f"xquad_{quad}.anode_{name}"]
+    rf_node, anode = data[f"rf_{quad}{path.rf}"], data[f"xdut.xquad_{quad}.anode_{name}"]
     current = -data[f"i_vf_{quad}{path.rf}"]
     thresholds, slopes = [], []
     for sign in (1, -1):
@@ -177,6 +190,25 @@ def gate_waveforms(gates):
     waves = {}
     for quad in QUADS:
         for gate in GATES:
-            wave = np.interp(start + base, time, gates[f"xquad_{quad}.{gate}"])
+            wave = np.interp(start + base, time, gates[f"xdut.xquad_{quad}.{gate}"])
             waves[quad, gate] = wave - wave.mean()
     return {"time": base, "period": period, "waves": waves}
+
+
+def main(argv):
+    """Writes the block decks' top level for the plain match deck, which cannot run a program."""
+    if len(argv) != 2:
+        print("usage: python3 -m devrix.blocks OUTPUT", file=sys.stderr)
+        return 2
+    try:
+        text = match.block_top()
+    except spectrum.MeasurementError as error:
+        print(f"blocks: {error}", file=sys.stderr)
+        return 1
+    with open(argv[1], "w") as handle:
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from devrix import blocks, chain, levels, spectrum
+from devrix import blocks, chain, levels, match, spectrum
 from devrix.quad import GATES
 
 LOADS = (50.0, 200.0)
@@ -49,7 +49,7 @@ def test_gate_waveforms_take_the_last_period_less_its_mean():
     period = 1 / levels.LO_FREQUENCY
     time = np.linspace(0, 3 * period, 3001)
     wave = 0.7 + np.where(time < 2 * period, 0.2, 0.5) * np.sin(2 * math.pi * time / period)
-    names = [f"xquad_{quad}.{gate}" for quad in "iq" for gate in GATES]
+    names = [f"xdut.xquad_{quad}.{gate}" for quad in "iq" for gate in GATES]
     found = blocks.gate_waveforms({"time": time, **{name: wave for name in names}})
     sample = found["waves"]["i", "gate_a_pp"]
     assert abs(sample.mean()) < 1e-9
@@ -97,32 +97,46 @@ def test_rm_cm_needs_a_test_frequency_and_a_capacitive_node():
         blocks.rm_cm(inductive, "i", "pp")
 
 
+def quiet_runs(monkeypatch, runs):
+    monkeypatch.setattr(chain, "run_bench", lambda deck, header, netlist, folder, settings, minutes: runs.append(
+        (os.path.basename(deck), folder, settings, netlist)))
+    monkeypatch.setattr(match, "check_presets", lambda log: None)
+    monkeypatch.setattr(blocks, "read_condition", lambda folder: folder)
+
+
 def test_each_condition_runs_in_its_own_folder(monkeypatch, tmp_path):
     runs = []
-    monkeypatch.setattr(chain, "run_bench", lambda deck, header, netlist, folder, settings, minutes: runs.append(
-        (os.path.basename(deck), folder, settings)))
-    monkeypatch.setattr(blocks, "read_condition", lambda folder: folder)
+    quiet_runs(monkeypatch, runs)
     found = blocks.simulate(str(tmp_path), "/kit/header.spice", "/cells/netlist.spice",
                             [("nominal", 27.0, 1.8), ("corner", -30.0, 1.7)])
     assert found == {"nominal": str(tmp_path / "nominal"), "corner": str(tmp_path / "corner")}
-    assert [run[0] for run in runs] == ["model_blocks.sp", "model_lna.sp"] * 2
-    assert runs[2][1] == str(tmp_path / "corner")
-    assert runs[2][2] == {"run_temp": -30.0, "run_supply": 1.7}
+    assert [run[0] for run in runs] == ["model_blocks.sp"] * 2
+    assert runs[1][1] == str(tmp_path / "corner")
+    assert runs[1][2] == {"run_temp": -30.0, "run_supply": 1.7}
+
+
+def test_block_decks_take_the_cells_and_the_chain_top_level(monkeypatch, tmp_path):
+    runs = []
+    quiet_runs(monkeypatch, runs)
+    blocks.simulate(str(tmp_path), "/kit/header.spice", "/cells/netlist.spice", [("nominal", 27.0, 1.8)])
+    with open(runs[0][3]) as handle:
+        text = handle.read()
+    assert os.path.dirname(runs[0][3]) == str(tmp_path / "nominal")
+    assert ".include /cells/netlist.spice" in text
+    assert match.subcircuit(text, match.BLOCK_TOP) == match.subcircuit(match.block_top(), match.BLOCK_TOP)
 
 
 def test_a_repeated_condition_is_run_once(monkeypatch, tmp_path):
     runs = []
-    monkeypatch.setattr(chain, "run_bench", lambda deck, header, netlist, folder, settings, minutes: runs.append(
-        folder))
-    monkeypatch.setattr(blocks, "read_condition", lambda folder: folder)
+    quiet_runs(monkeypatch, runs)
     found = blocks.simulate(str(tmp_path), "/kit/header.spice", "/cells/netlist.spice",
                             [("nominal", 27.0, 1.8), ("corner", 27.0, 1.8), ("hot", 85.0, 1.8)])
     assert found["corner"] == found["nominal"] == str(tmp_path / "nominal")
     assert found["hot"] == str(tmp_path / "hot")
-    assert runs == [str(tmp_path / "nominal")] * 2 + [str(tmp_path / "hot")] * 2
+    assert [run[1] for run in runs] == [str(tmp_path / "nominal"), str(tmp_path / "hot")]
 
 
-@pytest.mark.parametrize("name", ["model_blocks", "model_lna"])
+@pytest.mark.parametrize("name", ["model_blocks"])
 def test_decks_take_the_condition_and_leave_vdd_to_the_header(name):
     header = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "chain_header.spice")
     text = chain.compose(blocks.DECKS[name], header, header, {"run_temp": -30.0, "run_supply": 1.7})

@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 import pytest
 
@@ -39,7 +41,7 @@ def switch_data(thresholds, set_b=None, offsets=(0.0, 0.0), shuffle=False):
                 resistance_b = set_b.get((quad, name), 25.0)
                 anode = row[f"bb_{quad}{path.side}"] + current * resistance_b
                 resistance_a = on_resistance(gate, anode, current, thresholds[(quad, name)])
-                row[f"xquad_{quad}.anode_{name}"] = anode
+                row[f"xdut.xquad_{quad}.anode_{name}"] = anode
                 row[f"rf_{quad}{path.rf}"] = anode + current * resistance_a
                 row[f"i_vf_{quad}{path.rf}"] = -current
         for name in columns:
@@ -142,3 +144,77 @@ def test_missing_file_fails(tmp_path, capsys):
     (tmp_path / "switches.dat").write_text("phase gate\n0 1.4\n")
     assert match.main(["match", str(tmp_path)]) == 1
     assert "no column" in capsys.readouterr().err
+
+
+CHAIN = """* chain
+.subckt devrix rf_p rf_n lo0 lo90 lo180 lo270 vg vgb vdd vss
+xfront rf_p rf_n dp dn vdd vss lna_input
+xload dp dn rfp rfn vdd lna_load
+cw_rfp rfp vss 60f
+cw_rfn rfn vss 60f
+xquad_i rfp rfn lo0_gate lo180_gate trim_out_i trim_out_i trim_mid_i trim_mid_i vgb vgb
++ vgi_p vgi_n vss efp_quad
+xquad_q rfp rfn lo270_gate lo90_gate trim_out_q trim_out_q trim_mid_q trim_mid_q vgb vgb
++ vgq_p vgq_n vss efp_quad
+xdac_i b0 vg trim_out_i trim_mid_i vdd vss trim_dac w=2
+xdac_q b0 vg trim_out_q trim_mid_q vdd vss trim_dac
+.ends devrix
+"""
+
+
+def test_blocks_keep_every_element_in_the_chain_order():
+    ports, body = match.subcircuit(match.apart(CHAIN), match.BLOCK_TOP)
+    assert [words[0] for words in body] == ["xfront", "xload", "cw_rfp", "cw_rfn", "xquad_i", "xquad_q", "xdac_i",
+                                          "xdac_q"]
+    assert ports == "rf_p rf_n lo0 lo90 lo180 lo270 vg vgb vdd vss".split() + list(match.EXPOSED)
+    quads = {words[0]: words[1:-1] for words in body if words[0].startswith("xquad")}
+    assert quads["xquad_i"][:10] == "rf_ip rf_in lo0_gate lo180_gate a_p_lop a_p_lon a_n_lop a_n_lon b_lop b_lon".split()
+    assert quads["xquad_q"][:2] == ["rf_qp", "rf_qn"]
+    assert body[2] == ["cw_rfp", "vss", "vss", "60f"]
+    assert body[6] == "xdac_i b0 vg trim_out_i trim_mid_i vdd vss trim_dac w=2".split()
+
+
+@pytest.mark.parametrize("change", [("trim_out_i trim_out_i trim_mid_i", "trim_out_i trim_mid_i trim_out_i"),
+                                    ("cw_rfn rfn vss", "cw_rfn vss rfn"),
+                                    ("xquad_q rfp", "xquad_x rfp"),
+                                    (".ends devrix\n", ""),
+                                    (".subckt devrix ", ".subckt chain ")])
+def test_a_changed_chain_stops_the_derivation(change):
+    with pytest.raises(spectrum.MeasurementError):
+        match.apart(CHAIN.replace(*change))
+
+
+def test_fixture_drives_every_port_of_the_derived_top_level():
+    ports, body = match.subcircuit(match.block_top(), match.BLOCK_TOP)
+    _, chain = match.subcircuit(open(match.TOP).read(), match.CHAIN_TOP)
+    assert [words[0] for words in body] == [words[0] for words in chain]
+    assert [words[-1] for words in body] == [words[-1] for words in chain]
+    fixture = os.path.join(os.path.dirname(match.TOP), "..", "benches", "match_fixture.spice")
+    instance = [words for words in match.statements(open(fixture).read()) if words[0] == "xdut"]
+    assert len(instance) == 1 and instance[0][-1] == match.BLOCK_TOP
+    assert len(instance[0]) - 2 == len(ports)
+
+
+def test_run_deck_must_hold_the_current_top_level(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("title\n" + match.block_top().upper() + ".end\n")
+    match.check_top(str(deck))
+    deck.write_text("title\n" + match.block_top().replace("xquad_i rf_ip", "xquad_i rfp") + ".end\n")
+    with pytest.raises(spectrum.MeasurementError, match="make netlist"):
+        match.check_top(str(deck))
+    deck.write_text("title\n.end\n")
+    with pytest.raises(spectrum.MeasurementError):
+        match.check_top(str(deck))
+    with pytest.raises(spectrum.MeasurementError):
+        match.check_top(str(tmp_path / "missing.sp"))
+
+
+def test_a_preset_on_a_missing_node_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: devrix\nDoing analysis at TEMP = 27.000000\n")
+    match.check_presets(str(log))
+    log.write_text("Warning : IC on non-existent node xquad_i.gate_a_pp, ignored\n")
+    with pytest.raises(spectrum.MeasurementError, match="xquad_i.gate_a_pp"):
+        match.check_presets(str(log))
+    with pytest.raises(spectrum.MeasurementError):
+        match.check_presets(str(tmp_path / "missing.log"))
