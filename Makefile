@@ -33,7 +33,7 @@ endif
 STAGING := build/staging
 fail = { echo "$(1) failed, last lines of $(2):"; tail -n 30 $(2); exit 1; }
 
-.PHONY: all setup netlist kit layout merged blocks crossed whole whole_mismatch logic model_rc_low rejection_offsets test plots layout_plot clean datasheet_runs
+.PHONY: all setup netlist kit layout merged blocks crossed whole whole_mismatch logic model_rc_low rejection_offsets trim_draws test plots layout_plot clean datasheet_runs
 
 all: netlist kit
 
@@ -183,6 +183,11 @@ model_rc_low:
 # on the header and netlist of the model bench's tt run
 rejection_offsets:
 	$(PYTHON) scripts/rejection_offsets.py
+
+# recorded run, not in CI: three seeded draws at tt, each trimmed by the model and run as a two-tone
+# transient on the transistors at the model's code pair, two at a time
+trim_draws: netlist layout merged
+	$(PYTHON) scripts/trim_draws.py
 
 # unit tests, then every sign-off configuration; SIGNOFF FAIL fails the target
 test: setup netlist layout merged

@@ -12,14 +12,12 @@
 
 * lna load of the match runs, the lower of the model's two
 .param rf_load=50
-.csparam supply={vdd}
 .csparam common={common}
 .csparam inject={inject}
 .csparam gate_low={gate_low}
 .csparam gate_high={gate_high}
 .csparam gate_b={gate_b}
 .csparam f_rm={f_rm}
-.csparam rf_load={rf_load}
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -76,14 +74,15 @@ rf_in src_in rf_in 2k
 rf_qp src_qp rf_qp 2k
 rf_qn src_qn rf_qn 2k
 
-* trim codes through 1 kohm, the same code on both ladders
-vb0 bit0 0 0
-vb1 bit1 0 0
-vb2 bit2 0 0
-vb3 bit3 0 0
-vb4 bit4 0 0
-vb5 bit5 0 0
-vb6 bit6 0 0
+* trim codes through 1 kohm, the same code on both ladders, each bit from one swept code level
+vcode code_level 0 0
+bbit0 bit0 0 v={vdd}*(floor(v(code_level)+0.5)-2*floor((v(code_level)+0.5)/2))
+bbit1 bit1 0 v={vdd}*(floor((v(code_level)+0.5)/2)-2*floor((v(code_level)+0.5)/4))
+bbit2 bit2 0 v={vdd}*(floor((v(code_level)+0.5)/4)-2*floor((v(code_level)+0.5)/8))
+bbit3 bit3 0 v={vdd}*(floor((v(code_level)+0.5)/8)-2*floor((v(code_level)+0.5)/16))
+bbit4 bit4 0 v={vdd}*(floor((v(code_level)+0.5)/16)-2*floor((v(code_level)+0.5)/32))
+bbit5 bit5 0 v={vdd}*(floor((v(code_level)+0.5)/32)-2*floor((v(code_level)+0.5)/64))
+bbit6 bit6 0 v={vdd}*(floor((v(code_level)+0.5)/64)-2*floor((v(code_level)+0.5)/128))
 rbi0 bit0 ti0 1k
 rbi1 bit1 ti1 1k
 rbi2 bit2 ti2 1k
@@ -128,4 +127,4 @@ rl_q out_qp out_qn 20k
 + v(a_p_lop) v(a_p_lon) v(a_n_lop) v(a_n_lon) v(b_lop) v(b_lon)
 + v(xdut.xquad_i.anode_pp) v(xdut.xquad_i.anode_np) v(xdut.xquad_i.anode_pn) v(xdut.xquad_i.anode_nn)
 + v(xdut.xquad_q.anode_pp) v(xdut.xquad_q.anode_np) v(xdut.xquad_q.anode_pn) v(xdut.xquad_q.anode_nn)
-+ v(out_ip) v(out_in) v(out_qp) v(out_qn) v(trim_out_i) v(trim_mid_i) v(trim_out_q) v(trim_mid_q)
++ v(out_ip) v(out_in) v(out_qp) v(out_qn) v(trim_out_i) v(trim_mid_i) v(trim_out_q) v(trim_mid_q) v(code_level)

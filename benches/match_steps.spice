@@ -105,38 +105,13 @@ alter va_n_lop dc = 0
 alter va_p_lon dc = 0
 alter va_n_lon dc = 0
 
-* out minus mid of both ladders at every code
-let code = vector(128)
-let diff_i = vector(128)
-let diff_q = vector(128)
-let mid_i = vector(128)
-let mid_q = vector(128)
-let index = 0
-while index < 128
-  let level = supply * (index - 2 * floor(index / 2))
-  alter vb0 dc = $&level
-  let level = supply * (floor(index / 2) - 2 * floor(index / 4))
-  alter vb1 dc = $&level
-  let level = supply * (floor(index / 4) - 2 * floor(index / 8))
-  alter vb2 dc = $&level
-  let level = supply * (floor(index / 8) - 2 * floor(index / 16))
-  alter vb3 dc = $&level
-  let level = supply * (floor(index / 16) - 2 * floor(index / 32))
-  alter vb4 dc = $&level
-  let level = supply * (floor(index / 32) - 2 * floor(index / 64))
-  alter vb5 dc = $&level
-  let level = supply * floor(index / 64)
-  alter vb6 dc = $&level
-  op
-  let diff_i[index] = v(trim_out_i) - v(trim_mid_i)
-  let diff_q[index] = v(trim_out_q) - v(trim_mid_q)
-  let mid_i[index] = v(trim_mid_i)
-  let mid_q[index] = v(trim_mid_q)
-  destroy all
-  let index = index + 1
-end
-
-setplot const
+* out minus mid of both ladders at every code, in one sweep that starts each code from the last
+dc vcode 0 127 1
+let code = v(code_level)
+let diff_i = v(trim_out_i) - v(trim_mid_i)
+let diff_q = v(trim_out_q) - v(trim_mid_q)
+let mid_i = v(trim_mid_i)
+let mid_q = v(trim_mid_q)
 setscale code
 set wr_vecnames
 unset appendwrite

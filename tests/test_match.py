@@ -218,3 +218,15 @@ def test_a_preset_on_a_missing_node_fails(tmp_path):
         match.check_presets(str(log))
     with pytest.raises(spectrum.MeasurementError):
         match.check_presets(str(tmp_path / "missing.log"))
+
+
+def test_fixture_bits_spell_every_code():
+    fixture = os.path.join(os.path.dirname(match.TOP), "..", "benches", "match_fixture.spice")
+    sources = {words[0]: " ".join(words[3:]) for words in match.statements(open(fixture).read())
+               if words[0].startswith("bbit")}
+    assert sorted(sources) == [f"bbit{bit}" for bit in range(7)]
+    for name, text in sources.items():
+        expression = text.removeprefix("v=").replace("{vdd}", "1").replace("v(code_level)", "code")
+        for code in range(128):
+            level = eval(expression, {"floor": np.floor, "code": float(code)})
+            assert level == (code >> int(name[-1])) & 1, (name, code)
