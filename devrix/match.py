@@ -1,4 +1,8 @@
-"""Figures of one mismatch draw: set-A thresholds and switch imbalance, path resistances, trim ladders, TIA offsets."""
+"""Figures of one mismatch draw: set-A thresholds and switch imbalance, path resistances, trim ladders, TIA offsets.
+
+The match fixture instantiates the chain's own top level with the quads' RF and bias pins apart,
+derived here from spice/devrix.spice, so a seed draws the same mismatch as in a chain transient.
+"""
 
 import os
 import sys
@@ -17,8 +21,8 @@ TOP = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 
 CHAIN_TOP = "devrix"
 BLOCK_TOP = "devrix_blocks"
 
-# pins that the block decks hold apart: element, pin position, net in the chain, net in the blocks.
-# The rf wiring capacitors go to ground, because the model adds them to the lna's load itself.
+# pins held apart (element, pin position, chain net, block net); the rf wiring capacitors go to
+# ground, because the model adds them to the lna's load itself
 APART = (
     ("cw_rfp", 0, "rfp", "vss"),
     ("cw_rfn", 0, "rfn", "vss"),
