@@ -88,6 +88,14 @@ def iip2_dbm(im2_volts, wanted, tone_dbm):
     return 2 * tone_dbm - model.dbm(abs(im2_volts) / abs(wanted))
 
 
+def lo_frequency(header):
+    with open(header) as handle:
+        found = re.search(r"^\.param\s+f_lo\s*=\s*(\S+)\s*$", handle.read(), re.MULTILINE)
+    if not found:
+        raise spectrum.MeasurementError(f"{header} sets no f_lo")
+    return float(found.group(1))
+
+
 def pick(condition, f_lo):
     """The trim bench's code pair for a draw trimmed and held at the same condition."""
     rows = dict(trim.figures(condition, condition, f_lo))
@@ -134,7 +142,7 @@ def one_draw(seed, folder):
 
     offsets = {"blocks": block_offsets(condition_folder), "chain": rest_offsets(header, netlist, os.path.join(work, "rest"))}
 
-    f_lo = float(re.search(r"^\.param\s+f_lo\s*=\s*(\S+)", open(header).read(), re.MULTILINE).group(1))
+    f_lo = lo_frequency(header)
     codes = pick(condition, f_lo)
     trimmed = {quad: float(condition["ladders"][quad][code]) for quad, code in codes.items()}
     modelled = model.iip2_dbm(condition, trimmed, f_lo, TONE_DBM)

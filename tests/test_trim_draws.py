@@ -57,6 +57,15 @@ def test_draws_need_mismatch_and_every_seed(tmp_path):
         trim_draws.draws(str(tmp_path))
 
 
+def test_lo_frequency_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.format(seed=1, switch=1) + ".param f_lo=958000000.0\n")
+    assert trim_draws.lo_frequency(str(header)) == 958e6
+    header.write_text(HEADER.format(seed=1, switch=1))
+    with pytest.raises(spectrum.MeasurementError):
+        trim_draws.lo_frequency(str(header))
+
+
 def test_pick_takes_the_trim_bench_pair(monkeypatch):
     monkeypatch.setattr(trim, "figures", lambda nominal, corner, f_lo: [("code_i", 71.0), ("code_q", 50.0),
                                                                         ("iip2_pass", 1.0)])
