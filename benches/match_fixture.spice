@@ -114,8 +114,10 @@ cl_qn out_qn 0 2p
 rl_i out_ip out_in 20k
 rl_q out_qp out_qn 20k
 
-* tia nodes start near their levels: without these, every operating point of a mismatch draw
-* falls back on gmin stepping, which makes the run ten times longer
+* tia and lna nodes start near their levels: without these, every operating point of a mismatch
+* draw falls back on gmin stepping, which makes the run ten times longer
+.nodeset v(ib_lna)=0.83 v(xdut.xfront.gp)=0.83 v(xdut.xfront.gn)=0.83 v(xdut.dp)=1.7 v(xdut.dn)=1.7
++ v(xdut.xfront.xlna.cp)=0.37 v(xdut.xfront.xlna.cn)=0.37 v(xdut.xfront.xlna.vcas)=1.2 v(xdut.xfront.xlna.mirror)=0.33
 .nodeset v(bb_ip)=0.5 v(bb_in)=0.5 v(bb_qp)=0.5 v(bb_qn)=0.5 v(out_ip)=0.5 v(out_in)=0.5 v(out_qp)=0.5 v(out_qn)=0.5
 .nodeset v(xdut.xtia_i.xamp.first_p)=0.72 v(xdut.xtia_i.xamp.first_n)=0.72 v(xdut.xtia_i.xamp.cmfb)=0.79 v(xdut.xtia_i.xamp.cmref)=0.79
 + v(xdut.xtia_i.xamp.cs)=1.2 v(xdut.xtia_i.xamp.cs_cm)=1.49 v(xdut.xtia_i.xamp.pbias)=0.59
