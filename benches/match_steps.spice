@@ -38,8 +38,8 @@ while index < 9
   wrdata switches.dat phase gate sign v(src_ip) v(src_in) v(src_qp) v(src_qn) i(vf_ip) i(vf_in) i(vf_qp) i(vf_qn)
   + v(rf_ip) v(rf_in) v(rf_qp) v(rf_qn) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
   + v(a_p_lop) v(a_p_lon) v(a_n_lop) v(a_n_lon) v(b_lop) v(b_lon)
-  + v(xquad_i.anode_pp) v(xquad_i.anode_np) v(xquad_i.anode_pn) v(xquad_i.anode_nn)
-  + v(xquad_q.anode_pp) v(xquad_q.anode_np) v(xquad_q.anode_pn) v(xquad_q.anode_nn)
+  + v(xdut.xquad_i.anode_pp) v(xdut.xquad_i.anode_np) v(xdut.xquad_i.anode_pn) v(xdut.xquad_i.anode_nn)
+  + v(xdut.xquad_q.anode_pp) v(xdut.xquad_q.anode_np) v(xdut.xquad_q.anode_pn) v(xdut.xquad_q.anode_nn)
   + v(out_ip) v(out_in) v(out_qp) v(out_qn)
   set appendwrite
   unset wr_vecnames
@@ -67,22 +67,22 @@ while index < 2
   alter vf_qn dc = $&common
   ac lin 1 $&f_rm $&f_rm
   let phase = now_phase
-  let anode_i_pp_re = real(v(xquad_i.anode_pp))
-  let anode_i_pp_im = imag(v(xquad_i.anode_pp))
-  let anode_i_np_re = real(v(xquad_i.anode_np))
-  let anode_i_np_im = imag(v(xquad_i.anode_np))
-  let anode_i_pn_re = real(v(xquad_i.anode_pn))
-  let anode_i_pn_im = imag(v(xquad_i.anode_pn))
-  let anode_i_nn_re = real(v(xquad_i.anode_nn))
-  let anode_i_nn_im = imag(v(xquad_i.anode_nn))
-  let anode_q_pp_re = real(v(xquad_q.anode_pp))
-  let anode_q_pp_im = imag(v(xquad_q.anode_pp))
-  let anode_q_np_re = real(v(xquad_q.anode_np))
-  let anode_q_np_im = imag(v(xquad_q.anode_np))
-  let anode_q_pn_re = real(v(xquad_q.anode_pn))
-  let anode_q_pn_im = imag(v(xquad_q.anode_pn))
-  let anode_q_nn_re = real(v(xquad_q.anode_nn))
-  let anode_q_nn_im = imag(v(xquad_q.anode_nn))
+  let anode_i_pp_re = real(v(xdut.xquad_i.anode_pp))
+  let anode_i_pp_im = imag(v(xdut.xquad_i.anode_pp))
+  let anode_i_np_re = real(v(xdut.xquad_i.anode_np))
+  let anode_i_np_im = imag(v(xdut.xquad_i.anode_np))
+  let anode_i_pn_re = real(v(xdut.xquad_i.anode_pn))
+  let anode_i_pn_im = imag(v(xdut.xquad_i.anode_pn))
+  let anode_i_nn_re = real(v(xdut.xquad_i.anode_nn))
+  let anode_i_nn_im = imag(v(xdut.xquad_i.anode_nn))
+  let anode_q_pp_re = real(v(xdut.xquad_q.anode_pp))
+  let anode_q_pp_im = imag(v(xdut.xquad_q.anode_pp))
+  let anode_q_np_re = real(v(xdut.xquad_q.anode_np))
+  let anode_q_np_im = imag(v(xdut.xquad_q.anode_np))
+  let anode_q_pn_re = real(v(xdut.xquad_q.anode_pn))
+  let anode_q_pn_im = imag(v(xdut.xquad_q.anode_pn))
+  let anode_q_nn_re = real(v(xdut.xquad_q.anode_nn))
+  let anode_q_nn_im = imag(v(xdut.xquad_q.anode_nn))
   let feed_ip_re = real(i(vf_ip))
   let feed_ip_im = imag(i(vf_ip))
   let feed_in_re = real(i(vf_in))
@@ -105,38 +105,13 @@ alter va_n_lop dc = 0
 alter va_p_lon dc = 0
 alter va_n_lon dc = 0
 
-* out minus mid of both ladders at every code
-let code = vector(128)
-let diff_i = vector(128)
-let diff_q = vector(128)
-let mid_i = vector(128)
-let mid_q = vector(128)
-let index = 0
-while index < 128
-  let level = supply * (index - 2 * floor(index / 2))
-  alter vb0 dc = $&level
-  let level = supply * (floor(index / 2) - 2 * floor(index / 4))
-  alter vb1 dc = $&level
-  let level = supply * (floor(index / 4) - 2 * floor(index / 8))
-  alter vb2 dc = $&level
-  let level = supply * (floor(index / 8) - 2 * floor(index / 16))
-  alter vb3 dc = $&level
-  let level = supply * (floor(index / 16) - 2 * floor(index / 32))
-  alter vb4 dc = $&level
-  let level = supply * (floor(index / 32) - 2 * floor(index / 64))
-  alter vb5 dc = $&level
-  let level = supply * floor(index / 64)
-  alter vb6 dc = $&level
-  op
-  let diff_i[index] = v(trim_out_i) - v(trim_mid_i)
-  let diff_q[index] = v(trim_out_q) - v(trim_mid_q)
-  let mid_i[index] = v(trim_mid_i)
-  let mid_q[index] = v(trim_mid_q)
-  destroy all
-  let index = index + 1
-end
-
-setplot const
+* out minus mid of both ladders at every code, in one sweep that starts each code from the last
+dc vcode 0 127 1
+let code = v(code_level)
+let diff_i = v(trim_out_i) - v(trim_mid_i)
+let diff_q = v(trim_out_q) - v(trim_mid_q)
+let mid_i = v(trim_mid_i)
+let mid_q = v(trim_mid_q)
 setscale code
 set wr_vecnames
 unset appendwrite
