@@ -386,6 +386,22 @@ proc draw_trim_dac {} {
     leaf trim_dac_inverter_n sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15 nf 1 guard 1}
     leaf trim_dac_inverter_p sky130_fd_pr__pfet_01v8 {w 1 l 0.15 nf 1 guard 1}
 
+    # bypass units, stacked and trimmed as the quad's cm units
+    leaf trim_dac_bypass_lo sky130_fd_pr__cap_mim_m3_1 {w 29.4 l 29.4}
+    leaf trim_dac_bypass_hi sky130_fd_pr__cap_mim_m3_2 {w 29.4 l 29.4}
+    load trim_dac_bypass_lo
+    box 14.5um -16um 16.5um 16um
+    erase via3
+    erase m4
+    rect m3 14.5 -14.9 15.63 14.9
+    save trim_dac_bypass_lo
+    load trim_dac_bypass_hi
+    box 14.4um -16um 17um 16um
+    erase via4
+    erase m5
+    rect m4 14.4 -15.1 16.445 15.1
+    save trim_dac_bypass_hi
+
     load trim_dac_placed -silent
 
     # string: one row of 33 units, dummies at both ends, turned clockwise so that it stands
@@ -410,8 +426,23 @@ proc draw_trim_dac {} {
         place trim_dac_inverter_n [expr {$ml + 2.51}] $nfet_row
         place trim_dac_inverter_p [expr {$ml + 2.51}] $pfet_row
     }
+
     flatten trim_dac
     load trim_dac
+
+    # bypass field over the ladder: mid's 4 x 6 stacked units at the bottom, fed from a bus below,
+    # and out's above, fed from a bus on top. The units stay instances, because flattened their
+    # via arrays make the cell twenty times larger.
+    foreach {net direction bus_y} {mid 1 -6.0 out -1 425.0} {
+        for {set column 0} {$column < 4} {incr column} {
+            set xc [expr {16.0 + 35.0 * $column}]
+            for {set level 0} {$level < 6} {incr level} {
+                set yc [expr {$bus_y + $direction * (21.5 + 33.0 * $level)}]
+                place trim_dac_bypass_lo [expr {$xc - 0.73}] $yc h
+                place trim_dac_bypass_hi [expr {$xc + 1.345}] $yc
+            }
+        }
+    }
 
     set unit {}
     for {set i 0} {$i < 24} {incr i} {
@@ -611,6 +642,53 @@ proc draw_trim_dac {} {
     mcon 41.0 425.845
     vwire metal1 41.0 425.7 443.0 0.3
     via1 41.0 443.0
+
+    # bypass plates: metal4 joined down each column and to the array's bus, metal5 to vss
+    foreach {net direction bus_y} {mid 1 -6.0 out -1 425.0} {
+        for {set column 0} {$column < 4} {incr column} {
+            set xc [expr {16.0 + 35.0 * $column}]
+            for {set level 0} {$level < 6} {incr level} {
+                set yc [expr {$bus_y + $direction * (21.5 + 33.0 * $level)}]
+                if {$level < 5} {
+                    set gap [expr {$yc + $direction * 16.5}]
+                    rect m4 [expr {$xc - 15.1}] [expr {$gap - 1.5}] [expr {$xc + 17.79}] [expr {$gap + 1.5}]
+                    rect m5 [expr {$xc - 14.0}] [expr {$gap - 2.0}] [expr {$xc + 14.0}] [expr {$gap + 2.0}]
+                } else {
+                    rect m5 [expr {$xc - 14.0}] [expr {$yc + $direction * 14.0}] [expr {$xc + 14.0}] [expr {$bus_y + $direction * 208.0}]
+                }
+                if {$level == 0} {
+                    rect m4 [expr {$xc - 15.1}] [expr {$bus_y + $direction * 4.5}] [expr {$xc + 17.79}] [expr {$bus_y + $direction * 6.6}]
+                }
+            }
+        }
+        rect m4 -4.6 [expr {$bus_y + $direction * 3.0}] 138.79 [expr {$bus_y + $direction * 5.4}]
+        rect m5 0.5 [expr {$bus_y + $direction * 204.0}] 146.0 [expr {$bus_y + $direction * 208.0}]
+    }
+
+    # bypass vss: metal3 sheet under both arrays, metal5 strip at the right edge tied to it, and the
+    # sheet to the vss rail
+    rect m3 -1.0 -6.0 146.0 425.0
+    rect m5 141.0 -6.0 146.0 425.0
+    for {set y 20.0} {$y <= 400.0} {set y [expr {$y + 40.0}]} {
+        rect m4 142.0 [expr {$y - 1.5}] 145.0 [expr {$y + 1.5}]
+        via via3 143.5 $y 2.0 2.0
+        via via4 143.5 $y 1.5 1.5
+    }
+    rect m3 49.5 424.0 51.0 443.5
+    via via2 50.25 443.0 0.5 0.5
+
+    # out up to its bus at the pin; mid left on metal2 past the sheet, then down to its bus
+    set out_x [expr {([lindex $unit 20] + [lindex $unit 21]) / 2.0}]
+    via via1 $out_x 429.8 0.5 0.5
+    via via2 $out_x 429.8 0.5 0.5
+    via via3 $out_x 429.8 1.2 1.2
+    vwire m4 $out_x 419.6 430.4 1.2
+    set mid_y [expr {([lindex $string 2] + [lindex $string 3]) / 2.0}]
+    via via1 46.0 $mid_y 0.5 0.5
+    hwire metal2 -4.0 46.0 $mid_y 0.5
+    via via2 -4.0 $mid_y 0.5 0.5
+    via via3 -4.0 $mid_y 1.2 1.2
+    vwire m4 -4.0 -3.0 [expr {$mid_y + 0.6}] 1.2
 
     # ports, in the order of the schematic
     for {set k 0} {$k < 7} {incr k} {

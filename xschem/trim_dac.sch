@@ -1110,3 +1110,40 @@ C {devices/lab_pin.sym} 3900 30 0 1 {name=l286 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3880 0 0 0 {name=l287 sig_type=std_logic lab=vss}
 T {end dummy of the string row} 3960 -20 0 0 0.2 0.2 {}
 T {ladder unit 0.69 x 425.6 um, 201 kohm: the string between vh and vl is 0.33 kohm, so its load stays near 0.04 LSB, and the area gives 0.07 LSB sigma at the code 63 to 64 step} -300 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 0 0 0 {name=CBO1
+model=cap_mim_m3_1
+W=29.4
+L=29.4
+MF=24
+spiceprefix=X}
+C {devices/lab_pin.sym} 4200 -30 0 1 {name=l288 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 4200 30 0 1 {name=l289 sig_type=std_logic lab=vss}
+T {bypass of out, met3 to met4 half: 84 pf in all holds the port below 1 kohm at the 2 mhz beat, against 200 kohm of ladder} 4260 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 4200 300 0 0 {name=CBO2
+model=cap_mim_m3_2
+W=29.4
+L=29.4
+MF=24
+spiceprefix=X}
+C {devices/lab_pin.sym} 4200 270 0 1 {name=l290 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4200 330 0 1 {name=l291 sig_type=std_logic lab=out}
+T {bypass of out, met4 to met5 half} 4260 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 600 0 0 {name=CBM1
+model=cap_mim_m3_1
+W=29.4
+L=29.4
+MF=24
+spiceprefix=X}
+C {devices/lab_pin.sym} 4200 570 0 1 {name=l292 sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 4200 630 0 1 {name=l293 sig_type=std_logic lab=vss}
+T {bypass of mid, same as out, so both halves of the quad see one impedance at the beat} 4260 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 4200 900 0 0 {name=CBM2
+model=cap_mim_m3_2
+W=29.4
+L=29.4
+MF=24
+spiceprefix=X}
+C {devices/lab_pin.sym} 4200 870 0 1 {name=l294 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4200 930 0 1 {name=l295 sig_type=std_logic lab=mid}
+T {bypass of mid, met4 to met5 half} 4260 880 0 0 0.2 0.2 {}
+T {no dc current reaches out or mid, so the bypass adds no offset, but out now settles with about 16 us (200 kohm and 84 pf): every bench presets it} 4200 1100 0 0 0.2 0.2 {}
