@@ -32,7 +32,7 @@ endif
 STAGING := build/staging
 fail = { echo "$(1) failed, last lines of $(2):"; tail -n 30 $(2); exit 1; }
 
-.PHONY: all setup netlist kit layout merged blocks crossed whole whole_mismatch logic model_rc_low rejection_offsets test plots layout_plot clean datasheet_runs
+.PHONY: all setup netlist kit layout merged blocks crossed whole whole_mismatch logic model_rc_low rejection_offsets im2_windows test plots layout_plot clean datasheet_runs
 
 all: netlist kit
 
@@ -176,6 +176,11 @@ model_rc_low:
 # on the header and netlist of the model bench's tt run
 rejection_offsets:
 	$(PYTHON) scripts/rejection_offsets.py
+
+# recorded run, not in CI: two consecutive fit windows of the two-tone bench at codes (64, 64),
+# (127, 127) and (127, 0), tt on the extracted chain, two runs side by side
+im2_windows: netlist kit layout merged
+	$(PYTHON) scripts/im2_windows.py
 
 # unit tests, then every sign-off configuration; SIGNOFF FAIL fails the target
 test: setup netlist layout merged

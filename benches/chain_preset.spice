@@ -1,27 +1,39 @@
 * slow nodes at their settled levels, read from a 2 us run of the matched chain at tt with code 64:
-* the ladder outputs (0.955 of vg) and vcm on the mixer's
-* nodes. Without them the 200 kohm ladder output, and the mixer common mode that the cm capacitors
-* hold against the tia feedback resistors, take about 1 us to settle.
-.param trim_level={0.955*bias_a}
-.param gate_a_low={trim_level-gate_a_drop}
+* the ladder outputs, the switch gates and vcm on the mixer's nodes. Without them the bypassed ladder
+* outputs take about 16 us to settle, and the mixer common mode, which the cm capacitors hold against
+* the tia feedback resistors, about 1 us.
+
+* ladder outputs at the deck's codes: mid at 0.9549 of vg (both ladders draw 94 uA through the
+* fixture's 10 ohm) and out 0.1107 mV a code from it. The two-tone bench sets them exactly from an
+* operating point.
+.param trim_level={0.9549*bias_a}
+.param trim_step={1.581e-4*bias_a}
+.param preset_out_i={trim_level+(code_i-reset_code)*trim_step}
+.param preset_mid_i={trim_level}
+.param preset_out_q={trim_level+(code_q-reset_code)*trim_step}
+.param preset_mid_q={trim_level}
 .param gate_b_low={bias_b-gate_b_drop}
 
-.ic v(xdut.trim_out_i)={trim_level} v(xdut.trim_mid_i)={trim_level}
-+ v(xdut.trim_out_q)={trim_level} v(xdut.trim_mid_q)={trim_level}
-+ v(xdut.rfp)={common} v(xdut.rfn)={common}
-.ic v(xdut.xquad_i.gate_a_pp)={gate_a_low} v(xdut.xquad_i.gate_a_np)={gate_a_low}
-+ v(xdut.xquad_i.gate_a_pn)={gate_a_low} v(xdut.xquad_i.gate_a_nn)={gate_a_low}
+* mixer and rf common mode with small tones; large blockers lift both (see the two-tone bench)
+.param mixer_level={common}
+.param rf_level={common}
+
+.ic v(xdut.trim_out_i)={preset_out_i} v(xdut.trim_mid_i)={preset_mid_i}
++ v(xdut.trim_out_q)={preset_out_q} v(xdut.trim_mid_q)={preset_mid_q}
++ v(xdut.rfp)={rf_level} v(xdut.rfn)={rf_level}
+.ic v(xdut.xquad_i.gate_a_pp)={preset_out_i-gate_a_drop} v(xdut.xquad_i.gate_a_np)={preset_out_i-gate_a_drop}
++ v(xdut.xquad_i.gate_a_pn)={preset_mid_i-gate_a_drop} v(xdut.xquad_i.gate_a_nn)={preset_mid_i-gate_a_drop}
 + v(xdut.xquad_i.gate_b_pp)={gate_b_low} v(xdut.xquad_i.gate_b_np)={gate_b_low}
 + v(xdut.xquad_i.gate_b_pn)={gate_b_low} v(xdut.xquad_i.gate_b_nn)={gate_b_low}
-+ v(xdut.xquad_i.anode_pp)={common} v(xdut.xquad_i.anode_np)={common}
-+ v(xdut.xquad_i.anode_pn)={common} v(xdut.xquad_i.anode_nn)={common}
-+ v(xdut.xquad_i.cm_pp)={common} v(xdut.xquad_i.cm_np)={common}
-+ v(xdut.xquad_i.cm_pn)={common} v(xdut.xquad_i.cm_nn)={common}
-.ic v(xdut.xquad_q.gate_a_pp)={gate_a_low} v(xdut.xquad_q.gate_a_np)={gate_a_low}
-+ v(xdut.xquad_q.gate_a_pn)={gate_a_low} v(xdut.xquad_q.gate_a_nn)={gate_a_low}
++ v(xdut.xquad_i.anode_pp)={mixer_level} v(xdut.xquad_i.anode_np)={mixer_level}
++ v(xdut.xquad_i.anode_pn)={mixer_level} v(xdut.xquad_i.anode_nn)={mixer_level}
++ v(xdut.xquad_i.cm_pp)={mixer_level} v(xdut.xquad_i.cm_np)={mixer_level}
++ v(xdut.xquad_i.cm_pn)={mixer_level} v(xdut.xquad_i.cm_nn)={mixer_level}
+.ic v(xdut.xquad_q.gate_a_pp)={preset_out_q-gate_a_drop} v(xdut.xquad_q.gate_a_np)={preset_out_q-gate_a_drop}
++ v(xdut.xquad_q.gate_a_pn)={preset_mid_q-gate_a_drop} v(xdut.xquad_q.gate_a_nn)={preset_mid_q-gate_a_drop}
 + v(xdut.xquad_q.gate_b_pp)={gate_b_low} v(xdut.xquad_q.gate_b_np)={gate_b_low}
 + v(xdut.xquad_q.gate_b_pn)={gate_b_low} v(xdut.xquad_q.gate_b_nn)={gate_b_low}
-+ v(xdut.xquad_q.anode_pp)={common} v(xdut.xquad_q.anode_np)={common}
-+ v(xdut.xquad_q.anode_pn)={common} v(xdut.xquad_q.anode_nn)={common}
-+ v(xdut.xquad_q.cm_pp)={common} v(xdut.xquad_q.cm_np)={common}
-+ v(xdut.xquad_q.cm_pn)={common} v(xdut.xquad_q.cm_nn)={common}
++ v(xdut.xquad_q.anode_pp)={mixer_level} v(xdut.xquad_q.anode_np)={mixer_level}
++ v(xdut.xquad_q.anode_pn)={mixer_level} v(xdut.xquad_q.anode_nn)={mixer_level}
++ v(xdut.xquad_q.cm_pp)={mixer_level} v(xdut.xquad_q.cm_np)={mixer_level}
++ v(xdut.xquad_q.cm_pn)={mixer_level} v(xdut.xquad_q.cm_nn)={mixer_level}

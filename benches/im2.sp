@@ -13,6 +13,9 @@ devrix two-tone im2, blockers at 45 and 43 MHz below the lo, no wanted tone
 .param f_far={f_lo-45e6}
 .param f_near={f_lo-43e6}
 .param tone_dbm=-22
+* end of the run; the fit window is its last 0.5 us, and data are kept from 0.49 us
+.param stop=1u
+.csparam run_stop={stop}
 .param edge=40p
 .param code_i={reset_code}
 .param code_q={reset_code}
@@ -24,14 +27,7 @@ devrix two-tone im2, blockers at 45 and 43 MHz below the lo, no wanted tone
 
 .include benches/chain_fixture.spice
 .include benches/lo_drive.spice
-
-* every switch gate starts near its settled low level, vg less its share of the 25% pulse,
-* because the coupling caps and bias resistors settle with a 0.2 us time constant, which left
-* several mV of 2 MHz content in the fit window
-.ic v(xdut.xquad_i.gate_a_pp)={gate_start} v(xdut.xquad_i.gate_a_np)={gate_start} v(xdut.xquad_i.gate_a_pn)={gate_start} v(xdut.xquad_i.gate_a_nn)={gate_start}
-+ v(xdut.xquad_i.gate_b_pp)={gate_start} v(xdut.xquad_i.gate_b_np)={gate_start} v(xdut.xquad_i.gate_b_pn)={gate_start} v(xdut.xquad_i.gate_b_nn)={gate_start}
-.ic v(xdut.xquad_q.gate_a_pp)={gate_start} v(xdut.xquad_q.gate_a_np)={gate_start} v(xdut.xquad_q.gate_a_pn)={gate_start} v(xdut.xquad_q.gate_a_nn)={gate_start}
-+ v(xdut.xquad_q.gate_b_pp)={gate_start} v(xdut.xquad_q.gate_b_np)={gate_start} v(xdut.xquad_q.gate_b_pn)={gate_start} v(xdut.xquad_q.gate_b_nn)={gate_start}
+.include benches/chain_preset.spice
 
 * rf port, 2 x 50 ohm at 0 V dc, one source per tone and half
 vfar_p src_p t1_p sin(0 {emf/2} {f_far})
@@ -42,13 +38,35 @@ rsrc_p src_p rf_p {source_resistance}
 rsrc_n src_n rf_n {source_resistance}
 
 .save v(flo) v(rf_p) v(rf_n) v(src_p) v(src_n) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
+.save v(xdut.trim_out_i) v(xdut.trim_mid_i) v(xdut.trim_out_q) v(xdut.trim_mid_q)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 10p 1u 0.49u 20p
-wrdata im2.dat v(flo) v(rf_p) v(rf_n) v(src_p) v(src_n) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
+
+* ladder outputs of these codes and this draw
+* The bypass gives out an 18 us time constant, so its preset must be its exact dc level. No dc
+* current reaches the ports, so the operating point gives it, and the draw holds across reset.
+op
+let out_i = v(xdut.trim_out_i)
+let mid_i = v(xdut.trim_mid_i)
+let out_q = v(xdut.trim_out_q)
+let mid_q = v(xdut.trim_mid_q)
+alterparam preset_out_i = $&out_i
+alterparam preset_mid_i = $&mid_i
+alterparam preset_out_q = $&out_q
+alterparam preset_mid_q = $&mid_q
+
+* mixer and rf common mode under these tones
+* The blockers lift both, and the cm capacitors settle them with 0.85 us, which drags out through
+* the switches' gate capacitance. The levels are from a 2 us run at tt with codes 64.
+alterparam mixer_level = 0.5082
+alterparam rf_level = 0.5333
+reset
+
+tran 10p $&run_stop 0.49u 20p
+wrdata im2.dat v(flo) v(rf_p) v(rf_n) v(src_p) v(src_n) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn) v(xdut.trim_out_i) v(xdut.trim_mid_i) v(xdut.trim_out_q) v(xdut.trim_mid_q)
 .endc
 .end

@@ -4,12 +4,16 @@ import math
 import os
 import sys
 
+import numpy as np
+
 from devrix import chain, levels, spectrum, tones
 
 FAR_OFFSET = tones.TX_OFFSET
 NEAR_OFFSET = FAR_OFFSET + 2e6
 BEAT = NEAR_OFFSET - FAR_OFFSET
-COLUMNS = ("time", "flo", "rf_p", "rf_n", "src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn")
+PORTS = {"i": ("xdut.trim_out_i", "xdut.trim_mid_i"), "q": ("xdut.trim_out_q", "xdut.trim_mid_q")}
+COLUMNS = ("time", "flo", "rf_p", "rf_n", "src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn",
+           *(name for pair in PORTS.values() for name in pair))
 DECK = os.path.join(chain.ROOT, "benches", "im2.sp")
 
 
@@ -75,6 +79,57 @@ def signed_im2(data, window=tones.WINDOW):
     return result
 
 
+def tones_and_drift(time, values, frequencies, start, window):
+    """Tone phasors and the drift of the slow part over [start, start + window), by one least-squares fit.
+
+    The fit is that of spectrum.tone_phasors: the tones and a quadratic in time. The drift is the
+    slow part's value at the end of the window less its value at the start.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2 or np.any(np.diff(time) < 0):
+        raise spectrum.MeasurementError("time and values differ in length, or time is not monotonic")
+    if time[0] > start + 1e-15 or time[-1] < start + window - 1e-15:
+        raise spectrum.MeasurementError(
+            f"data covers {time[0]:.4g} to {time[-1]:.4g} s, not the window {start:.4g} to {start + window:.4g} s")
+    spacing = np.diff(sorted([0.0] + list(frequencies))).min()
+    if spacing * window < 1.0 - 1e-9:
+        raise spectrum.MeasurementError(f"tones {spacing:.4g} Hz apart need more than the {window:.4g} s window")
+    points = max(int(round(window / 5e-12)), int(math.ceil(32 * max(frequencies) * window)))
+    grid = start + window * np.arange(points) / points
+    resampled = np.interp(grid, time, values)
+    angle = 2 * math.pi * np.outer(grid, frequencies)
+    slow = (grid - start) / window - 0.5
+    basis = np.column_stack([np.ones_like(grid), slow, slow ** 2, np.cos(angle), np.sin(angle)])
+    coefficients = np.linalg.lstsq(basis, resampled, rcond=None)[0]
+    count = len(frequencies)
+    return coefficients[3:count + 3] - 1j * coefficients[count + 3:], coefficients[1]
+
+
+def bias_ports(data, window=tones.WINDOW):
+    """Out minus mid of each quad's trim ladder over the last window: its 2 MHz phasor (V), with the
+    phase of the port's beat taken out, so that the real part is the part in phase with the beat,
+    and its drift (V) over the window.
+    """
+    reference = beat(data, window)
+    frequencies = baseband_tones(f_lo_of(data))
+    result = {}
+    for channel, (out, mid) in PORTS.items():
+        phasors, drift = tones_and_drift(data["time"], data[out] - data[mid], frequencies,
+                                         window_start(data, window), window)
+        result[channel] = {"beat": phasors[frequencies.index(BEAT)] / reference, "drift": drift}
+    return result
+
+
+def until(data, stop):
+    """The run cut at a time, so that a window can be read that ends before the run does."""
+    if not data["time"][0] < stop <= data["time"][-1]:
+        raise spectrum.MeasurementError(f"the run covers {data['time'][0]:.4g} to {data['time'][-1]:.4g} s, "
+                                        f"not up to {stop:.4g} s")
+    keep = data["time"] <= stop + 1e-15
+    return {name: values[keep] for name, values in data.items()}
+
+
 def above_floor_db(im2, floor):
     """How far an IM2 lies above the floor's, in dB."""
     if abs(floor) == 0:
@@ -109,6 +164,10 @@ def figures(data):
         result.append((f"im2_{channel}_mv", 1e3 * abs(value)))
         result.append((f"im2_{channel}_real_mv", 1e3 * value.real))
         result.append((f"im2_{channel}_imag_mv", 1e3 * value.imag))
+    for channel, port in bias_ports(data).items():
+        result.append((f"port_{channel}_mv", 1e3 * abs(port["beat"])))
+        result.append((f"port_{channel}_in_phase_mv", 1e3 * port["beat"].real))
+        result.append((f"port_{channel}_drift_mv", 1e3 * port["drift"]))
     for name, blocker in blockers(data).items():
         result.append((f"{name}_port_mv", 1e3 * abs(blocker["port"])))
         result.append((f"{name}_available_dbm", blocker["dbm"]))
