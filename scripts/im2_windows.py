@@ -61,11 +61,15 @@ def run(pair, header, netlist, folder):
 
 
 def windows(data):
-    """Signed IM2 and bias-port figures of each window, earlier first."""
+    """Signed IM2 and bias-port figures of each window, earlier first, and the signed IM2 over both
+    windows together, which hold a whole period of the drive (1 MHz is the tones' and the LO's
+    common divisor).
+    """
     found = []
     for end in WINDOW_ENDS:
         part = im2.until(data, end)
         found.append({"end": end, "im2": im2.signed_im2(part), "ports": im2.bias_ports(part)})
+    found[-1]["period"] = im2.signed_im2(data, window=WINDOW_ENDS[-1] - WINDOW_ENDS[0] + tones.WINDOW)
     return found
 
 
@@ -98,6 +102,12 @@ def report(results):
             cells += [f"{1e3 * abs(ports[c]['beat']):.4f} ({1e3 * ports[c]['beat'].real:.4f})" for c in "iq"]
             cells += [f"{1e3 * ports[c]['drift']:.4f}" for c in "iq"]
             print("| " + " | ".join(cells) + " |")
+    print()
+    for pair, found in results.items():
+        whole = found[-1]["period"]
+        print(f"codes {pair[0]}, {pair[1]}, one window of 0.5 to 1.5 us: "
+              + ", ".join(f"{c.upper()} {1e3 * abs(whole[c]):.3f} mV ({1e3 * whole[c].real:.3f}, {1e3 * whole[c].imag:.3f})"
+                          for c in "iq"))
     failed = 0
     print()
     for pair, found in results.items():
