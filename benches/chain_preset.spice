@@ -1,7 +1,6 @@
-* slow nodes at their settled levels, read from a 2 us run of the matched chain at tt with code 64:
-* the ladder outputs, the switch gates and vcm on the mixer's nodes. Without them the bypassed ladder
-* outputs take about 16 us to settle, and the mixer common mode, which the cm capacitors hold against
-* the tia feedback resistors, about 1 us.
+* slow nodes at their settled levels: the ladder outputs, the switch gates and the mixer's common
+* mode. Without them the bypassed ladder outputs settle with about 18 us, and the mixer common mode,
+* which the cm capacitors hold against the tia feedback resistors, with about 1 us.
 
 * ladder outputs at the deck's codes: mid at 0.9549 of vg (both ladders draw 94 uA through the
 * fixture's 10 ohm) and out 0.1107 mV a code from it. The two-tone bench sets them exactly from an
@@ -14,7 +13,7 @@
 .param preset_mid_q={trim_level}
 .param gate_b_low={bias_b-gate_b_drop}
 
-* mixer and rf common mode with small tones; large blockers lift both (see the two-tone bench)
+* mixer and rf common mode under small tones, which large blockers lift
 .param mixer_level={common}
 .param rf_level={common}
 
