@@ -178,9 +178,10 @@ rejection_offsets:
 	$(PYTHON) scripts/rejection_offsets.py
 
 # recorded run, not in CI: two consecutive fit windows of the two-tone bench at codes (64, 64),
-# (127, 127) and (127, 0), tt on the extracted chain, two runs side by side
+# (127, 127) and (127, 0), tt on the extracted chain, two runs side by side; RELTOL=1e-4 runs them
+# with a tighter ngspice tolerance into build/im2_windows_reltol
 im2_windows: netlist kit layout merged
-	$(PYTHON) scripts/im2_windows.py
+	$(PYTHON) scripts/im2_windows.py $(if $(RELTOL),build/im2_windows_reltol --reltol $(RELTOL))
 
 # unit tests, then every sign-off configuration; SIGNOFF FAIL fails the target
 test: setup netlist layout merged

@@ -64,27 +64,30 @@ def beat(data, window=tones.WINDOW):
     return product / abs(product)
 
 
-def signed_im2(data, window=tones.WINDOW):
+def signed_im2(data, window=tones.WINDOW, order=2):
     """Complex IM2 (V) at 2 MHz of each differential output, with the phase of the port's beat taken out.
 
-    Both are fitted over the last window of the run.
+    Both are fitted over the last window of the run, beside a slow drift of the given order.
     """
     reference = beat(data, window)
     frequencies = baseband_tones(f_lo_of(data))
     result = {}
     for channel in ("i", "q"):
         differential = data[f"bb_{channel}p"] - data[f"bb_{channel}n"]
-        fit = spectrum.tone_phasors(data["time"], differential, frequencies, window_start(data, window), window)
+        fit, _ = tones_and_drift(data["time"], differential, frequencies, window_start(data, window), window, order)
         result[channel] = fit[frequencies.index(BEAT)] / reference
     return result
 
 
-def tones_and_drift(time, values, frequencies, start, window):
+def tones_and_drift(time, values, frequencies, start, window, order=2):
     """Tone phasors and the drift of the slow part over [start, start + window), by one least-squares fit.
 
-    The fit is that of spectrum.tone_phasors: the tones and a quadratic in time. The drift is the
-    slow part's value at the end of the window less its value at the start.
+    The fit is that of spectrum.tone_phasors: the tones and a polynomial in time, a quadratic unless
+    the order says otherwise. The drift is the slow part's value at the end of the window less its
+    value at the start.
     """
+    if order not in (1, 2):
+        raise spectrum.MeasurementError(f"a slow part of order {order} is not fitted, only 1 or 2")
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.shape != values.shape or time.size < 2 or np.any(np.diff(time) < 0):
@@ -100,10 +103,10 @@ def tones_and_drift(time, values, frequencies, start, window):
     resampled = np.interp(grid, time, values)
     angle = 2 * math.pi * np.outer(grid, frequencies)
     slow = (grid - start) / window - 0.5
-    basis = np.column_stack([np.ones_like(grid), slow, slow ** 2, np.cos(angle), np.sin(angle)])
+    basis = np.column_stack([slow ** power for power in range(order + 1)] + [np.cos(angle), np.sin(angle)])
     coefficients = np.linalg.lstsq(basis, resampled, rcond=None)[0]
-    count = len(frequencies)
-    return coefficients[3:count + 3] - 1j * coefficients[count + 3:], coefficients[1]
+    count, first = len(frequencies), order + 1
+    return coefficients[first:count + first] - 1j * coefficients[count + first:], coefficients[1]
 
 
 def bias_ports(data, window=tones.WINDOW):

@@ -4,9 +4,14 @@ Recorded run, not in CI: `make im2_windows` runs benches/im2.sp at tt on the ext
 mismatch, 1.5 us long, at codes (64, 64), (127, 127) and (127, 0), two runs side by side, about
 8 CPU minutes each. Each run is read in the windows 0.5 to 1 us and 1 to 1.5 us. The channel that a
 split pair drives (I at the code sum, Q at the code difference) must agree within 1 dB between the
-windows, and every channel near its floor (both at (64, 64)) within 0.05 mV.
+windows, and every channel near its floor (both at (64, 64)) within 0.05 mV. The checks are printed
+for the bench's own fit, which fails the run, and for a fit with a linear drift in place of the
+quadratic, which leaks less of the simulator's own error near 1 and 3 MHz into the 2 MHz term.
+`make im2_windows RELTOL=1e-4` runs the same with a tighter ngspice tolerance, about 20 CPU minutes a
+run.
 """
 
+import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -28,7 +33,7 @@ AGREE_FLOOR_V = 0.05e-3
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
-def inputs(folder):
+def inputs(folder, reltol=None):
     """Header at tt, 1.8 V, 27 C with no mismatch, the cells as the whole-chain benches take them, and
     the ngspice settings, which every run in the folder reads.
     """
@@ -39,6 +44,8 @@ def inputs(folder):
     header, netlist = os.path.join(folder, "header.spice"), os.path.join(folder, "cells.spice")
     with open(header, "w") as handle:
         handle.write(_text("build/kit/tt.spice") + ".temp 27\n.param vdd=1.8\n")
+        if reltol:
+            handle.write(f".option reltol={reltol}\n")
     with open(netlist, "w") as handle:
         handle.write("".join(_text(path) for path in CELLS))
     return header, netlist
@@ -68,14 +75,17 @@ def windows(data):
     found = []
     for end in WINDOW_ENDS:
         part = im2.until(data, end)
-        found.append({"end": end, "im2": im2.signed_im2(part), "ports": im2.bias_ports(part)})
+        found.append({"end": end, "im2": im2.signed_im2(part), "linear": im2.signed_im2(part, order=1),
+                      "ports": im2.bias_ports(part)})
     found[-1]["period"] = im2.signed_im2(data, window=WINDOW_ENDS[-1] - WINDOW_ENDS[0] + tones.WINDOW)
     return found
 
 
-def agreement(pair, found):
-    """(channel, figure, unit, holds) for each check of one pair."""
-    first, second = found[0]["im2"], found[1]["im2"]
+def agreement(pair, found, fit="im2"):
+    """(channel, figure, unit, holds) for each check of one pair, on the bench's own fit or on the
+    fit with a linear drift.
+    """
+    first, second = found[0][fit], found[1][fit]
     driven = PAIRS[pair]
     checks = []
     for channel in "iq":
@@ -109,20 +119,25 @@ def report(results):
               + ", ".join(f"{c.upper()} {1e3 * abs(whole[c]):.3f} mV ({1e3 * whole[c].real:.3f}, {1e3 * whole[c].imag:.3f})"
                           for c in "iq"))
     failed = 0
-    print()
-    for pair, found in results.items():
-        for channel, change, unit, holds in agreement(pair, found):
-            driven = "driven" if PAIRS[pair] == channel else "floor"
-            print(f"codes {pair[0]}, {pair[1]}: {channel.upper()} ({driven}) moves {change:.3f} {unit} between "
-                  f"the windows: {'holds' if holds else 'FAILS'}")
-            failed += not holds
+    for fit, label in (("im2", "the bench's fit"), ("linear", "a fit with a linear drift")):
+        print()
+        for pair, found in results.items():
+            for channel, change, unit, holds in agreement(pair, found, fit):
+                driven = "driven" if PAIRS[pair] == channel else "floor"
+                print(f"{label}, codes {pair[0]}, {pair[1]}: {channel.upper()} ({driven}) moves {change:.3f} {unit} "
+                      f"between the windows: {'holds' if holds else 'FAILS'}")
+                failed += fit == "im2" and not holds
     return failed
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else FOLDER
+    parser = argparse.ArgumentParser(prog="scripts/im2_windows.py", description=__doc__.splitlines()[0])
+    parser.add_argument("folder", nargs="?", default=FOLDER)
+    parser.add_argument("--reltol", type=float, help="ngspice reltol of the runs, in place of the default 1e-3")
+    options = parser.parse_args(argv[1:])
+    folder = os.path.abspath(options.folder)
     try:
-        header, netlist = inputs(folder)
+        header, netlist = inputs(folder, options.reltol)
         with ThreadPoolExecutor(max_workers=2) as pool:
             data = dict(zip(PAIRS, pool.map(lambda pair: run(pair, header, netlist, folder), PAIRS)))
         results = {pair: windows(values) for pair, values in data.items()}

@@ -154,6 +154,20 @@ def test_two_windows_of_one_run():
             im2.until(data, stop)
 
 
+def test_linear_drift_fit_agrees_on_a_linear_drift():
+    data = synthetic_run()
+    beat = port_amplitude(35.6e-3, FAR) * port_amplitude(20e-3, NEAR)
+    found = im2.signed_im2(data, order=1)
+    assert found["i"] == pytest.approx(2.0 * beat, rel=0.01)
+    assert found["q"] == pytest.approx(-0.5 * beat, rel=0.01)
+    phasors, drift = im2.tones_and_drift(data["time"], data["xdut.trim_out_i"] - data["xdut.trim_mid_i"], [2e6, 45e6],
+                                         0.5e-6, 0.5e-6, order=1)
+    assert drift == pytest.approx(0.04e-3, rel=0.01)
+    for order in (0, 3):
+        with pytest.raises(spectrum.MeasurementError, match="order"):
+            im2.signed_im2(data, order=order)
+
+
 def test_bias_port_short_or_uneven_data_fails():
     data = synthetic_run()
     with pytest.raises(spectrum.MeasurementError, match="window"):
