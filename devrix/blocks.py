@@ -46,7 +46,6 @@ def simulate(folder, header, netlist, conditions):
         run = os.path.join(folder, label)
         settings = {"run_temp": temp, "run_supply": vdd}
         chain.run_bench(DECKS["model_blocks"], header, block_netlist(run, netlist), run, settings, minutes=20)
-        match.check_presets(os.path.join(run, "model_blocks.log"))
         result[label] = read_condition(run)
     return result
 

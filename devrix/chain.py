@@ -56,7 +56,18 @@ def run_deck(deck, folder, name, minutes=30):
     if result.returncode != 0 or re.search(r"^Error|simulation interrupted|aborted", result.stdout + result.stderr,
                                            re.MULTILINE | re.IGNORECASE):
         raise SimulationError(f"ngspice failed on {name}, see {name}.log")
+    missing = missing_nodes(result.stdout + result.stderr)
+    if missing:
+        raise SimulationError(f"{name}: {missing[0]}")
     return result.stdout
+
+
+def missing_nodes(text):
+    """Lines where ngspice names a preset or probe on a node that the netlist does not hold.
+
+    ngspice only warns of these and runs on, so a renamed hierarchy would drop presets unseen.
+    """
+    return [line.strip() for line in text.splitlines() if "non-existent node" in line]
 
 
 def _text(output):

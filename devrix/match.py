@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from devrix import ladder, spectrum
+from devrix import chain, ladder, spectrum
 from devrix.quad import HALF_N, HALF_P, PATHS, QUADS
 
 REST = 2
@@ -173,7 +173,7 @@ def check_presets(log):
             text = handle.read()
     except OSError as error:
         raise spectrum.MeasurementError(f"cannot read {log}: {error}") from error
-    found = [line.strip() for line in text.splitlines() if "non-existent node" in line]
+    found = chain.missing_nodes(text)
     if found:
         raise spectrum.MeasurementError(f"{os.path.basename(log)}: {found[0]}")
 

@@ -35,7 +35,7 @@ def transistor_im2(folder, header, netlist, pair):
     chain.run_bench(os.path.join(ROOT, "benches", "im2.sp"), header, netlist, run,
                     settings={"code_i": pair[0], "code_q": pair[1]}, minutes=60)
     data = im2.read(os.path.join(run, "im2.dat"))
-    return im2.signed_im2(data), im2.blockers(data)
+    return im2.signed_im2(data), im2.blockers(data), im2.bias_ports(data)
 
 
 def rejection_rows(condition, f_lo, gains, rejections):
@@ -68,6 +68,18 @@ def lever_rows(source, solved):
         rows.append((f"{source}_null_{quad}_code", code))
     for quad in model.QUAD_PHASE:
         rows.append((f"{source}_residual_{quad}_mv", 1e3 * abs(solved["residual"][quad])))
+    return rows
+
+
+def port_rows(transistor):
+    """The beat's term on out minus mid of each ladder and its drift over the window, every run."""
+    rows = []
+    for pair, (_, _, ports) in transistor.items():
+        for quad in model.QUAD_PHASE:
+            beat = ports[quad]["beat"]
+            rows += [(f"port_{quad}_{label(pair)}_mv", 1e3 * abs(beat)),
+                     ("port_in_phase_mv", 1e3 * beat.real),
+                     ("port_drift_mv", 1e3 * ports[quad]["drift"])]
     return rows
 
 
@@ -124,7 +136,7 @@ def main():
         try:
             result = rejection_rows(condition, f_lo, gains, rejections)
             if transistor:
-                result += im2_rows(condition, f_lo, transistor)
+                result += im2_rows(condition, f_lo, transistor) + port_rows(transistor)
         except (model.ModelError, joint.JointError) as error:
             raise spectrum.MeasurementError(str(error)) from error
         return result

@@ -123,7 +123,6 @@ def rest_offsets(header, netlist, folder):
     with open(deck, "w") as handle:
         handle.write(REST_DECK)
     text = chain.run_bench(deck, header, netlist, folder, minutes=10)
-    match.check_presets(os.path.join(folder, "chain_rest.log"))
     return {quad: chain.read_printed(text, f"tia_offset_{quad}_mv") for quad in model.QUAD_PHASE}
 
 
@@ -151,7 +150,6 @@ def one_draw(seed, folder):
     run = os.path.join(work, "im2")
     chain.run_bench(im2.DECK, header, netlist, run, {"code_i": codes["i"], "code_q": codes["q"],
                                                       "tone_dbm": TONE_DBM}, minutes=60)
-    match.check_presets(os.path.join(run, "im2.log"))
     measured = transistor_iip2(im2.read(os.path.join(run, "im2.dat")), condition, codes)
     return {"codes": codes, "offsets": offsets, "model": modelled, "transistors": measured}
 

@@ -100,7 +100,6 @@ def test_rm_cm_needs_a_test_frequency_and_a_capacitive_node():
 def quiet_runs(monkeypatch, runs):
     monkeypatch.setattr(chain, "run_bench", lambda deck, header, netlist, folder, settings, minutes: runs.append(
         (os.path.basename(deck), folder, settings, netlist)))
-    monkeypatch.setattr(match, "check_presets", lambda log: None)
     monkeypatch.setattr(blocks, "read_condition", lambda folder: folder)
 
 

@@ -138,3 +138,14 @@ def test_command_environment_reads_the_corner(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(chain.SimulationError, match="SIGNOFF_NETLIST"):
         chain.command_environment(())
+
+
+def test_preset_on_a_missing_node_fails(tmp_path):
+    with pytest.raises(chain.SimulationError, match="non-existent node"):
+        chain.run_bench(case("chain_missing_node.sp"), HEADER, CELLS, str(tmp_path))
+
+
+def test_missing_node_lines():
+    log = "Circuit: x\nWarning : IC on non-existent node xdut.gone, ignored\nNo. of Data Rows : 3\n"
+    assert chain.missing_nodes(log) == ["Warning : IC on non-existent node xdut.gone, ignored"]
+    assert chain.missing_nodes("Circuit: x\nNo. of Data Rows : 3\n") == []
