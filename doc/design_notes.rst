@@ -406,16 +406,49 @@ Trimmed IIP2 short at ss
    of a fixed ratio of vg. It is not built, and the row stays open.
 
 Q channel deaf to its own trim in the transistors
-   On the extracted chain with no mismatch, at -22 dBm a tone, the I channel's IM2 follows its code
-   (3.3, 0.92 and 4.7 mV at codes 0, 64 and 127), and Q's does not (0.28, 0.30 and 0.27 mV). Earlier
-   runs with the 45 mV span showed the same, about 14 times less movement in Q. Both quads are the
-   same cell. They share the RF nodes, and in the LO sequence each half of I follows the same half of
-   Q, while each half of Q follows the opposite half of I, which the model does not hold. The cause
-   has not been traced, so the model's IM2 rows stay open.
+   On the extracted chain with no mismatch, at -22 dBm a tone, the I channel's IM2 followed its code
+   (3.3, 0.92 and 4.7 mV at codes 0, 64 and 127), and Q's did not (0.28, 0.30 and 0.27 mV), because
+   both codes were moved together. Runs with the two codes set apart showed that the I output follows
+   the sum of the codes and Q their difference, with equal weight, because the quads share the RF
+   nodes and each switch's IM2 current also appears on its node at f_lo plus and minus 2 MHz, where
+   the next switch on the node takes it back to baseband. The trim is now joint (both codes from the
+   signed IM2 of both outputs at (64, 64), (127, 127) and (127, 0), ``devrix/joint.py``), and the
+   model carries each window's IM2 current through the node's admittance at f_lo plus and minus
+   2 MHz into every path on the node.
 
 Systematic null of I at code 52 in the transistors
-   The signed IM2 of codes 0 and 127 puts the transistors' I null at code 52.2 (1.3 mV from code 64),
-   while the model's null of the matched chain lies at 63.8. The model takes the drawn core's
-   asymmetry from each gate's LO waveform and Rm and Cm of each path, and finds almost none. What the
-   transistors add is not traced, so a trim found by the model would leave I off by about 1.3 mV on
-   the matched chain.
+   The signed IM2 of codes 0 and 127 put the transistors' I null at code 52.2 (1.3 mV from code 64),
+   while the model's null of the matched chain lay at 63.8. The set-A gates of the bbp half were
+   biased from the R-2R output at about 200 kohm and those of the bbn half from a string tap at about
+   0.5 kohm, so each gate's 2 MHz current under the blocker put 1.0 mV (I) and 1.37 mV (Q) on out
+   minus mid in phase with the beat, and the two-tone bench read that port while it still charged.
+   Each trim DAC now carries an 84 pF stacked MIM bypass on out and on mid (943 and 442 ohm at 2 MHz),
+   and the two-tone bench presets both ports from an operating point of its own codes and draw. The
+   beat's term on out minus mid fell to 0.006 mV and its drift over the window to 0.004 mV
+   (rows ``bias_port_beat`` and ``bias_port_drift``), and the transistors' null pair of the matched
+   chain now lies at (64.24, 64.32), from ``signoff sim signoff/devrix.toml model --corner
+   tt_1v80_27c`` on the extracted core.
+
+Transistor lever 2.6 times the earlier reading
+   With both ports bypassed and preset, the I output moves 11.67 mV from (64, 64) to (127, 127),
+   about 5.9 mV per 64 codes for its own code and the same for the other code, against 2.0 mV read
+   before. The earlier runs took their operating point with the gates held at their preset low level,
+   which drew current from the 200 kohm port, and read out while it still charged, which is the most
+   likely reason that the split pairs carried less than the trim step of their codes. The model's own-code
+   lever before the cross term was added (5.53 mV per 64 codes) had been close to the settled
+   transistors' own lever.
+
+Floor of the two-tone bench moves between windows
+   In the recorded run (``make im2_windows``, 1.5 us, windows 0.5 to 1 us and 1 to 1.5 us) the driven
+   channels agree within 0.29 dB, and out minus mid drifts 0.004 mV, but the (64, 64) floor of I
+   moves by 0.674 mV between the windows, and the undriven channel of each split pair by 0.08 to
+   0.38 mV. Nothing in the circuit is still settling. The change follows the simulator's settings
+   (0.109 mV with reltol 1e-4 at 2.7 times the CPU time, 0.96 mV with gear integration), and its
+   error lies near 1 and 3 MHz, where part of it leaks into the 2 MHz fit. The CI bench keeps the
+   default tolerance and its 1 us run, so its (64, 64) floor and the null pair drawn from it carry
+   up to about 0.7 mV of numerical error in I. Not fixed, and the recorded run stays a listed miss.
+
+Ports slow after power-up and after a code write
+   The bypass gives the R-2R output an 18 us time constant (200 kohm and 84 pF). Out minus mid
+   reaches 0.1 LSB 196 us after vg comes up and about 0.13 ms after a full-scale code step, so the
+   production trim waits 0.2 ms after each code write (datasheet, IIP2 and trim).

@@ -302,33 +302,41 @@ covered yet.
      - high
      - A joint trim of both codes from (64, 64) and two split pairs, and a model that carries each
        switch's IM2 into the next path on its RF node.
-     - Not covered yet: the trim and model benches still search each quad alone.
+     - The joint solve (``devrix/joint.py``) in the trim and model benches, rows ``im2_error`` and
+       ``null_code`` at the split pairs, and the unit tests of the sum and difference pattern
+       (``tests/test_model.py``, ``tests/test_joint.py``).
    * - R34
      - The bbp half is biased from the R-2R output (about 200 kohm) and the bbn half from a string
        tap (about 0.5 kohm), so the blocker puts 1.0 mV (I) and 1.37 mV (Q) at 2 MHz on out minus mid,
        most of the I channel's systematic IM2.
      - high
-     - Both bias ports of each quad at 1 kohm or less at 2 MHz.
-     - Not covered yet.
+     - Both bias ports of each quad at 1 kohm or less at 2 MHz, by an 84 pF stacked MIM bypass on out
+       and on mid of each trim DAC (943 and 442 ohm at 2 MHz).
+     - Row ``bias_port_beat`` at tt (0.006 mV in the model bench's run of f929d95).
    * - R35
      - The 200 kohm port still charges in the IM2 bench's window, so the (64, 64) IM2 reads 0.92 mV
        in one window and 2.95 mV in the next.
      - high
      - Every slow node preset and two consecutive windows shown to agree.
-     - Not covered yet for the IM2 bench. The whole-chain benches preset their slow nodes
-       (``benches/chain_preset.spice``, R38).
+     - Row ``bias_port_drift`` at tt (0.004 mV), and the recorded ``make im2_windows``: the driven
+       channels agree within 0.29 dB, the (64, 64) floor of I moves 0.674 mV between windows from the
+       simulator's own error (design notes), a listed miss on the open list.
    * - R36
      - The model's own-code lever is 2.7 times the transistors' and it has no cross term, so every
        null and the 14.2 mV span rest on an unconfirmed model.
      - high
      - The model's IM2 corrected until it meets the split-pair rows, and the span sized again.
-     - Not covered yet: rows ``im2_error`` and ``null_code`` stay open.
+     - Rows ``im2_error`` and ``null_code`` at tt. Once settled, the transistors' lever was 2.6 times
+       the earlier reading (design notes), so the finding's figure no longer stands.
    * - R37
      - The block decks and the chain draw different mismatch for one seed, so no transistor run can
        show that the model's pick for a draw nulls that draw.
      - medium
-     - Block decks that instantiate the top-level netlist in the chain's order.
-     - Not covered yet: open item ``im2_draws``.
+     - Block decks that instantiate the top-level netlist in the chain's order, derived from
+       ``spice/devrix.spice`` at run time (``devrix_blocks``).
+     - TIA offsets of a block deck and a chain deck of the same seed agree within 0.0001 mV for
+       three seeds, and ``make trim_draws`` runs three seeded draws on the transistors at the
+       model's code pair (open item ``im2_draws`` while the draws miss).
    * - R38
      - The clean run of 939c0bc took 49.5 minutes on eight cores (about 340 CPU minutes under eight-way
        contention) and 133.8 minutes pinned to two cores, against CI's 120 minutes.
@@ -345,13 +353,13 @@ covered yet.
        fills the trim span.
      - high
      - No driver whose offset is left out of the null; a MIM bypass of about 80 pF per port adds none.
-     - Not covered yet.
+     - The bypass was built (R34), with no driver. Row ``bias_port_beat``.
    * - R40
      - A DC check of out minus mid passes a 200 kohm port, because no DC current reaches it.
      - medium
      - A row on the 2 MHz component of out minus mid in phase with the beat, at most 0.1 mV at -22 dBm
        a tone.
-     - Not covered yet.
+     - Row ``bias_port_beat`` at tt.
    * - R41
      - The model bench at tt needs about 2.2 us of chain transient, 18.5 to 36 CPU minutes, against a
        budget of 10.
@@ -369,14 +377,16 @@ covered yet.
      - low
      - Nulls and the production solve defined as the real code pair that minimises the summed squared
        I and Q magnitudes of the linear fit through all runs.
-     - Not covered yet.
+     - ``joint.solve`` in the trim and model benches, row ``null_code``, ``tests/test_joint.py``.
    * - R44
      - With bypassed, preset ports, the (64, 64) IM2 still moves 0.5 mV between windows, because the
        gates' own settling pushes charge into ports of about 16 us time constant.
      - high
      - Ports stiff at 2 MHz by a means that also settles in the bench, and every floor and null judged
        only in a window shown to be settled.
-     - Not covered yet.
+     - The two-tone bench presets both ports from an operating point of its own codes and draw, and
+       the gates relative to their port. Row ``bias_port_drift`` and the recorded
+       ``make im2_windows`` (see R35).
    * - R45
      - The presets are not the chain's end state. Run for 1.75 us at tt, the RF nodes rise from the
        preset 0.500 V to 0.513 V and still rise about 1.2 mV in 0.4 us, and out minus mid moves from

@@ -154,7 +154,9 @@ While designing, one bench runs at one corner with
 block decks at the three corners, `make crossed` each block's shortest bench at the six crossed
 corners, `make whole_mismatch` the whole chain at tt for three seeded mismatch draws, `make logic`
 the control logic's bench and flow, `make model_rc_low` and `make rejection_offsets` the model's
-recorded runs (every R and C 20% low, and rejection at other blocker offsets), `make datasheet_runs`
+recorded runs (every R and C 20% low, and rejection at other blocker offsets), `make trim_draws`
+three seeded draws trimmed by the model and run as two-tone transients at the model's code pair,
+`make im2_windows` the two-tone bench's two consecutive windows at its three code pairs, `make datasheet_runs`
 the datasheet's bias, supply, LO drive and TIA response figures, and `make plots` and
 `make layout_plot` the datasheet's pictures.
 
@@ -164,7 +166,7 @@ the datasheet's bias, supply, LO drive and TIA response figures, and `make plots
 |---|---|
 | Leaf cells (xschem) | `xschem/lna.sch`, `efp_quad.sch`, `trim_dac.sch`, `lo_buffer.sch`, `opamp.sch` |
 | Control logic (SystemVerilog) | `rtl/devrix_ctrl.sv`, its self-checking Icarus bench in `tests/logic/`, and the stock OpenROAD flow on sky130hd in `flow/` run by `scripts/logic_flow.sh` |
-| Model and trim | `devrix/model.py` (gain, rejection, IM2 and IIP2), `devrix/quad.py` (the quad's paths), `devrix/blocks.py` with its decks `benches/model_blocks.sp` and `model_lna.sp` (the block simulations it reads), `devrix/trim.py` (the trim bench), `devrix/model_bench.py` (against the transistors), `benches/im2.sp` (two-tone transient), `benches/noise_lna.sp` and `noise_tia.sp` (the noise estimate) |
+| Model and trim | `devrix/model.py` (gain, rejection, IM2 and IIP2), `devrix/quad.py` (the quad's paths), `devrix/blocks.py` with its deck `benches/model_blocks.sp` (the block simulations it reads, on the chain's top level with the quads' pins apart, derived from `spice/devrix.spice` by `devrix/match.py`), `devrix/joint.py` (the joint solve of both codes), `devrix/trim.py` (the trim bench), `devrix/model_bench.py` (against the transistors), `benches/im2.sp` (two-tone transient), `benches/noise_lna.sp` and `noise_tia.sp` (the noise estimate) |
 | Levels above (SPICE) | `spice/coils.spice`, `spice/tia.spice`, `spice/devrix.spice` |
 | Drawn core (Magic) | `layout/core.tcl` draws `efp_quad` and `trim_dac` into `build/layout` (`make layout`); `scripts/merge_fingers.py` merges the quad's extracted fingers and the ladder's wiring capacitance (`make merged`) |
 | Sign-off benches | `benches/whole.sp`, `desense.sp` (both on `chain_fixture.spice` with the slow nodes preset by `chain_preset.spice`), `tia_loop.sp`, `tia_startup.sp`, `tia_startup_lo.sp`, `tia_cm.sp`, `match.sp` (on `match_fixture.spice` and `match_steps.spice`), `lo_phase.sp`, with the levels that they share in `levels.spice`, the commands `python3 -m devrix.noise`, `devrix.trim`, `devrix.model_bench`, `devrix.logic_sim` and `devrix.logic_flow`, and the block benches of the drawn core `quad_filter.sp` and `ladder.sp` |
