@@ -481,13 +481,31 @@ the LO waveform at every switch gate from one ngspice run of ``benches/match.sp`
 (``devrix/model.py``). IIP2 is referred to the input by the wanted gain, on available power from the
 100 ohm source.
 
-Trim procedure. The code of each quad is found once, at 27 C and 1.8 V: IM2 at codes 0, 64 and 127,
-the code where its signed value crosses zero, and the neighbours of that crossing, of which the code
-with the least IM2 is kept. The trim bench (``python3 -m devrix.trim``) runs each draw first at
-27 C and 1.8 V and then at the corner's supply and temperature, in two ngspice processes with the
-same seed and netlist, so that the draw holds, and computes IIP2 at the corner with the code held.
-At ss the largest and smallest nulls over the 20 draws, at both conditions, agree within 0.001 mV
-with those of the earlier bench, which ran both conditions in one process.
+The two quads share the RF nodes, and each switch's IM2 current also appears on its node at f_lo
+plus and minus 2 MHz, where the next switch on the node takes it back to baseband. The I output
+therefore follows the sum of the two codes and the Q output their difference, with about equal
+weight, and both codes are trimmed together.
+
+Trim procedure. The code pair is found once, at 27 C and 1.8 V, with two blocker tones at
+f_lo - 45 MHz and f_lo - 43 MHz and no wanted signal, and is then held over supply and temperature.
+
+1. Write codes (64, 64), wait 0.2 ms for the ladder outputs to settle, and measure the 2 MHz IM2 of
+   both outputs as phasors against the phase of the two tones' beat.
+2. Repeat at (127, 127) and at (127, 0). The first pair drives the I output and the second the Q
+   output.
+3. Fit each output's IM2 as a + b x code_i + c x code_q through the three runs (complex a, b and c),
+   and take the real code pair that minimises the sum of the squared I and Q magnitudes of the fit.
+4. Measure the nine pairs around it (the rounded pair and its neighbours in both codes, within 0 to
+   127) and keep the pair with the least sum of squared magnitudes.
+5. Write that pair.
+
+What is left of each output at the fitted pair lies in quadrature with its levers, and no real code
+pair removes it. The trim bench (``python3 -m devrix.trim``) runs this procedure on the model with
+-28 dBm a tone for each draw at 27 C and 1.8 V, then holds the pair while the same draw is simulated at
+the corner's supply and temperature, and prints both codes, each channel's null in codes and its
+quadrature residual, and each channel's IIP2 at the corner with the pair held. The ladder's out
+reaches its value with an 18 us time constant, so the 0.2 ms wait of step 1 holds for every code
+write, and 0.2 ms after vg comes up (out minus mid within 0.1 LSB 196 us after vg comes up, in a settling run of the chain at tt).
 
 .. list-table::
    :header-rows: 1
