@@ -33,7 +33,7 @@ endif
 STAGING := build/staging
 fail = { echo "$(1) failed, last lines of $(2):"; tail -n 30 $(2); exit 1; }
 
-.PHONY: all setup netlist kit layout merged blocks crossed whole whole_mismatch logic model_rc_low rejection_offsets trim_draws test plots layout_plot clean datasheet_runs
+.PHONY: all setup netlist kit layout merged blocks crossed whole whole_mismatch logic model_rc_low rejection_offsets trim_draws im2_windows test plots layout_plot clean datasheet_runs
 
 all: netlist kit
 
@@ -188,6 +188,12 @@ rejection_offsets:
 # transient on the transistors at the model's code pair, two at a time
 trim_draws: netlist layout merged
 	$(PYTHON) scripts/trim_draws.py
+
+# recorded run, not in CI: two consecutive fit windows of the two-tone bench at codes (64, 64),
+# (127, 127) and (127, 0), tt on the extracted chain, two runs side by side; RELTOL=1e-4 runs them
+# with a tighter ngspice tolerance into build/im2_windows_reltol
+im2_windows: netlist kit layout merged
+	$(PYTHON) scripts/im2_windows.py $(if $(RELTOL),build/im2_windows_reltol --reltol $(RELTOL))
 
 # unit tests, then every sign-off configuration; SIGNOFF FAIL fails the target
 test: setup netlist layout merged
