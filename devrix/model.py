@@ -12,9 +12,10 @@ modulates: in the quarter where a switch conducts, its current carries a term in
 RF voltage. The two halves of a quad cancel that term when their gate levels cross their
 thresholds at the same instants, and the trim shifts one half's gate bias against the other's to
 make them do so. Both quads draw that current from the same RF nodes in turn (on rfp the I bbp
-half, the Q bbn half, the I bbn half, the Q bbp half), and the node turns each window's current
-into an RF voltage that every path on it takes back to baseband. Each output then also follows the
-other quad's trim, I with the sign of its own and Q with the opposite sign.
+half, the Q bbn half, the I bbn half, the Q bbp half), and the LNA output and node capacitance
+turn each window's current into an RF voltage that every path on the node takes back to baseband.
+Each output then also follows the other quad's trim, I with the sign of its own and Q with the
+opposite sign.
 """
 
 import math
@@ -119,6 +120,17 @@ def drain_resistance(path, zin_single):
     return path["rb"] + path["rm"] + 2 * path["on_b"] * zin_single
 
 
+def anode_drain(path, zin_single):
+    """Mean admittance from the a-node into the TIA: set B and the TIA input, without Rm.
+
+    Set B sits on the a-node itself and Rm leads from there to Cm, so a current that enters the
+    a-node meets Rm only on its way into Cm.
+    """
+    if not (path["on_b"] > 0 and path["rb"] > 0):
+        raise ModelError("set B must conduct for part of the period through a positive resistance")
+    return path["on_b"] / (path["rb"] + 2 * path["on_b"] * zin_single)
+
+
 def harmonic(duty):
     return math.sin(math.pi * duty) / math.pi
 
@@ -164,12 +176,22 @@ def mixer_admittance(condition, trim, offset):
     return admittance
 
 
-def node_admittance(condition, trim, f_lo, offset):
-    """Differential admittance at the RF nodes at f_lo + offset: LNA output, both quads and node capacitance."""
+def outer_admittance(condition, f_lo, offset):
+    """Differential admittance at the RF nodes at f_lo + offset without the quads' paths.
+
+    It is the LNA output and the node capacitance (both quads' share and the wiring).
+    """
     frequency = f_lo + offset
-    output = interpolate(condition["lna"]["frequency"], condition["lna"]["admittance"], frequency)
     node_capacitance = 2 * condition["rf_capacitance"] + WIRING_CAPACITANCE
-    return output + mixer_admittance(condition, trim, offset) + 2j * math.pi * frequency * node_capacitance / 2
+    if not (math.isfinite(node_capacitance) and node_capacitance > 0):
+        raise ModelError(f"the rf node capacitance of {node_capacitance!r} F is not a capacitance")
+    output = interpolate(condition["lna"]["frequency"], condition["lna"]["admittance"], frequency)
+    return output + 2j * math.pi * frequency * node_capacitance / 2
+
+
+def node_admittance(condition, trim, f_lo, offset):
+    """Differential admittance at the RF nodes at f_lo + offset: LNA output, node capacitance and both quads."""
+    return outer_admittance(condition, f_lo, offset) + mixer_admittance(condition, trim, offset)
 
 
 def rf_voltage(condition, trim, f_lo, offset):
@@ -211,19 +233,27 @@ def rejection_db(condition, trim, f_lo, offset=BLOCKERS[0]):
 def im2(condition, trim, f_lo, tone_dbm):
     """Signed IM2 at 2 MHz of each output (V) for two blocker tones of tone_dbm each.
 
-    The square-law term of a set-A switch is -beta/2 (v_rf^2 - v_a^2) while its channel conducts,
-    with the a-node at Rm / (Ra + Rm) of the RF node at RF. At 2 MHz each switch is its mean
-    conductance into an a-node that set B drains into the TIA beside Rm and Cm, and the mean
-    currents of the four switches on an RF node sum to zero, because the node has no other path at
-    2 MHz.
+    While its channel conducts, a set-A switch draws the square-law current
+    s = -beta/2 on (1 - k^2) A1 A2, where A1 and A2 are the tones' amplitudes at the RF node and
+    k = Rm / (Ra + Rm) is the share of the RF voltage on its a-node.
 
-    A switch draws its current from the shared node only within its window, so the node also
-    carries that current at f_lo + 2 MHz and f_lo - 2 MHz, where the LNA tank, both quads and the
-    node capacitance load it. Every switch on the node takes the RF voltage that results back to
-    2 MHz at its own window phase. The node's impedance lies some tens of degrees off the real axis,
-    so the path a quarter period later takes part of a switch's IM2 with the sign of the switch's
-    own path and the path a quarter earlier takes it reversed. On each node the paths alternate
-    between the quads, which gives each output a term in the other quad's trim.
+    Direct term. At 2 MHz each switch is its mean conductance G from the RF node to its a-node. The
+    a-node is loaded by Ya = Yb + 1 / (Rm + 1 / (j w Cm)), where Yb is set B into the TIA input
+    (anode_drain), so each switch passes i = (G v0 + s) / (1 + G / Ya) and the TIA takes Yb / Ya of
+    it. The node has no other path at 2 MHz, so v0 is the node voltage at which the four i of its
+    switches sum to zero.
+
+    Carried term. A switch passes i only within its window, so it also draws c1 exp(j phi) i / on
+    from the node at f_lo + 2 MHz and the conjugate at f_lo - 2 MHz, with c1 = sin(pi on) / pi and
+    phi its window phase. The windows do not overlap, so each window's current is drawn while its
+    own switch alone conducts, and the voltage it leaves is the sum of the window currents over the
+    LNA output and the node capacitance (outer_admittance). The paths take that voltage back to
+    2 MHz through their windows exactly as they take the wanted signal, and their response is
+    counted there, once. The LNA output is inductive at f_lo with little conductance, so the
+    carried voltage lies near quadrature with the window current. The smaller part returns to the
+    switch's own quad against its direct term, and the larger part reaches the other quad, where
+    the path a quarter period later takes it with the sign of the switch's own path and the path a
+    quarter earlier reversed. I then follows the sum of the codes and Q their difference.
     """
     emf = emf_of(tone_dbm)
     amplitudes = [abs(rf_voltage(condition, trim, f_lo, offset)) * emf / 2 for offset in BLOCKERS]
@@ -235,7 +265,7 @@ def im2(condition, trim, f_lo, tone_dbm):
             through = path["rm"] / (path["ra"] + path["rm"])
             path["square"] = -0.5 * path["beta"] * path["on"] * (1 - through ** 2) * beat
             path["zin"] = zin
-            drain = path["on_b"] / drain_resistance(path, zin)
+            drain = anode_drain(path, zin)
             shunt = 1 / (path["rm"] + 1 / (2j * math.pi * IM2_OFFSET * path["cm"]))
             path["to_tia"] = drain / (drain + shunt)
             path["loaded"] = 1 + path["conductance"] / (drain + shunt)
@@ -255,8 +285,8 @@ def im2(condition, trim, f_lo, tone_dbm):
         window = node_voltage(path, 1.0) * harmonic(path["on"]) * np.exp(1j * path["phase"]) / path["on"]
         upper -= window * currents[key]
         lower -= window * np.conj(currents[key])
-    v_upper = upper / node_admittance(condition, trim, f_lo, IM2_OFFSET)
-    v_lower = lower / node_admittance(condition, trim, f_lo, -IM2_OFFSET)
+    v_upper = upper / outer_admittance(condition, f_lo, IM2_OFFSET)
+    v_lower = lower / outer_admittance(condition, f_lo, -IM2_OFFSET)
 
     result = {}
     for quad in QUAD_PHASE:

@@ -165,10 +165,55 @@ def along(value, reference):
 
 def test_i_follows_the_sum_and_q_the_difference_on_an_inductive_node():
     found = levers(condition())
-    assert along(found["i"][1], found["i"][0]) > 0.2
-    assert along(found["q"][1], found["q"][0]) < -0.2
+    assert along(found["i"][1], found["i"][0]) > 0.6
+    assert along(found["q"][1], found["q"][0]) < -0.6
     assert along(found["i"][1], found["i"][0]) == pytest.approx(-along(found["q"][1], found["q"][0]), rel=0.1)
     assert along(found["q"][0], found["i"][0]) == pytest.approx(1.0, rel=0.05)
+
+
+def test_both_codes_up_drive_i_twice_and_leave_q_near_its_floor():
+    setting = condition()
+
+    def moved(code_i, code_q):
+        floor = model.im2(setting, {"i": LADDER[64], "q": LADDER[64]}, 958e6, -22)
+        products = model.im2(setting, {"i": LADDER[code_i], "q": LADDER[code_q]}, 958e6, -22)
+        return {quad: abs(products[quad] - floor[quad]) for quad in model.QUAD_PHASE}
+
+    own, both, split = moved(127, 64), moved(127, 127), moved(127, 0)
+    assert both["i"] > 1.7 * own["i"]
+    assert both["q"] < 0.2 * split["q"]
+    assert split["i"] < 0.2 * both["i"]
+    assert split["q"] == pytest.approx(both["i"], rel=0.1)
+
+
+def test_outer_admittance_is_the_lna_output_and_the_node_capacitance():
+    setting = condition()
+    setting["rf_capacitance"] = 0.2e-12
+    frequency = 958e6 + 2e6
+    expected = 1e-3 - 4e-3j + 2j * math.pi * frequency * (0.4e-12 + model.WIRING_CAPACITANCE) / 2
+    assert model.outer_admittance(setting, 958e6, 2e6) == pytest.approx(expected)
+    assert model.node_admittance(setting, MATCHED, 958e6, 2e6) == pytest.approx(
+        expected + model.mixer_admittance(setting, MATCHED, 2e6))
+
+
+@pytest.mark.parametrize("capacitance", [-1e-12, math.nan])
+def test_outer_admittance_refuses_a_node_capacitance_that_is_not_one(capacitance):
+    setting = condition()
+    setting["rf_capacitance"] = capacitance
+    with pytest.raises(model.ModelError):
+        model.outer_admittance(setting, 958e6, 2e6)
+
+
+def test_anode_drain_is_set_b_into_the_shared_tia_input():
+    path = {"on_b": 0.25, "rb": 40.0, "rm": 45.0}
+    assert model.anode_drain(path, 10 + 5j) == pytest.approx(0.25 / (45 + 2.5j))
+
+
+@pytest.mark.parametrize("garbled", [{"on_b": 0.0, "rb": 40.0}, {"on_b": 0.25, "rb": -1.0},
+                                     {"on_b": math.nan, "rb": 40.0}])
+def test_anode_drain_refuses_a_set_b_that_never_conducts(garbled):
+    with pytest.raises(model.ModelError):
+        model.anode_drain(garbled, 10.0)
 
 
 @pytest.mark.parametrize("setting", [condition(output=1e-3 + 8e-3j), condition(order=-1)])
