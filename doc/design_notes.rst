@@ -438,6 +438,25 @@ Transistor lever 2.6 times the earlier reading
    lever before the cross term was added (5.53 mV per 64 codes) had been close to the settled
    transistors' own lever.
 
+Model levers 3.2 against 5.9 mV per 64 codes
+   The first model with the carried term gave an own-code lever of 3.2 mV per 64 codes and a cross
+   lever of 1.4 mV, against 5.9 and 6.0 mV from the settled transistors at tt, so its IM2 at the
+   driving pairs read about 8 dB low. Two things were wrong. The direct term counted Rm twice, once
+   in the shunt through Cm and once in the drain into the TIA, although set B sits on the a-node and
+   Rm runs from there to Cm; the drain is now set B in series with the shared TIA input. And the
+   carried voltage at f_lo plus and minus 2 MHz was taken across the LNA output, the node capacitance
+   and both quads' admittance. It is now taken across the LNA output and the node capacitance alone,
+   because the windows do not overlap (25 ps apart at tt), so each window's current is drawn while
+   only its own switch conducts, and the other paths' response is counted once, as the current they
+   take back to baseband. That load lies near 72 degrees against about 30 degrees with the quads in,
+   so about a quarter of the direct term comes off the own lever and about three quarters appears as
+   the cross term. With both changes the four levers lie within 0.4 dB and 6.5 degrees of the
+   transistors' at tt, and gain and rejection do not move. The second change was chosen among
+   several variants of the node's load because it reproduces the transistors, and a strict
+   first-harmonic balance at the node would keep both quads in the load. It predicts that the ratio
+   of cross to own lever follows the angle of the LNA output with the node capacitance. That check at
+   another corner, or with the LNA load changed, has not been run.
+
 Floor of the two-tone bench moves between windows
    In the recorded run (``make im2_windows``, 1.5 us, windows 0.5 to 1 us and 1 to 1.5 us) the driven
    channels agree within 0.29 dB, and out minus mid drifts 0.004 mV, but the (64, 64) floor of I
