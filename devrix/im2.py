@@ -64,13 +64,14 @@ def beat(data, window=tones.WINDOW):
     return product / abs(product)
 
 
-def signed_im2(data, window=tones.WINDOW, order=2):
+def signed_im2(data, window=tones.WINDOW, order=2, extra=()):
     """Complex IM2 (V) at 2 MHz of each differential output, with the phase of the port's beat taken out.
 
-    Both are fitted over the last window of the run, beside a slow drift of the given order.
+    Both are fitted over the last window of the run, beside a slow drift of the given order and any
+    extra baseband tones.
     """
     reference = beat(data, window)
-    frequencies = baseband_tones(f_lo_of(data))
+    frequencies = sorted(set(baseband_tones(f_lo_of(data))) | set(extra))
     result = {}
     for channel in ("i", "q"):
         differential = data[f"bb_{channel}p"] - data[f"bb_{channel}n"]

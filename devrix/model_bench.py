@@ -19,6 +19,11 @@ FLOOR_PAIR = (trim.MID_CODE, trim.MID_CODE)
 DRIVES = {"i": (127, 127), "q": (127, 0)}
 PAIRS = (FLOOR_PAIR, DRIVES["i"], DRIVES["q"])
 
+# the floor run is read over 1 us with 1 and 3 MHz in the fit, because the simulator's own error
+# near those frequencies moved a 0.5 us window's floor by 0.67 mV between consecutive windows
+FLOOR_RUN = {"stop": 1.5e-6, "window": 1e-6, "extra": (1e6, 3e6)}
+SPLIT_RUN = {"stop": 1e-6, "window": 0.5e-6, "extra": ()}
+
 
 def transistor_rejection(folder, header, netlist):
     chain.run_bench(os.path.join(ROOT, "benches", "whole.sp"), header, netlist, os.path.join(folder, "whole"),
@@ -32,10 +37,13 @@ def transistor_rejection(folder, header, netlist):
 
 def transistor_im2(folder, header, netlist, pair):
     run = os.path.join(folder, "im2_codes_{}_{}".format(*pair))
+    length = FLOOR_RUN if pair == FLOOR_PAIR else SPLIT_RUN
     chain.run_bench(os.path.join(ROOT, "benches", "im2.sp"), header, netlist, run,
-                    settings={"code_i": pair[0], "code_q": pair[1]}, minutes=60)
+                    settings={"code_i": pair[0], "code_q": pair[1], "stop": length["stop"]}, minutes=60)
     data = im2.read(os.path.join(run, "im2.dat"))
-    return im2.signed_im2(data), im2.blockers(data), im2.bias_ports(data)
+    window = length["window"]
+    return (im2.signed_im2(data, window, extra=length["extra"]), im2.blockers(data, window),
+            im2.bias_ports(data, window))
 
 
 def rejection_rows(condition, f_lo, gains, rejections):
@@ -77,8 +85,8 @@ def port_rows(transistor):
     for pair, (_, _, ports) in transistor.items():
         for quad in model.QUAD_PHASE:
             beat = ports[quad]["beat"]
-            rows += [(f"port_{quad}_{label(pair)}_mv", 1e3 * abs(beat)),
-                     ("port_in_phase_mv", 1e3 * beat.real),
+            rows += [(f"port_{quad}_{label(pair)}_in_phase_mv", 1e3 * beat.real),
+                     ("port_beat_mv", 1e3 * abs(beat)),
                      ("port_drift_mv", 1e3 * ports[quad]["drift"])]
     return rows
 

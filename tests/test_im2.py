@@ -83,6 +83,20 @@ def test_longer_window():
         im2.signed_im2(synthetic_run(), window=1e-6)
 
 
+def test_extra_tones_keep_a_floor_from_its_neighbours():
+    data = synthetic_run(start=0.49e-6, stop=1.5e-6)
+    for channel, size in (("i", 0.4e-3), ("q", -0.3e-3)):
+        spurious = size * (np.cos(2 * math.pi * 1e6 * data["time"] + 0.7) + np.cos(2 * math.pi * 3e6 * data["time"]))
+        data[f"bb_{channel}p"] = data[f"bb_{channel}p"] + spurious / 2
+        data[f"bb_{channel}n"] = data[f"bb_{channel}n"] - spurious / 2
+    beat = port_amplitude(35.6e-3, FAR) * port_amplitude(20e-3, NEAR)
+    found = im2.signed_im2(data, window=1e-6, extra=(1e6, 3e6))
+    assert found["i"] == pytest.approx(2.0 * beat, rel=0.01)
+    assert found["q"] == pytest.approx(-0.5 * beat, rel=0.01)
+    with pytest.raises(spectrum.MeasurementError, match="window"):
+        im2.signed_im2(synthetic_run(), window=0.5e-6, extra=(1e6, 3e6))
+
+
 def test_blocker_levels():
     found = im2.blockers(synthetic_run(emf_far=35.6e-3, emf_near=20e-3))
     assert found["far"]["dbm"] == pytest.approx(-28.0, abs=0.01)
