@@ -454,8 +454,14 @@ Model levers 3.2 against 5.9 mV per 64 codes
    transistors' at tt, and gain and rejection do not move. The second change was chosen among
    several variants of the node's load because it reproduces the transistors, and a strict
    first-harmonic balance at the node would keep both quads in the load. It predicts that the ratio
-   of cross to own lever follows the angle of the LNA output with the node capacitance. That check at
-   another corner, or with the LNA load changed, has not been run.
+   of cross to own lever follows the angle of the LNA output with the node capacitance. As a check
+   away from the figures that it was chosen on, the two-tone bench was run at ss_1v70_m30c at
+   (127, 127) and (127, 0) on the block figures and netlist of ``signoff sim signoff/devrix.toml trim
+   --corner ss_1v70_m30c --samples 0`` (its mixer and RF presets are the tt levels). The transistors
+   gave 20.15 mV in I at (127, 127) and 19.91 mV in Q at (127, 0) against the model's 20.62 and
+   21.47 mV (0.2 and 0.65 dB), and 2.24 mV in I at (127, 0) against 1.16 mV, so the cross lever
+   again nearly equals the own lever. The model's phase lies about 18 degrees from the transistors'
+   there, against 6.5 degrees at tt.
 
 Floor of the two-tone bench moves between windows
    In the recorded run (``make im2_windows``, 1.5 us, windows 0.5 to 1 us and 1 to 1.5 us) the driven
@@ -463,9 +469,12 @@ Floor of the two-tone bench moves between windows
    moves by 0.674 mV between the windows, and the undriven channel of each split pair by 0.08 to
    0.38 mV. Nothing in the circuit is still settling. The change follows the simulator's settings
    (0.109 mV with reltol 1e-4 at 2.7 times the CPU time, 0.96 mV with gear integration), and its
-   error lies near 1 and 3 MHz, where part of it leaks into the 2 MHz fit. The CI bench keeps the
-   default tolerance and its 1 us run, so its (64, 64) floor and the null pair drawn from it carry
-   up to about 0.7 mV of numerical error in I. Not fixed, and the recorded run stays a listed miss.
+   error lies near 1 and 3 MHz, where part of it leaks into the 2 MHz fit of a 0.5 us window. The
+   model bench now runs the (64, 64) floor for 1.5 us and reads it over 1 us with 1 and 3 MHz in
+   the fit, which holds whole periods of all three. On the recorded run's data that reads I
+   0.028 mV and Q 0.086 mV, and moves the transistors' null pair from (64.24, 64.32) to
+   (63.43, 64.35), against the model's (63.76, 63.76). It costs about 2.6 CPU minutes. The split
+   pairs keep their 0.5 us windows. The recorded run with two 0.5 us windows stays a listed miss.
 
 Ports slow after power-up and after a code write
    The bypass gives the R-2R output an 18 us time constant (200 kohm and 84 pF). Out minus mid
