@@ -20,7 +20,10 @@ R33 to R38, and one more reviewer with no part in the changed trim plan added R3
 of the bias bypass that added R44. The run-time changes of R38 (the presets, the solver options, the
 ladder's merged extraction and the short common-mode bench) were read by one more reviewer with no
 part in them, with four runs of ``whole`` of up to 1.75 us at tt, ss and ff and the clean run's data,
-which added R45 to R48. The last column names the bench, row or test that covers the finding in this repository, or says that it is not
+which added R45 to R48. The stiff trim bias, the settled two-tone bench, the joint trim, the model's
+carried term and the block decks on the chain's top level were read by one more reviewer with no
+part in them, with four short runs at tt and one at ss (a seeded match and chain pair, a 1.5 us
+two-tone run, and the ladder alone after a code step and after vg comes up), which added R59 to R63. The last column names the bench, row or test that covers the finding in this repository, or says that it is not
 covered yet.
 
 .. list-table::
@@ -423,3 +426,43 @@ covered yet.
      - The two windows must agree within 0.1 mV, which keeps the level within about 1 mV of its end.
        Seeded draws moved by 0.055 mV at most, at ss and ff, in runs of the bench alone.
      - ``tests/test_common_mode.py`` (a drift of 0.2 mV a window must fail) and row ``tia_output_cm``.
+   * - R59
+     - The (64, 64) floor of I flips sign between consecutive 0.5 us windows (0.674 mV apart) from the
+       simulator's own error near 1 and 3 MHz, which moves the transistors' null pair by up to 3.6
+       codes against a 1-code row and lands in the printed quadrature residual.
+     - high
+     - The floor run lasts 1.5 us and is read over 1 us with 1 and 3 MHz in the fit; the split pairs
+       keep their 0.5 us windows.
+     - Row ``null_code`` at tt, and ``tests/test_im2.py`` (a floor beside 1 and 3 MHz tones over
+       1 us). The recorded two-window run was not repeated with 1 us windows.
+   * - R60
+     - ``make trim_draws`` compares IIP2 at the trimmed pair, where the transistor bench reads about
+       0.3 mV of floor (59 to 60 dBm) against the model's 0.04 mV (76 dBm), so a correct pick cannot
+       agree within 3 dB, and a pick 3 codes off hides in the floor.
+     - medium
+     - Run the three pairs for each draw on the transistors and compare the draw's null pairs within
+       1 code and the driven channels within 3 dB. Not built.
+     - ``make trim_draws`` as recorded (open item ``im2_draws``).
+   * - R61
+     - The datasheet still gave the one-quad search, and no wait after a code write. Read 20 us after
+       each write (67% settled), the joint procedure keeps a pair that leaves Q at 0.56 mV (53.6 dBm).
+       The ladder settles to 0.1 LSB in 127 us (tt) and 155 us (ss, 1.7 V, -30 C) after a full-scale
+       step, and in 196 and 239 us after vg comes up.
+     - high
+     - The datasheet's procedure rewritten for the joint trim with a 0.2 ms wait after every code
+       write and 0.25 ms after vg or power-up.
+     - The datasheet (IIP2 and trim). No row holds the ladder's settling time yet.
+   * - R62
+     - ``bias_port_beat`` held only the part in phase with the beat, while the bypassed out port sits
+       near -90 degrees at 2 MHz, so 69% of the term (0.0134 mV in all) went unheld.
+       ``bias_port_drift`` sees a preset offset only as its drift, and would pass 0.72 mV of it.
+     - low
+     - The row holds the magnitude. The preset offset is not held yet; 0.01 to 0.035 mV was read
+       from 0 to 0.6 us in one run.
+     - Row ``bias_port_beat`` (magnitude) at tt.
+   * - R63
+     - The open list still explained the IM2 rows by the runs at codes 0 and 127 and called
+       ``im2_draws`` not built, and no CPU ratio against 980233a was recorded.
+     - low
+     - The open list rewritten and the ratio recorded in the README.
+     - ``signoff/pending`` and the README's CPU table.
