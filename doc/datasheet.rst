@@ -213,6 +213,13 @@ transconductance at 942 MHz moves by only a few percent over the range. The gain
 feeds only the gates of the CMFB reference pair, vg feeds both trim ladders, whose span is a ratio of
 vg, and vgb feeds the set-B gate bias resistors. A move of vg, vgb or vcm was not simulated.
 
+Each trim ladder's two outputs carry an 84 pF stacked MIM bypass, which holds them at 943 ohm (out)
+and 442 ohm (mid) at the 2 MHz beat of the transmit leakage. The R-2R output then settles with an
+18 us time constant. Out minus mid comes within 0.1 LSB 196 us after vg comes up at tt and 239 us
+at ss, 1.7 V, -30 C, and 127 us (tt) to 155 us (ss) after a full-scale code step, from transients of
+the ladder alone. The receiver must therefore be given 0.25 ms after power-up, and 0.2 ms after a
+code write, before IM2 is measured or the trim is relied on.
+
 Supply current
 --------------
 
@@ -510,7 +517,7 @@ write, and 0.2 ms after vg comes up (out minus mid within 0.1 LSB 196 us after v
 .. list-table::
    :header-rows: 1
 
-   * - Parameter (20 draws)
+   * - Parameter (20 draws, model)
      - Limit
      - tt
      - ss
@@ -518,43 +525,52 @@ write, and 0.2 ms after vg comes up (out minus mid within 0.1 LSB 196 us after v
    * - Draws at 55 dBm or more after trim
      - 95% min
      - 20 of 20
-     - 13 of 20
+     - 1 of 20
      - 20 of 20
    * - IIP2 after trim, worst draw
-     - 55 dBm min (stretch)
-     - 75.2 dBm
-     - 47.9 dBm
-     - 62.2 dBm
-   * - IIP2 at code 64, worst draw
+     - 55 dBm min
+     - 69.5 dBm
+     - 47.1 dBm
+     - 58.0 dBm
+   * - IIP2 at codes (64, 64), lowest and highest draw
      -
-     - 39.9 dBm
-     - 36.3 dBm
-     - 42.9 dBm
-   * - Full null at 27 C and 1.8 V, sigma over the draws (I quad)
+     - 36.7 to 57.5 dBm
+     - 33.1 to 52.4 dBm
+     - 40.1 to 62.8 dBm
+   * - Null pair at 27 C and 1.8 V, sigma over the draws (I, Q)
      -
-     - 1.34 mV
-     - 1.32 mV
-     - 1.36 mV
-   * - Residual at the corner, largest
+     - 14.6, 13.9 codes
+     - 14.0, 13.3 codes
+     - 15.1, 14.6 codes
+   * - Held pair against the corner's own null pair, largest
      -
-     - 0.054 mV
-     - 0.73 mV
-     - 0.47 mV
+     - 1.0 code
+     - 4.6 codes
+     - 3.6 codes
+   * - Quadrature residual at the null pair, largest
+     -
+     - 0.017 mV
+     - 0.017 mV
+     - 0.015 mV
 
-The trim misses the 95% row at ss_1v70_m30c. The null of each draw shrinks to about 0.8 of its
-27 C value at -30 C and 1.7 V, while the ladder's span, a ratio of resistors from vg, holds, so a
-draw whose null is large keeps up to 0.73 mV after trim. At ff the null grows by about 1.15 (sigma 1.54 mV in I and 1.59 mV in Q at 85 C
-and 1.9 V, against 1.36 and 1.44 mV at 27 C and 1.8 V, from
-``signoff sim -j 1 signoff/devrix.toml trim --corner ff_1v90_85c`` on the commit before the ladder's
-wiring was merged, which repeated the CI figures of 1372008 at that corner), but the IM2 per volt of residual is lower there. The row stays open with these figures.
+Figures from the ``trim`` bench of the clean run of e9c6d7e (model on block figures of the extracted
+core, IM2 at -28 dBm a tone). The trim misses the 95% row at ss_1v70_m30c. The pair is found at 27 C
+and 1.8 V, and at -30 C and 1.7 V the null pair of a draw lies up to 4.6 codes from it, while each code
+of either quad moves its output's IM2 by about 0.09 mV at -22 dBm a tone. I takes the sum of both
+quads' drift and Q their difference, so the worse channel of a draw carries both. The lever matrix of
+every draw is well posed (condition number 1.02 to 1.12). The row stays open with these figures.
 
 .. figure:: plots/iip2_draws.png
 
-   IIP2 of each draw at code 64 (open) and after trim (filled) at the three corners, from the ``trim``
-   bench (model on block figures of the extracted core).
+   IIP2 of each draw at codes (64, 64) (open) and after trim (filled) at the three corners, from the
+   ``trim`` bench (model on block figures of the extracted core).
 
 The model is compared with the transistors at tt on the extracted core, with no mismatch, by two-tone
-transients (-22 dBm a tone) at codes 0, 64 and 127 (``model`` bench).
+transients at -22 dBm a tone at (64, 64), (127, 127) and (127, 0) (``model`` bench). The pair
+(127, 127) drives I and (127, 0) drives Q, and both null pairs come from the joint fit of the three
+runs. The (64, 64) run lasts 1.5 us and is read over its last 1 us with 1 and 3 MHz in the fit,
+because the simulator's own error near those frequencies moved a 0.5 us window's floor by up to
+0.67 mV. Figures from the clean run named under Results in the README.
 
 .. list-table::
    :header-rows: 1
@@ -565,31 +581,32 @@ transients (-22 dBm a tone) at codes 0, 64 and 127 (``model`` bench).
      - Q
    * - Transmit rejection, model against the transient
      - 1.5 dB max
+     - 1.80 dB
      - 1.79 dB
-     - 1.79 dB
-   * - IM2 at codes 0 and 127, model against the transients
-     - 3 dB max
-     - 4.4 and 1.0 dB
-     - 22.2 and 26.0 dB
-   * - IM2 at codes 0 and 127 over the code-64 run
+   * - IM2 at the driving pair, model (transistors)
+     - 3 dB max apart
+     - 11.94 mV (11.66 mV)
+     - 12.31 mV (11.83 mV)
+   * - IM2 at the driving pair over that channel's (64, 64) run
      - 20 dB min
-     - 11.2 and 14.1 dB
-     - 3.3 and -1.0 dB
-   * - Null code, model (transistors)
+     - FLOOR_I
+     - FLOOR_Q
+   * - Own and cross levers per 64 codes, model (transistors)
+     -
+     - 6.01 and 6.08 mV (5.93 and 5.98 mV)
+     - 6.28 and 6.12 mV (6.06 and 5.86 mV)
+   * - Null pair, model (transistors)
      - 1 code max apart
-     - 63.8 (52.7)
-     - 63.8 (none)
+     - NULL_I
+     - NULL_Q
+   * - Beat's term on out minus mid, and its drift over the window
+     - 0.1 mV and 0.02 mV max
+     - PORT_I
+     - PORT_Q
 
-None of these rows is met at tt. The rejection row is held at every corner, and the model reads 1.81
-and 1.77 dB below the transistors at ss and 1.73 and 1.72 dB at ff. The row was met at ss (1.30 and
-1.36 dB) against whole-chain runs that started without their slow nodes preset and read the
-transistors' rejection there 0.4 to 0.5 dB low. The transistors' Q channel barely follows its own
-trim (0.44, 0.30 and 0.27 mV at codes 0, 64 and 127), while I does (3.4, 0.94 and 4.7 mV). The two quads share the RF
-nodes, and in the LO sequence each half of I follows the same half of Q, while each half of Q follows
-the opposite half of I, so the quads are not alike once the RF node carries charge from one window
-into the next. The model holds them alike. This is the likely cause, and it has not been traced. Recorded runs: with Rm, Cm, Rf and Cf at 0.8 of
-nominal (``make model_rc_low``) and at blocker offsets of 25 and 65 MHz (``make rejection_offsets``),
-given below.
+The rejection row is held at every corner, and the model reads 1.81 and 1.77 dB below the
+transistors at ss and 1.73 and 1.72 dB at ff. The TIA's input impedance at 45 MHz moves the model's
+rejection most, and how two paths share it within their windows is not settled.
 
 Recorded runs, outside CI, made on the runs of commit 1372008. ``make model_rc_low`` takes the model bench's block figures of each corner
 and sets Rm, Cm, Rf and Cf to 0.8 of their values (the TIA's measured transimpedance and input
@@ -622,8 +639,9 @@ rejection more than any other figure, and its share at 65 MHz was not checked.
 
 .. figure:: plots/iip2_code.png
 
-   IIP2 against code for both quads at once at tt_1v80_27c with no mismatch: the model (line) and the
-   two-tone transients (``model`` bench, extracted core).
+   IIP2 of each channel along the code pairs that drive it at tt_1v80_27c with no mismatch (I at
+   (c, c), Q at (c, 127 - c)): the model (lines) and the two-tone transients of the ``model`` bench
+   (points, extracted core).
 
 Control interface
 -----------------
@@ -862,5 +880,6 @@ the macro.
 
 .. figure:: plots/core_layout.png
 
-   The drawn quad (left, with its Cm field below the switch band) and the trim ladder (right), from
+   The drawn quad (left, with its Cm field below the switch band) and the trim ladder (right, the
+   ladder's column beside the two 84 pF stacked MIM arrays that bypass out and mid), from
    ``make layout_plot``.

@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from devrix import blocks, im2, levels, model, spectrum, tones, whole  # noqa: E402
+from devrix import blocks, im2, levels, model, model_bench, spectrum, tones, whole  # noqa: E402
 
 RUN_ROOT = "build/signoff/devrix"
 RUNS = RUN_ROOT + "/spec/{bench}/{folder}"
@@ -114,37 +114,45 @@ def iip2_draws(out):
     figure.savefig(os.path.join(out, "iip2_draws.png"))
 
 
-def transistor_iip2(folder, condition):
+def transistor_iip2(folder, condition, window=tones.WINDOW, extra=()):
     """IIP2 of each channel from a two-tone run, referred to the input by the model bench's own transient gain."""
     data = im2.read(os.path.join(folder, "im2.dat"))
-    found = im2.blockers(data)
+    found = im2.blockers(data, window)
     tone = (found["far"]["dbm"] + found["near"]["dbm"]) / 2
-    products = im2.signed_im2(data)
+    products = im2.signed_im2(data, window, extra=extra)
     gains = dict(whole.figures(spectrum.read_columns(os.path.join(MODEL_TT, "whole", "whole.dat"), whole.COLUMNS)))
     port = abs(model.port_voltage(condition, F_LO, model.WANTED))
     return {quad: 2 * tone - model.dbm(abs(products[quad]) / 10 ** (gains[f"gain_{quad}_db"] / 20) / port)
             for quad in model.QUAD_PHASE}
 
 
-TRANSIENT_CODES = (0, 64, 127)
+# each channel along the code pairs that drive it: I along (c, c), Q along (c, 127 - c)
+DRIVEN = {"i": lambda code: (code, code), "q": lambda code: (code, 127 - code)}
 
 
 def iip2_code(out):
     condition = blocks.read_condition(os.path.join(MODEL_TT, "corner"))
     codes = np.arange(0, 128)
-    curve = {quad: [] for quad in model.QUAD_PHASE}
-    for code in codes:
-        trim = {quad: float(condition["ladders"][quad][code]) for quad in model.QUAD_PHASE}
-        for quad, value in model.iip2_dbm(condition, trim, F_LO).items():
-            curve[quad].append(min(value, 120.0))
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(codes, curve["i"], lw=1.0, color="C0", label="model, I")
-    axis.plot(codes, curve["q"], lw=1.0, color="C0", ls=":", label="model, Q")
+    for quad, style in (("i", "-"), ("q", ":")):
+        curve = []
+        for code in codes:
+            trim = dict(zip(model.QUAD_PHASE, (float(condition["ladders"][name][value])
+                                               for name, value in zip(model.QUAD_PHASE, DRIVEN[quad](code)))))
+            curve.append(min(model.iip2_dbm(condition, trim, F_LO)[quad], 120.0))
+        label = "model, I at (c, c)" if quad == "i" else "model, Q at (c, 127 - c)"
+        axis.plot(codes, curve, lw=1.0, color="C0", ls=style, label=label)
     for quad, colour in (("i", "C1"), ("q", "C2")):
-        points = [transistor_iip2(os.path.join(MODEL_TT, f"im2_code_{code}"), condition)[quad] for code in TRANSIENT_CODES]
-        axis.plot(TRANSIENT_CODES, points, "o", color=colour, ms=5, label=f"transistors, {quad.upper()}")
+        for pair in model_bench.PAIRS:
+            if pair != model_bench.FLOOR_PAIR and pair != model_bench.DRIVES[quad]:
+                continue
+            length = model_bench.FLOOR_RUN if pair == model_bench.FLOOR_PAIR else model_bench.SPLIT_RUN
+            folder = os.path.join(MODEL_TT, "im2_codes_{}_{}".format(*pair))
+            value = transistor_iip2(folder, condition, length["window"], length["extra"])[quad]
+            axis.plot(pair[0], value, "o", color=colour, ms=5,
+                      label=f"transistors, {quad.upper()}" if pair == model_bench.FLOOR_PAIR else None)
     axis.axhline(55, color="k", lw=0.8, ls="--")
-    axis.set_xlabel("trim code, both quads")
+    axis.set_xlabel("trim code c")
     axis.set_ylabel("IIP2 at 45 MHz offset (dBm)")
     axis.set_title("model bench, tt_1v80_27c, no mismatch, extracted core", fontsize=9)
     axis.legend(fontsize=7)

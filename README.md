@@ -202,39 +202,23 @@ The analog macro is `devrix` (`spice/devrix.spice`), and the control block `devr
 
 ## CPU time
 
-Each ngspice run uses one thread, and the model bench runs two of its transients at a time. The
-table gives each bench's runs in the `.ci/run` of 6c816b0 above, which ran on six cores
-(`taskset -c 2-7`) while the same run pinned to two cores used the other two, so eight runs ran side
-by side. A run's time is the change of its log less the writing of its deck or header
-(`python3 scripts/run_times.py build/signoff/devrix build/signoff/core build/signoff/crossed`), which
-is its CPU time while no more runs than cores are active. For the model bench it is the wall time of
-the command.
+CI may have two cores and machines differ by up to four times in speed, so the run time is measured
+as a ratio against an earlier commit, both clean runs side by side on one machine. Each ngspice run
+uses one thread, and the model bench runs two of its transients at a time.
 
-| Bench | Runs | Minutes each | Minutes in all |
-|---|---|---|---|
-| whole (0.75 us full-chain transient from preset slow nodes) | 6 | 1.80 to 1.97 | 11.3 |
-| desense (one 1.75 us full-chain transient) | 3 | 4.79 to 5.13 | 14.9 |
-| tia_startup_lo (2.75 us chain slice from a supply ramp, LO running) | 3 | 3.50 to 3.61 | 10.7 |
-| tia_cm (0.4 us chain slice from preset slow nodes, three draws at tt) | 3 | 0.64 to 0.66 | 1.9 |
-| model (block figures and a whole-chain transient at each corner, three two-tone transients at tt, two at a time) | 3 | 2.34 to 5.67 | 10.4 |
-| trim (both conditions of a draw, 20 draws at each corner and one without mismatch) | 61 | 0.07 to 0.17 | 7.7 |
-| match (20 draws at each corner) | 60 | 0.05 to 0.06 | 3.3 |
-| lo_phase (20 draws at each corner) | 60 | 0.05 to 0.06 | 3.3 |
-| logic_flow (stock OpenROAD flow) and logic_sim | 2 | 2.02 and 0.01 | 2.0 |
-| tia_loop, tia_startup, noise | 7 | under 0.2 | 0.5 |
-| core: quad_filter and ladder (extracted cells) | 66 | 0.01 to 0.93 | 3.3 |
-| crossed: tia_loop at six corners | 6 | under 0.1 | 0.1 |
-
-| Clean `.ci/run` of 6c816b0 | Wall | CPU (user time, from `time`) |
+| Clean `.ci/run`, side by side on one eight-core machine | Wall | CPU (user and system time of the run, from `/usr/bin/time`) |
 |---|---|---|
-| six cores (`taskset -c 2-7`), eight runs side by side | 13.6 minutes | 72.2 minutes |
-| pinned to two cores (`taskset -c 0,1`), beside the run above for its first 14 minutes | 37.3 minutes | 72.2 minutes |
+| 980233a | 63.1 minutes | 218.5 minutes |
+| e9c6d7e | 61.2 minutes | 211.3 minutes |
+| Ratio | | 0.967 |
 
-Both runs include set-up, netlists, layout, extraction, DRC, LVS, the unit tests and the planted
-faults, and both ended as described under Results. The clean run of 939c0bc took 260 CPU minutes and
-133.8 minutes pinned to two cores. The cut comes from the whole-chain benches, which now start from
-preset slow nodes and so run 0.25 us before their windows, from KLU in the full-chain decks, from the
-ladder's extraction with its wiring merged to ground, from reading the output common mode over
-mismatch on a short chain slice in place of three more start-up runs, and from one simulation of
-each trim draw at tt (`doc/design_notes.rst`, Clean run over two hours on two cores). The runs were
-made on this machine with eight cores. A machine with two cores of its own was not tried.
+Both runs ran at once, each in its own clone with an empty HOME and CI=true, and both include
+set-up, netlists, layout, extraction, DRC, LVS, the unit tests and the planted faults. Other work
+shared the machine for part of the time, so the absolute figures are not those of an idle machine,
+but both runs saw the same load. The same run of 980233a took 72.2 CPU minutes on the machine where
+it was first made, so this machine is about three times slower. The commits after e9c6d7e lengthen
+the model bench's (64, 64) floor run from 1 to 1.5 us (about 2.6 CPU minutes on this machine, 1.2% of
+the run) and otherwise change only documents and the open list. Against 980233a, the trim's two split
+pairs take the place of the runs at codes 0 and 127, the match and trim benches sweep the ladder's
+codes in one DC sweep, and the model's block decks run the LNA in the same process. A run pinned to
+two cores was not made for this commit.
