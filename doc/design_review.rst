@@ -374,7 +374,9 @@ covered yet.
        carries the sum of both residuals.
      - medium
      - The held residual budgeted as that sum, and each channel's held-pair IIP2 printed.
-     - Not covered yet: rows ``iip2_trimmed`` and ``iip2_every_draw`` stay open at ss.
+     - The trim bench prints each channel's IIP2 at the corner with the pair held and the coupled
+       levers, and how far the held pair lies from the corner's own null pair. Rows ``iip2_trimmed``
+       and ``iip2_every_draw`` stay open at ss (1 of 20 draws, worst 47.1 dBm).
    * - R43
      - The transistors' null pair moves by up to 1.9 codes with the chord that it is projected on.
      - low
