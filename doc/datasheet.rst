@@ -553,7 +553,7 @@ write, and 0.2 ms after vg comes up (out minus mid within 0.1 LSB 196 us after v
      - 0.017 mV
      - 0.015 mV
 
-Figures from the ``trim`` bench of the clean run of e9c6d7e (model on block figures of the extracted
+Figures from the ``trim`` bench of the clean run of 9f507ee (model on block figures of the extracted
 core, IM2 at -28 dBm a tone). The trim misses the 95% row at ss_1v70_m30c. The pair is found at 27 C
 and 1.8 V, and at -30 C and 1.7 V the null pair of a draw lies up to 4.6 codes from it, while each code
 of either quad moves its output's IM2 by about 0.09 mV at -22 dBm a tone. I takes the sum of both
@@ -570,7 +570,7 @@ transients at -22 dBm a tone at (64, 64), (127, 127) and (127, 0) (``model`` ben
 (127, 127) drives I and (127, 0) drives Q, and both null pairs come from the joint fit of the three
 runs. The (64, 64) run lasts 1.5 us and is read over its last 1 us with 1 and 3 MHz in the fit,
 because the simulator's own error near those frequencies moved a 0.5 us window's floor by up to
-0.67 mV. Figures from the clean run named under Results in the README.
+0.67 mV. Figures from the clean run of 9f507ee.
 
 .. list-table::
    :header-rows: 1
@@ -589,20 +589,20 @@ because the simulator's own error near those frequencies moved a 0.5 us window's
      - 12.31 mV (11.83 mV)
    * - IM2 at the driving pair over that channel's (64, 64) run
      - 20 dB min
-     - FLOOR_I
-     - FLOOR_Q
+     - 52.5 dB
+     - 42.8 dB
    * - Own and cross levers per 64 codes, model (transistors)
      -
-     - 6.01 and 6.08 mV (5.93 and 5.98 mV)
-     - 6.28 and 6.12 mV (6.06 and 5.86 mV)
+     - 6.01 and 6.08 mV (5.85 and 5.98 mV)
+     - 6.28 and 6.12 mV (6.06 and 5.79 mV)
    * - Null pair, model (transistors)
      - 1 code max apart
-     - NULL_I
-     - NULL_Q
-   * - Beat's term on out minus mid, and its drift over the window
+     - 63.76 (63.43)
+     - 63.76 (64.35)
+   * - Beat's term on out minus mid, and its drift over the window, largest over the three runs
      - 0.1 mV and 0.02 mV max
-     - PORT_I
-     - PORT_Q
+     - 0.014 mV and 0.011 mV
+     - 0.014 mV and 0.010 mV
 
 The rejection row is held at every corner, and the model reads 1.81 and 1.77 dB below the
 transistors at ss and 1.73 and 1.72 dB at ff. The TIA's input impedance at 45 MHz moves the model's
@@ -848,8 +848,8 @@ transistor (the drawn ladder takes 2.8 times its device area).
      - drawn core (CI run of 1372008, ``signoff/core.toml``)
    * - trim_dac
      - 2
-     - 2 x 0.0253 mm2
-     - drawn core (CI run of 1372008, ``signoff/core.toml``)
+     - 2 x 0.0710 mm2
+     - drawn core with its bypass (CI run of 9f507ee, ``signoff/core.toml``)
    * - Cf of both TIAs, 73 x 73 um, four
      -
      - 0.023 mm2
@@ -872,7 +872,7 @@ transistor (the drawn ladder takes 2.8 times its device area).
      - die area of the stock flow (90 x 90 um)
    * - Whole macro with devrix_ctrl, coils left out
      -
-     - 0.47 mm2
+     - 0.56 mm2
      - drawn core and estimates, with no routing between blocks
 
 The coils are not included. As on-chip spirals of 22.6 and 21.5 nH they would dominate the area of

@@ -43,15 +43,15 @@ in `doc/corners.rst`.
 <!-- results -->
 | Row | Limit | tt_1v80_27c | ss_1v70_m30c | ff_1v90_85c | View |
 |---|---|---|---|---|---|
-| Wanted sideband over its image in I + jQ at 2 MHz, typical (`function_tt`) | at least 30 dB | 57.94 dB |  |  | extracted core |
-| Wanted sideband over its image in I + jQ at 2 MHz (`function`) | at least 25 dB | 57.94 dB | 50.47 dB | 57.92 dB | extracted core |
+| Wanted sideband over its image in I + jQ at 2 MHz, typical (`function_tt`) | at least 30 dB | 57.43 dB |  |  | extracted core |
+| Wanted sideband over its image in I + jQ at 2 MHz (`function`) | at least 25 dB | 57.43 dB | 50.93 dB | 56.86 dB | extracted core |
 | Transmit rejection at 45 MHz offset relative to gain at 2 MHz, core extracted (`tx_rejection`) | at least 25 dB | 41.7 dB | 44.18 dB | 39.46 dB | extracted core |
-| Voltage gain at 2 MHz baseband (`gain`) | at least 30 dB | 40.3 dB | 39.69 dB | 39.64 dB | extracted core |
-| Input S11 across 925 to 960 MHz (`s11`) | at most -10 dB | -23.07 dB | -15.22 dB | -15.5 dB | extracted core |
-| Gain drop at 2 MHz with a -25 dBm CW blocker at 45 MHz offset (`desense`) | at most 1 dB | 0.1959 dB | 0.3876 dB | 0.1317 dB | extracted core |
-| Share of mismatch draws with IIP2 at 45 MHz offset of at least +55 dBm after trim, model (`iip2_trimmed`) | at least 0.95, 20 mismatch samples | 1 | 0.65 | 1 | model of the extracted core |
+| Voltage gain at 2 MHz baseband (`gain`) | at least 30 dB | 40.3 dB | 39.68 dB | 39.64 dB | extracted core |
+| Input S11 across 925 to 960 MHz (`s11`) | at most -10 dB | -23.07 dB | -15.21 dB | -15.5 dB | extracted core |
+| Gain drop at 2 MHz with a -25 dBm CW blocker at 45 MHz offset (`desense`) | at most 1 dB | 0.1999 dB | 0.3843 dB | 0.1326 dB | extracted core |
+| Share of mismatch draws with IIP2 at 45 MHz offset of at least +55 dBm after trim, model (`iip2_trimmed`) | at least 0.95, 20 mismatch samples | 1 | 0.05 | 1 | model of the extracted core |
 | Total power at the typical corner (`power`) | at most 30 mW | 27.79 mW |  |  | extracted core |
-| Model against transistors, transmit rejection (`model_agreement`) | at most 1.5 dB | 1.793 dB | 1.814 dB | 1.73 dB | model against the extracted core |
+| Model against transistors, transmit rejection (`model_agreement`) | at most 1.5 dB | 1.796 dB | 1.813 dB | 1.732 dB | model against the extracted core |
 | TIA differential loop phase margin (`tia_stability`) | at least 45 deg | 71.18 deg | 78.11 deg | 65.44 deg | extracted core |
 | TIA common-mode feedback loop phase margin (`tia_cm_stability`) | at least 45 deg | 54.45 deg | 53.38 deg | 53.58 deg | extracted core |
 | TIA output common mode settled after a supply ramp (`tia_startup`) | at most 5 us | 2.189 us | 2.099 us | 2.234 us | extracted core |
@@ -61,39 +61,43 @@ in `doc/corners.rst`.
 | Worst setup slack at slow and fast corners with 5% derate (`logic_setup_slack`) | at least 0 ns | 3.272 ns |  |  | routed logic |
 | Worst hold slack at slow and fast corners with 5% derate (`logic_hold_slack`) | at least 0 ns | 0.2056 ns |  |  | routed logic |
 | DSB noise figure, an estimate from .noise (`nf_dsb`) | at most 5 dB (stretch) | 3.747 dB |  |  | estimate, extracted core |
-| IIP2 at 45 MHz offset before trim, model, lowest and highest draw (`iip2_untrimmed`) | printed (stretch), 20 mismatch samples | 39.86 to 63.64 dBm | 36.29 to 62.83 dBm | 42.91 to 67.34 dBm | model of the extracted core |
-| IIP2 at 45 MHz offset after trim, model, worst draw (`iip2_trimmed_dbm`, `iip2_every_draw`) | at least 55 dBm (stretch), 20 mismatch samples (`iip2_trimmed_dbm`); at least 55 dBm, 20 mismatch samples (`iip2_every_draw`) | 75.18 dBm | 47.86 dBm | 62.18 dBm | model of the extracted core |
-| Full IM2 null of each quad in trim codes from code 64 at 27 C and 1.8 V, model, mean plus and minus 3 sigma (`trim_null`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -51.35 to 36.32 codes | -50.52 to 37.49 codes | -52.41 to 36.92 codes | model of the extracted core |
-| IM2 null of the matched chain in trim codes from code 64, extracted core, model (`trim_centre`) | at least -2 codes, at most 2 codes | -0.2394 codes |  |  | model of the extracted core |
-| Model IM2 at codes 0 and 127 against two-tone transients on the extracted core, magnitude of the difference (`im2_error`) | at most 3 dB | 25.99 dB |  |  | model against the extracted core |
-| Transistor IM2 at codes 0 and 127 over the code-64 run's floor (`im2_above_floor`) | at least 20 dB | -1.008 dB |  |  | model against the extracted core |
+| IIP2 at 45 MHz offset before trim, model, lowest and highest draw (`iip2_untrimmed`) | printed (stretch), 20 mismatch samples | 36.72 to 57.5 dBm | 33.14 to 52.45 dBm | 40.06 to 62.83 dBm | model of the extracted core |
+| IIP2 at 45 MHz offset after trim, model, worst draw (`iip2_trimmed_dbm`, `iip2_every_draw`) | at least 55 dBm (stretch), 20 mismatch samples (`iip2_trimmed_dbm`); at least 55 dBm, 20 mismatch samples (`iip2_every_draw`) | 69.52 dBm | 47.06 dBm | 58 dBm | model of the extracted core |
+| Full IM2 null of each quad in trim codes from code 64 at 27 C and 1.8 V, model, mean plus and minus 3 sigma (`trim_null`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -57.02 to 54.08 codes | -54.54 to 51.5 codes | -59.17 to 56.8 codes | model of the extracted core |
+| IM2 null of the matched chain in trim codes from code 64, extracted core, model (`trim_centre`) | at least -2 codes, at most 2 codes | -0.2376 codes |  |  | model of the extracted core |
+| Model IM2 against two-tone transients on the extracted core in the channel that each split pair drives, (127, 127) for I and (127, 0) for Q, magnitude of the difference (`im2_error`) | at most 3 dB | 0.3427 dB |  |  | model against the extracted core |
+| Transistor IM2 at (127, 127) in I and at (127, 0) in Q over that channel's IM2 at (64, 64) (`im2_above_floor`) | at least 20 dB | 42.8 dB |  |  | model against the extracted core |
+| Model's IM2 null pair against the transistors', each the joint least-squares null of the (64, 64), (127, 127) and (127, 0) runs, in codes of each quad (`null_code`) | at most 1 codes | 0.5846 codes |  |  | model against the extracted core |
+| 2 MHz term of out minus mid, magnitude, both ladders, two-tone transients at -22 dBm a tone, extracted core (`bias_port_beat`) | at most 0.1 mV | 0.0136 mV |  |  | model against the extracted core |
+| Drift of out minus mid over the fit window of the two-tone transients, both ladders (`bias_port_drift`) | at least -0.02 mV, at most 0.02 mV | 0.0039 to 0.011 mV |  |  | model against the extracted core |
 | TIA input pair tail headroom over the tail's saturation voltage plus 0.1 V (`tia_tail_headroom`) | at least 0 V | 0.4229 V | 0.1833 V | 0.6729 V | extracted core |
 | TIA output common modes settled after a supply ramp, chain slice with the LO running (`tia_startup_lo_running`) | at most 5 us | 1.181 us | 1.402 us | 0.9922 us | extracted core |
 | Larger distance of a TIA output common mode from vcm, chain slice with the LO running, over mismatch (`tia_output_cm`) | at most 50 mV, 3 mismatch samples | 20.06 mV |  |  | extracted core |
-| Set-A switch imbalance of the I quad in trim codes from code 64, mean plus and minus 3 sigma (`switch_imbalance_i`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -36.54 to 32.65 codes | -32.55 to 29.52 codes | -39.9 to 35.31 codes | extracted core |
-| Set-A switch imbalance of the Q quad in trim codes from code 64, mean plus and minus 3 sigma (`switch_imbalance_q`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -29.61 to 28.68 codes | -21.8 to 23.01 codes | -37.04 to 34.61 codes | extracted core |
-| DNL of both trim ladders, lowest and highest step of every draw (`trim_dnl`) | at least -1 LSB, at most 0.5 LSB, 20 mismatch samples | -0.2063 to 0.1206 LSB | -0.2306 to 0.0954 LSB | -0.207 to 0.12 LSB | extracted core |
+| Set-A switch imbalance of the I quad in trim codes from code 64, mean plus and minus 3 sigma (`switch_imbalance_i`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -40.52 to 40.97 codes | -31.56 to 30.53 codes | -47.48 to 48.97 codes | extracted core |
+| Set-A switch imbalance of the Q quad in trim codes from code 64, mean plus and minus 3 sigma (`switch_imbalance_q`) | at least -63 codes, at most 62 codes, 20 mismatch samples | -34.73 to 32.53 codes | -23.29 to 23.4 codes | -44.66 to 40.99 codes | extracted core |
+| DNL of both trim ladders, lowest and highest step of every draw (`trim_dnl`) | at least -1 LSB, at most 0.5 LSB, 20 mismatch samples | -0.329 to 0.0855 LSB | -0.3555 to 0.0751 LSB | -0.3294 to 0.0849 LSB | extracted core |
 | Image rejection that the I/Q phase and duty errors of the LO at the switch gates imply, over mismatch (`lo_image_rejection`) | at least 30 dB, 20 mismatch samples | 51.81 dB | 47.93 dB | 53.64 dB | extracted core |
 | Attenuation at 45 MHz offset against 2 MHz of the quad alone, from a 2 x 50 ohm source into a low-ohmic load (`quad_rejection`) | at least 10.4 dB | 15.53 dB | 17.56 dB | 13.72 dB | extracted |
 | Trim ladder span, out minus mid from code 0 to code 127 plus one LSB, block alone, 14.2 mV nominal (`ladder_span`) | at least 13.25 mV, at most 15.15 mV | 14.17 mV | 14.22 mV | 14.15 mV | extracted |
-| Trim ladder DNL, lowest and highest step of every draw, block alone (`ladder_dnl`) | at least -1 LSB, at most 0.5 LSB, 20 mismatch samples | -0.1556 to 0.0866 LSB | -0.183 to 0.0639 LSB | -0.156 to 0.0862 LSB | extracted |
+| Trim ladder DNL, lowest and highest step of every draw, block alone (`ladder_dnl`) | at least -1 LSB, at most 0.5 LSB, 20 mismatch samples | -0.1896 to 0.0961 LSB | -0.2147 to 0.0696 LSB | -0.1902 to 0.0957 LSB | extracted |
 | Area of the drawn efp_quad | | 0.1738 mm2 | | | layout |
-| Area of the drawn trim_dac | | 0.0253 mm2 | | | layout |
+| Area of the drawn trim_dac | | 0.0710 mm2 | | | layout |
 <!-- end of results -->
 
-These figures are from commit 6c816b0. The locked configuration ended `SIGNOFF OPEN`: 24 of its 30
-specification items passed, the six open rows stand in `signoff/pending` with their figures and the
+These figures are from commit 9f507ee. The locked configuration ended `SIGNOFF OPEN`: 29 of its 32
+specification items passed, the three open rows stand in `signoff/pending` with their figures and the
 attempts made, and the three planted faults of the configuration were caught. Trimmed IIP2 misses at
-ss_1v70_m30c (13 of 20 draws at 55 dBm against 95%, worst 47.9 dBm), and so does the margin row on
-every draw, because the code is found at 27 C and the null shrinks by about a fifth at -30 C. The
-model's transmit rejection reads 1.72 to 1.81 dB below the transistors' against 1.5 dB at every
-corner. The three rows that hold the model's IM2 to the two-tone transients at tt miss: the
-transistors' Q channel barely follows its own trim, and their I null lies at code 53 where the
-model's lies at 64 (the row `null_code` prints no figure, because Q has no null to find).
-`signoff/core.toml` (DRC, LVS, extraction and the drawn cells' own rows) and `signoff/crossed.toml`
-ended `SIGNOFF PASS`, and the layout fault of the core was caught, so all four planted faults (the
-op-amp's Miller capacitor, a one-sided bleed width in the op-amp, the quad's bias return in the
-layout, and an overlong frame accepted by the control logic) are caught.
+ss_1v70_m30c (1 of 20 draws at 55 dBm against 95%, worst 47.1 dBm), and so does the margin row on
+every draw. Both codes are trimmed together at 27 C and 1.8 V and held, and at -30 C and 1.7 V the
+null pair of a draw moves by up to 4.6 codes, while the model, now confirmed by the transistors, puts
+twice the earlier IM2 on each code. The model's transmit rejection reads 1.72 to 1.81 dB below the
+transistors' against 1.5 dB at every corner. The model's IM2 agrees with the two-tone transients at
+tt within 0.34 dB in the channel that each split pair drives, and its null pair lies within 0.58
+code of the transistors'. The trim ladders' outputs are now bypassed, which keeps the beat's term on
+out minus mid at 0.014 mV. `signoff/core.toml` (DRC, LVS, extraction and the drawn cells' own rows)
+and `signoff/crossed.toml` ended `SIGNOFF PASS`, and the layout fault of the core was caught, so all
+four planted faults (the op-amp's Miller capacitor, a one-sided bleed width in the op-amp, the quad's
+bias return in the layout, and an overlong frame accepted by the control logic) are caught.
 
 The whole-chain benches of this run start from preset slow nodes, so their figures at ss lie nearer
 the settled ones: against the run of 1372008, gain at ss reads 39.69 dB against 39.89 dB, rejection
