@@ -215,6 +215,7 @@ uses one thread, and the model bench runs two of its transients at a time.
 | 980233a | 63.1 minutes | 218.5 minutes |
 | e9c6d7e | 61.2 minutes | 211.3 minutes |
 | Ratio | | 0.967 |
+| 9f507ee, alone on the same machine afterwards (not side by side) | 31.2 minutes | 189.0 minutes |
 
 Both runs ran at once, each in its own clone with an empty HOME and CI=true, and both include
 set-up, netlists, layout, extraction, DRC, LVS, the unit tests and the planted faults. Other work
@@ -222,7 +223,8 @@ shared the machine for part of the time, so the absolute figures are not those o
 but both runs saw the same load. The same run of 980233a took 72.2 CPU minutes on the machine where
 it was first made, so this machine is about three times slower. The commits after e9c6d7e lengthen
 the model bench's (64, 64) floor run from 1 to 1.5 us (about 2.6 CPU minutes on this machine, 1.2% of
-the run) and otherwise change only documents and the open list. Against 980233a, the trim's two split
+the run) and otherwise change only documents, the open list and the plot script. The run of 9f507ee
+had the machine to itself, so its CPU time is not comparable with the pair above. Against 980233a, the trim's two split
 pairs take the place of the runs at codes 0 and 127, the match and trim benches sweep the ladder's
 codes in one DC sweep, and the model's block decks run the LNA in the same process. A run pinned to
 two cores was not made for this commit.
