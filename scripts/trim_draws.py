@@ -3,7 +3,8 @@
 Recorded run, not in CI: `make trim_draws`. signoff runs the trim bench at tt for three seeded
 draws, which leaves each draw's header, netlist and block figures. For each draw the trim bench's
 own functions pick the code pair, and benches/im2.sp runs on the same seed at that pair, two
-transients side by side, about 5 CPU minutes each. Both IIP2 figures are referred to the input by
+transients side by side, about 8 CPU minutes each. The trimmed pair lies near the null, so each run
+is read as the model bench reads its (64, 64) floor, over 1 us of a 1.5 us run. Both IIP2 figures are referred to the input by
 the model's wanted gain of the same draw, as model.iip2_dbm does, because the two-tone bench has no
 wanted tone. A short deck of the chain with the LO stopped shows that the block decks and the chain
 hold the same draw: its TIA offsets must equal those of the block deck's rest point.
@@ -18,7 +19,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from devrix import blocks, chain, im2, match, model, spectrum, trim  # noqa: E402
+from devrix import blocks, chain, im2, match, model, model_bench, spectrum, trim  # noqa: E402
 
 CORNER = "tt_1v80_27c"
 DRAWS = 3
@@ -108,12 +109,13 @@ def pick(condition, f_lo):
 def transistor_iip2(data, condition, codes):
     """Each channel's IIP2 from one two-tone run, with the model's wanted gain at the same codes."""
     f_lo = im2.f_lo_of(data)
-    tones = [blocker["dbm"] for blocker in im2.blockers(data).values()]
+    window, extra = model_bench.FLOOR_RUN["window"], model_bench.FLOOR_RUN["extra"]
+    tones = [blocker["dbm"] for blocker in im2.blockers(data, window).values()]
     if max(tones) - min(tones) > 0.1:
         raise spectrum.MeasurementError(f"the two blockers differ: {tones[0]:.2f} and {tones[1]:.2f} dBm")
     trimmed = {quad: float(condition["ladders"][quad][code]) for quad, code in codes.items()}
     wanted = model.baseband(condition, trimmed, f_lo, model.WANTED)
-    products = im2.signed_im2(data)
+    products = im2.signed_im2(data, window, extra=extra)
     return {quad: iip2_dbm(products[quad], wanted[quad], sum(tones) / 2) for quad in model.QUAD_PHASE}
 
 
@@ -149,6 +151,7 @@ def one_draw(seed, folder):
 
     run = os.path.join(work, "im2")
     chain.run_bench(im2.DECK, header, netlist, run, {"code_i": codes["i"], "code_q": codes["q"],
+                                                      "stop": model_bench.FLOOR_RUN["stop"],
                                                       "tone_dbm": TONE_DBM}, minutes=60)
     measured = transistor_iip2(im2.read(os.path.join(run, "im2.dat")), condition, codes)
     return {"codes": codes, "offsets": offsets, "model": modelled, "transistors": measured}
