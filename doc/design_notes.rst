@@ -480,3 +480,14 @@ Ports slow after power-up and after a code write
    The bypass gives the R-2R output an 18 us time constant (200 kohm and 84 pF). Out minus mid
    reaches 0.1 LSB 196 us after vg comes up and about 0.13 ms after a full-scale code step, so the
    production trim waits 0.2 ms after each code write (datasheet, IIP2 and trim).
+
+Model's pick leaves about 1 mV on the transistors of a draw
+   ``make trim_draws`` trims three seeded draws at tt by the model and runs each as a two-tone
+   transient at the model's pair, on the same draw (the TIA offsets of the block deck and the chain
+   agree within 0.0001 mV). Read over 1 us of a 1.5 us run, as the model bench reads its floor, the
+   transistors give 46.4 to 61.3 dBm in I and Q against the model's 71.8 to 93.1 dBm, that is 0.5 to
+   1.5 mV of IM2 at -22 dBm a tone where the matched chain's floor reads 0.03 to 0.09 mV. At about
+   0.09 mV a code, the transistors' null of each draw lies some 5 to 15 codes from the model's, while
+   the matched chain's null pairs agree within 0.6 code. A mismatch term of the transistors is
+   therefore missing from the model or misplaced in it. It has not been found, and the open item
+   ``im2_draws`` keeps both recorded attempts.
