@@ -442,8 +442,9 @@ covered yet.
        0.3 mV of floor (59 to 60 dBm) against the model's 0.04 mV (76 dBm), so a correct pick cannot
        agree within 3 dB, and a pick 3 codes off hides in the floor.
      - medium
-     - Run the three pairs for each draw on the transistors and compare the draw's null pairs within
-       1 code and the driven channels within 3 dB. Not built.
+     - The trimmed pair is now read over the 1 us floor window. Read so, the draws still keep 0.5 to
+       1.5 mV of IM2 (46.4 to 61.3 dBm), far above the floor, so the misses are the model's. The
+       three pairs for each draw on the transistors, to compare the draws' null pairs, are not built.
      - ``make trim_draws`` as recorded (open item ``im2_draws``).
    * - R61
      - The datasheet still gave the one-quad search, and no wait after a code write. Read 20 us after
