@@ -141,27 +141,6 @@ def above_floor_db(im2, floor):
     return spectrum.db(abs(im2) / abs(floor))
 
 
-def null_code(code_a, im2_a, code_b, im2_b, resolution):
-    """Code of the IM2 null between two runs of one channel, from their signed IM2.
-
-    Both phasors are projected onto the line through them, and the code is interpolated linearly to
-    where the projection crosses zero. Fails when both lie on the same side of the null, or when they
-    differ by no more than the resolution (the code-64 floor, say).
-    """
-    if code_a == code_b:
-        raise spectrum.MeasurementError("two runs at one code give no slope")
-    step = complex(im2_b) - complex(im2_a)
-    if abs(step) <= resolution:
-        raise spectrum.MeasurementError(f"the IM2 of codes {code_a} and {code_b} differ by {abs(step):.3g} V, "
-                                        f"within the resolution of {resolution:.3g} V")
-    direction = step / abs(step)
-    along_a = (complex(im2_a) * direction.conjugate()).real
-    along_b = (complex(im2_b) * direction.conjugate()).real
-    if along_a > 0 or along_b < 0:
-        raise spectrum.MeasurementError(f"codes {code_a} and {code_b} lie on the same side of the null")
-    return code_a + (code_b - code_a) * (-along_a) / (along_b - along_a)
-
-
 def figures(data):
     result = []
     for channel, value in signed_im2(data).items():
@@ -180,14 +159,6 @@ def figures(data):
 
 def read(path):
     return spectrum.read_columns(path, COLUMNS)
-
-
-def at_code(code, header, netlist, folder, minutes=30):
-    """Runs the bench with both quads at one code, in a folder of its own, and returns its data."""
-    if code != int(code) or not 0 <= code <= 127:
-        raise spectrum.MeasurementError(f"{code} is not a 7-bit code")
-    chain.run_bench(DECK, header, netlist, folder, {"code_i": int(code), "code_q": int(code)}, minutes)
-    return read(os.path.join(folder, "im2.dat"))
 
 
 def main(argv):

@@ -192,32 +192,6 @@ def test_bias_port_short_or_uneven_data_fails():
         im2.tones_and_drift(data["time"], data["xdut.trim_out_i"], [2e6, 3e6], 0.5e-6, 0.5e-6)
 
 
-def line(code, null, slope=2e-5, angle=0.6, offset=1e-6):
-    """IM2 against code: a straight line through the null, rotated, with a small part across it."""
-    return cmath.exp(1j * angle) * complex(slope * (code - null), offset)
-
-
-def test_null_code_in_both_orders():
-    for null in (70.25, 20.0):
-        assert im2.null_code(0, line(0, null), 127, line(127, null), 1e-6) == pytest.approx(null, abs=1e-9)
-        assert im2.null_code(127, line(127, null), 0, line(0, null), 1e-6) == pytest.approx(null, abs=1e-9)
-    assert im2.null_code(0, line(0, 50, slope=-3e-5), 127, line(127, 50, slope=-3e-5), 1e-6) == pytest.approx(50)
-
-
-def test_null_code_outside_the_codes_fails():
-    with pytest.raises(spectrum.MeasurementError, match="same side"):
-        im2.null_code(0, line(0, 140.0), 127, line(127, 140.0), 1e-6)
-    with pytest.raises(spectrum.MeasurementError, match="same side"):
-        im2.null_code(0, line(0, -5.0), 127, line(127, -5.0), 1e-6)
-
-
-def test_null_code_too_close_to_tell_fails():
-    with pytest.raises(spectrum.MeasurementError, match="resolution"):
-        im2.null_code(0, line(0, 64, slope=1e-9), 127, line(127, 64, slope=1e-9), 1e-6)
-    with pytest.raises(spectrum.MeasurementError, match="one code"):
-        im2.null_code(64, 1e-6, 64, -1e-6, 0.0)
-
-
 def test_above_floor():
     assert im2.above_floor_db(-1e-3 + 0j, 1e-5j) == pytest.approx(40.0)
     with pytest.raises(spectrum.MeasurementError):
@@ -263,17 +237,3 @@ def test_short_run_fails(tmp_path, capsys):
     assert "window" in capsys.readouterr().err
 
 
-def test_at_code_sets_both_quads(tmp_path, monkeypatch):
-    asked = []
-
-    def run_bench(deck, header, netlist, folder, settings, minutes):
-        asked.append((deck, settings))
-        write_run(tmp_path / "im2.dat", synthetic_run(), im2.COLUMNS)
-
-    monkeypatch.setattr(im2.chain, "run_bench", run_bench)
-    data = im2.at_code(17, "header.spice", "cells.spice", str(tmp_path))
-    assert asked == [(im2.DECK, {"code_i": 17, "code_q": 17})]
-    assert set(im2.COLUMNS) <= set(data)
-    for code in (128, -1, 3.5):
-        with pytest.raises(spectrum.MeasurementError, match="7-bit"):
-            im2.at_code(code, "header.spice", "cells.spice", str(tmp_path))
