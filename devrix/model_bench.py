@@ -38,7 +38,7 @@ def transistor_rejection(folder, header, netlist):
 def transistor_im2(folder, header, netlist, pair):
     run = os.path.join(folder, "im2_codes_{}_{}".format(*pair))
     length = FLOOR_RUN if pair == FLOOR_PAIR else SPLIT_RUN
-    chain.run_bench(os.path.join(ROOT, "benches", "im2.sp"), header, netlist, run,
+    chain.run_bench(im2.DECK, header, netlist, run,
                     settings={"code_i": pair[0], "code_q": pair[1], "stop": length["stop"]}, minutes=60)
     data = im2.read(os.path.join(run, "im2.dat"))
     window = length["window"]
