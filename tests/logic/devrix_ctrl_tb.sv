@@ -119,6 +119,9 @@ module devrix_ctrl_tb;
             #(HALF);
         end
         close_frame(step);
+        // with no sclk edge, the next frame's low phase starts here
+        if (length == 0)
+            phase_start = $realtime;
     endtask
 
     function automatic logic [15:0] command(input bit read, input bit channel, input logic [6:0] code);
@@ -230,6 +233,21 @@ module devrix_ctrl_tb;
         idle(0);
         read(0);
         read(1);
+        idle(0);
+
+        // a full frame right after empty ones counts its own bits
+        frame(command(0, 0, 7'd99), 0, "empty frame before a write to channel 0");
+        write(0, 7'd99);
+        read(0);
+        idle(0);
+        frame(command(0, 1, 7'd44), 0, "empty frame before a write to channel 1");
+        write(1, 7'd44);
+        read(1);
+        idle(0);
+        frame(command(0, 0, 7'd77), 0, "first of two empty frames");
+        frame(command(0, 0, 7'd77), 0, "second of two empty frames");
+        write(0, 7'd77);
+        read(0);
         idle(0);
 
         // reset in mid-frame aborts it, however many bits follow
