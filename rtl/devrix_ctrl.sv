@@ -20,13 +20,14 @@ module devrix_ctrl (
     logic       complete;
 
     // frame start
-    // sen falling flips start_toggle, and the first sclk edge after it restarts the count, so that
-    // no register is cleared by sen and every path between sclk and sen stays a timed one
+    // sen falling sets start_toggle apart from seen_toggle, and the first sclk edge after it restarts
+    // the count, so that every frame counts its bits afresh whatever sen did before it. No register
+    // is cleared by sen, and every path between sclk and sen stays a timed one
     always_ff @(negedge sen or negedge rst_n)
         if (!rst_n)
             start_toggle <= 1'b0;
         else
-            start_toggle <= ~start_toggle;
+            start_toggle <= ~seen_toggle;
 
     // shift register and bit count
     // reset leaves the count at OVERLONG, so the rest of an aborted frame can never complete
