@@ -666,10 +666,12 @@ a read bit, an address bit and a 7-bit code.
      - trim code, MSB first
 
 A write takes effect when sen rises after exactly 9 bits, and a frame cut short or run long by sen
-changes nothing. In a read, sdo shifts the addressed code out on sclk falling edges from the third
-bit, so the host samples it on the next rising edge. rst_n (asynchronous, active low) sets both
-codes to 64 and drops any frame in progress. The codes come straight from flip-flops clocked by sen
-rising, so they do not move during reception.
+changes nothing. Each frame counts its bits from its first sclk edge, so a frame of no bits (sen low
+and high again with no sclk edge) changes nothing and does not affect the next frame. In a read, sdo
+shifts the addressed code out on sclk falling edges from the third bit, so the host samples it on the
+next rising edge. rst_n (asynchronous, active low) sets both codes to 64 and drops any frame in
+progress. The codes come straight from flip-flops clocked by sen rising, so they do not move during
+reception.
 
 .. list-table::
    :header-rows: 1
@@ -678,7 +680,8 @@ rising, so they do not move during reception.
      - Limit
      - Value
    * - Failures of the self-checking Icarus bench (every code written and read back on both channels,
-       back-to-back frames, a frame cut short, reset in mid-frame)
+       back-to-back frames, a frame cut short, a write right after one and after two empty frames,
+       reset in mid-frame)
      - 0
      - 0
    * - Unknown outputs after reset
@@ -689,14 +692,16 @@ rising, so they do not move during reception.
      - 0
    * - Worst setup slack at 20 MHz, slow and fast corners, 5% derate
      - 0 ns min
-     - 3.27 ns
+     - 3.26 ns
    * - Worst hold slack, slow and fast corners, 5% derate
      - 0 ns min
-     - 0.21 ns
+     - 0.23 ns
 
-The port was timed by the stock OpenROAD flow on sky130hd (``make logic``, which runs
-``scripts/logic_flow.sh`` through ``devrix/logic_flow.py``) against ``flow/constraint.sdc``, at the
-slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with a 5% derate. The host timing
+The figures above are from ``signoff sim signoff/devrix.toml logic_sim`` and ``logic_flow`` on the
+RTL of commit 2dad9e8. The port was timed by the stock OpenROAD flow on sky130hd (``make logic``,
+which runs ``scripts/logic_flow.sh`` through ``devrix/logic_flow.py``) against
+``flow/constraint.sdc``, at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with
+a 5% derate. The host timing
 below is what the constraints assume, and the slack is what the routed block keeps on top of it.
 
 .. list-table::
@@ -715,9 +720,9 @@ below is what the constraints assume, and the slack is what the routed block kee
      - changes after sclk falls and is valid at least 10 ns before the next sclk rise, and held
        until at least 2 ns after it
    * - Worst setup slack, slow and fast
-     - 3.27 ns (slow), 4.35 ns (fast)
+     - 3.26 ns (slow), 4.37 ns (fast)
    * - Worst hold slack, slow and fast
-     - 0.48 ns (slow), 0.21 ns (fast)
+     - 0.55 ns (slow), 0.23 ns (fast)
    * - Levels
      - CMOS, 0 V and vdd, from sky130_fd_sc_hd cells on the macro's supply
    * - Drive and load assumed

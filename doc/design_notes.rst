@@ -491,3 +491,18 @@ Model's pick leaves about 1 mV on the transistors of a draw
    the matched chain's null pairs agree within 0.6 code. A mismatch term of the transistors is
    therefore missing from the model or misplaced in it. It has not been found, and the open item
    ``im2_draws`` keeps both recorded attempts.
+
+Control logic
+-------------
+
+Write lost after a frame of no bits
+   sen falling flipped the frame-start toggle, and only an sclk edge copied it to the sclk side and
+   restarted the count. A frame with no sclk edge left the two toggles apart, the next sen fall
+   flipped them back into agreement, and the full frame that followed ran its count on from the
+   last frame to the overlong state and was dropped at sen rising, so after an odd number of empty
+   frames the next write was lost without any sign. The logic bench wrote only frames that must
+   change nothing after its empty frames, so it passed. It now writes and reads back each channel
+   right after an empty frame and writes after two empty frames, and counted 22 failures in 3138
+   checks on that RTL. sen falling now sets the toggle to the inverse of the sclk side's copy, so
+   every frame restarts its count at its first sclk edge (0 failures; the routed block keeps 3.26 ns
+   of setup and 0.23 ns of hold slack, datasheet, Control interface).

@@ -469,3 +469,8 @@ covered yet.
      - low
      - The open list rewritten and the ratio recorded in the README.
      - ``signoff/pending`` and the README's CPU table.
+   * - R64
+     - A frame of no bits flipped the frame-start toggle unseen, so the next write was dropped.
+     - high
+     - sen falling sets the toggle apart from the sclk side's copy.
+     - Logic bench: writes after empty frames.
