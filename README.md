@@ -58,8 +58,8 @@ in `doc/corners.rst`.
 | Self-checking bench of the control logic, failures (`logic_bench`) | at most 0 | 0 |  |  | RTL in Icarus |
 | Outputs unknown after reset in Icarus (`logic_reset`) | at most 0 | 0 |  |  | RTL in Icarus |
 | Routing violations of the control logic (`logic_route`) | at most 0 | 0 |  |  | routed logic |
-| Worst setup slack at slow and fast corners with 5% derate (`logic_setup_slack`) | at least 0 ns | 3.272 ns |  |  | routed logic |
-| Worst hold slack at slow and fast corners with 5% derate (`logic_hold_slack`) | at least 0 ns | 0.2056 ns |  |  | routed logic |
+| Worst setup slack at slow and fast corners with 5% derate (`logic_setup_slack`) | at least 0 ns | 3.262 ns |  |  | routed logic |
+| Worst hold slack at slow and fast corners with 5% derate (`logic_hold_slack`) | at least 0 ns | 0.2343 ns |  |  | routed logic |
 | DSB noise figure, an estimate from .noise (`nf_dsb`) | at most 5 dB (stretch) | 3.747 dB |  |  | estimate, extracted core |
 | IIP2 at 45 MHz offset before trim, model, lowest and highest draw (`iip2_untrimmed`) | printed (stretch), 20 mismatch samples | 36.72 to 57.5 dBm | 33.14 to 52.45 dBm | 40.06 to 62.83 dBm | model of the extracted core |
 | IIP2 at 45 MHz offset after trim, model, worst draw (`iip2_trimmed_dbm`, `iip2_every_draw`) | at least 55 dBm (stretch), 20 mismatch samples (`iip2_trimmed_dbm`); at least 55 dBm, 20 mismatch samples (`iip2_every_draw`) | 69.52 dBm | 47.06 dBm | 58 dBm | model of the extracted core |
@@ -84,7 +84,7 @@ in `doc/corners.rst`.
 | Area of the drawn trim_dac | | 0.0710 mm2 | | | layout |
 <!-- end of results -->
 
-These figures are from commit 9f507ee. The locked configuration ended `SIGNOFF OPEN`: 29 of its 32
+These figures are from commit a5994a3. The locked configuration ended `SIGNOFF OPEN`: 29 of its 32
 specification items passed, the three open rows stand in `signoff/pending` with their figures and the
 attempts made, and the three planted faults of the configuration were caught. Trimmed IIP2 misses at
 ss_1v70_m30c (1 of 20 draws at 55 dBm against 95%, worst 47.1 dBm), and so does the margin row on
