@@ -697,12 +697,13 @@ reception.
      - 0 ns min
      - 0.23 ns
 
-The figures above are from ``signoff sim signoff/devrix.toml logic_sim`` and ``logic_flow`` on the
-RTL of commit 2dad9e8. The port was timed by the stock OpenROAD flow on sky130hd (``make logic``,
+The figures above are from ``signoff sim signoff/devrix.toml logic_sim`` and ``logic_flow`` on
+commit 2dad9e8: the bench on the RTL in Icarus, the slack on the routed block with its extracted
+parasitics. The port was timed by the stock OpenROAD flow on sky130hd (``make logic``,
 which runs ``scripts/logic_flow.sh`` through ``devrix/logic_flow.py``) against
 ``flow/constraint.sdc``, at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries with
-a 5% derate. The host timing
-below is what the constraints assume, and the slack is what the routed block keeps on top of it.
+a 5% derate. The host timing below is what the constraints assume, and the slack is what the routed
+block keeps on top of it.
 
 .. list-table::
    :header-rows: 1

@@ -504,5 +504,5 @@ Write lost after a frame of no bits
    change nothing after its empty frames, so it passed. It now writes and reads back each channel
    right after an empty frame and writes after two empty frames, and counted 22 failures in 3138
    checks on that RTL. sen falling now sets the toggle to the inverse of the sclk side's copy, so
-   every frame restarts its count at its first sclk edge (0 failures; the routed block keeps 3.26 ns
-   of setup and 0.23 ns of hold slack, datasheet, Control interface).
+   every frame restarts its count at its first sclk edge. The bench and the routed block's slack
+   are in the datasheet (Control interface).
