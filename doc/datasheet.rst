@@ -217,8 +217,11 @@ Each trim ladder's two outputs carry an 84 pF stacked MIM bypass, which holds th
 and 442 ohm (mid) at the 2 MHz beat of the transmit leakage. The R-2R output then settles with an
 18 us time constant. Out minus mid comes within 0.1 LSB 196 us after vg comes up at tt and 239 us
 at ss, 1.7 V, -30 C, and 127 us (tt) to 155 us (ss) after a full-scale code step, from transients of
-the ladder alone. The receiver must therefore be given 0.25 ms after power-up, and 0.2 ms after a
-code write, before IM2 is measured or the trim is relied on.
+the ladder alone. The set-A gates are AC coupled from the LO buffers and biased from out and mid, so
+the LO's start charges the coupling capacitors through both and moves out minus mid, which then
+settles with the same 18 us time constant. The receiver must therefore be given 0.25 ms after
+power-up and after the LO starts, and 0.2 ms after a code write, before IM2 is measured or the trim
+is relied on.
 
 Supply current
 --------------
@@ -496,8 +499,9 @@ weight, and both codes are trimmed together.
 Trim procedure. The code pair is found once, at 27 C and 1.8 V, with two blocker tones at
 f_lo - 45 MHz and f_lo - 43 MHz and no wanted signal, and is then held over supply and temperature.
 
-1. Write codes (64, 64), wait 0.2 ms for the ladder outputs to settle, and measure the 2 MHz IM2 of
-   both outputs as phasors against the phase of the two tones' beat.
+1. With the LO running for at least 0.25 ms, write codes (64, 64), wait 0.2 ms for the ladder
+   outputs to settle, and measure the 2 MHz IM2 of both outputs as phasors against the phase of the
+   two tones' beat.
 2. Repeat at (127, 127) and at (127, 0). The first pair drives the I output and the second the Q
    output.
 3. Fit each output's IM2 as a + b x code_i + c x code_q through the three runs (complex a, b and c),
@@ -559,6 +563,10 @@ and 1.8 V, and at -30 C and 1.7 V the null pair of a draw lies up to 4.6 codes f
 of either quad moves its output's IM2 by about 0.09 mV at -22 dBm a tone. I takes the sum of both
 quads' drift and Q their difference, so the worse channel of a draw carries both. The lever matrix of
 every draw is well posed (condition number 1.02 to 1.12). The row stays open with these figures.
+These are the model's figures, not a die's: three seeded draws at tt, each run on the extracted core
+at the pair that the model picked (the recorded ``make trim_draws`` run of open item ``im2_draws``),
+read 11.1 to 44.2 dB below the model, because the model's null of a draw lies some 5 to 15 codes
+from the transistors'.
 
 .. figure:: plots/iip2_draws.png
 
@@ -776,11 +784,15 @@ TIA
      -
 
 Start-up is timed from the start of a 1 us supply ramp. The case with the bias 1 us late starts its
-bias at 2 us. The CMFB senses the TIA outputs, and the output common mode sits within 10 mV of vcm at
-every corner without mismatch. With the LO running, the switches join the I and Q TIAs through the
-shared RF nodes, and the mismatch samples of the chain slice put an output common mode up to 20 mV
-from vcm. Settling is judged on a level and one exponential tail fitted over the last 1.5 us of each
-run, so a tail longer than the run is not mistaken for a final level.
+bias at 2 us. The CMFB senses the TIA outputs. With the LO stopped and no mismatch, the output
+common mode settles within 10 mV of vcm at tt_1v80_27c, ss_1v70_m30c and ff_1v90_85c (3.1, 9.3 and
+8.8 mV at most, ``tia_startup``, TIA schematic on the extracted quad, clean run of a5994a3), and
+more than 10 mV below vcm at ff_1v70_85c, after the supply ramp and also from outputs started at vdd
+(from a run at that corner that signoff does not make and the project has not recorded). With the LO
+running, the switches join the I and Q TIAs through the shared RF nodes, and the mismatch samples of
+the chain slice put an output common mode up to 20 mV from vcm. Settling is judged on a level and
+one exponential tail fitted over the last 1.5 us of each run, so a tail longer than the run is not
+mistaken for a final level.
 
 .. figure:: plots/tia_loop_gain.png
 

@@ -474,3 +474,9 @@ covered yet.
      - high
      - sen falling sets the toggle apart from the sclk side's copy.
      - Logic bench: writes after empty frames.
+   * - R65
+     - The datasheet put the TIA common mode within 10 mV at every corner, set no wait after the LO
+       starts, and read as giving trimmed IIP2 per die.
+     - low
+     - Corners named, wait added, gap stated.
+     - The datasheet.
