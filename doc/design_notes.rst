@@ -476,10 +476,14 @@ Floor of the two-tone bench moves between windows
    (63.43, 64.35), against the model's (63.76, 63.76). It costs about 2.6 CPU minutes. The split
    pairs keep their 0.5 us windows. The recorded run with two 0.5 us windows stays a listed miss.
 
-Ports slow after power-up and after a code write
+Ports slow after power-up, after a code write and after the LO starts
    The bypass gives the R-2R output an 18 us time constant (200 kohm and 84 pF). Out minus mid
    reaches 0.1 LSB 196 us after vg comes up and about 0.13 ms after a full-scale code step, so the
-   production trim waits 0.2 ms after each code write (datasheet, IIP2 and trim).
+   production trim waits 0.2 ms after each code write (datasheet, IIP2 and trim). The set-A gates
+   are AC coupled from the LO buffers and biased from out and mid, so the LO's start charges the
+   coupling capacitors through both ports and out minus mid settles again with the same time
+   constant. The datasheet had asked for no wait after the LO starts; it now sets the 0.25 ms of
+   power-up there too (Bias and references). No transient of the LO's start was run for this note.
 
 Model's pick leaves about 1 mV on the transistors of a draw
    ``make trim_draws`` trims three seeded draws at tt by the model and runs each as a two-tone
