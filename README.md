@@ -222,6 +222,9 @@ uses one thread, and the model bench runs two of its transients at a time.
 | 980233a, third pair | 52.8 minutes | 197.9 minutes |
 | ffdf970 | 55.6 minutes | 200.6 minutes |
 | Ratio | | 1.014 |
+| 980233a, fourth pair | 54.0 minutes | 200.4 minutes |
+| 3ad7c4a | 55.8 minutes | 203.5 minutes |
+| Ratio | | 1.015 |
 
 Both runs ran at once, each in its own clone with an empty HOME and CI=true, and both include
 set-up, netlists, layout, extraction, DRC, LVS, the unit tests and the planted faults. Other work
@@ -230,9 +233,10 @@ but both runs saw the same load. The same run of 980233a took 72.2 CPU minutes o
 it was first made, so this machine is about three times slower. The commits after e9c6d7e lengthen
 the model bench's (64, 64) floor run from 1 to 1.5 us (about 2.6 CPU minutes on this machine, 1.2% of
 the run) and otherwise change only documents, the open list and the plot script. The run of 9f507ee
-had the machine to itself, so its CPU time is not comparable with the pair above. The second and
-third pairs each ran at once with nothing else on an eight-core machine, and both read above the 1.0
-that holds until the LO buffers and op-amps are drawn; this stands on the open list as `cpu_time`.
+had the machine to itself, so its CPU time is not comparable with the pair above. The second to
+fourth pairs each ran with nothing else on an eight-core machine (in the fourth, 980233a started 45 s
+ahead so that the two package installs did not collide), and all three read above the 1.0 that holds
+until the LO buffers and op-amps are drawn; this stands on the open list as `cpu_time`.
 Against 980233a, the trim's two split pairs take the place of the runs at codes 0 and 127, the match
 and trim benches sweep the ladder's codes in one DC sweep, and the model's block decks run the LNA in
 the same process. A run pinned to two cores was not made for this commit.
